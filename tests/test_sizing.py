@@ -1,0 +1,80 @@
+# ============================================================================
+# test_sizing.py  first-cut preamplifier sizing against hand and simulation
+# ============================================================================
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "designs/frontend"))
+
+import sizing  # noqa: E402
+from klover_sizer import bench, spice  # noqa: E402
+
+RECORD = ROOT / "build/sizing/frontend.json"
+PARAMS = ROOT / "build/sizing/frontend_params.spice"
+NETLIST = ROOT / "build/netlist/preamp.spice"
+
+
+# ----------------------------------------------------------------------------
+# Hand model of the output pulse
+# ----------------------------------------------------------------------------
+
+def test_fast_amplifier_gives_the_rf_cf_decay_of_a_box_charge():
+    # with an ideal amplifier only Rf Cf shapes the output of a 0.5 ns box
+    tau = sizing.RF * sizing.CF
+    closed_form = (1 / sizing.CF) * (tau / sizing.T_PULSE) * (1 - math.exp(-sizing.T_PULSE / tau))
+    peak, rise = sizing.pulse_shape(gbw=1e14, cin=300e-15)
+    assert peak == pytest.approx(closed_form, rel=0.01)
+    assert rise == pytest.approx(0.8 * sizing.T_PULSE, rel=0.05)
+
+
+def test_slower_amplifier_rises_slower_and_peaks_lower():
+    fast = sizing.pulse_shape(gbw=5e9, cin=300e-15)
+    slow = sizing.pulse_shape(gbw=1e9, cin=300e-15)
+    assert slow[0] < fast[0] and slow[1] > fast[1]
+    assert sizing.pulse_shape(gbw=5e9, cin=600e-15)[1] > fast[1]
+
+
+# ----------------------------------------------------------------------------
+# Hand figures against the pulse bench on the schematic
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    for path in (RECORD, PARAMS, NETLIST):
+        if not path.is_file():
+            pytest.fail(f"{path.relative_to(ROOT)} is missing: run make before the tests")
+    typical = spice.corners(ROOT / "signoff/frontend.limits.toml")[0]
+    return bench.simulate(ROOT / "benches/frontend/preamp_pulse.sp", typical, 1.8,
+                          tmp_path_factory.mktemp("pulse"), includes=[PARAMS], netlists=[NETLIST])
+
+
+def test_gain_agrees_with_hand_value(simulated):
+    hand = json.loads(RECORD.read_text())["corners"]["tt@1.8"]["figures"]["gain_mv_fc"]
+    ideal = 1e-15 / sizing.CF * 1e3
+    # the hand value starts from 1/Cf (71 mV/fC) and takes off the Rf decay during the rise
+    assert 0.5 * ideal < simulated["gain_mv_fc"] < ideal
+    assert simulated["gain_mv_fc"] == pytest.approx(hand, rel=0.3)
+
+
+def test_rise_time_agrees_with_hand_estimate(simulated):
+    hand = json.loads(RECORD.read_text())["corners"]["tt@1.8"]["figures"]["rise_ns"]
+    assert simulated["rise_ns"] == pytest.approx(hand, rel=0.35)
+
+
+# ----------------------------------------------------------------------------
+# Headroom failure names the device and corner
+# ----------------------------------------------------------------------------
+
+def test_sizing_that_cannot_close_names_device_and_corner(tmp_path, monkeypatch, capsys):
+    # five times the follower current costs its VGS the load's headroom at the cold corner
+    monkeypatch.setattr(sizing, "I_SF", 100e-6)
+    with pytest.raises(SystemExit, match="headroom budget does not close"):
+        sizing.main(["--out", str(tmp_path / "frontend.json"), "--work", str(tmp_path / "runs")])
+    assert "load headroom at ss_cold@1.62" in capsys.readouterr().err
+    assert not (tmp_path / "frontend.json").exists()

@@ -1,0 +1,30 @@
+# klover-sizer
+
+klover-sizer is a gm/ID sizing tool in Python for the SKY130 1.8 V devices, together with the analog blocks that it sizes. The first block is the charge preamplifier of a binary-readout pixel channel for a detector ASIC: an NMOS-input buffered cascode with Cf = 14 fF and Rf = 200 kOhm, its input device in a deep n-well pocket inside a guard ring. The shaper, discriminator, bias cell, an on-die PTAT temperature sensor, a 5-bit threshold-trim DAC and a multi-pixel tile follow.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sizes the preamplifier (build/sizing/), netlists its schematic (build/netlist/) and draws its layout (build/gds/) |
+| `make test` | runs the unit tests, then `signoff run signoff/frontend.toml`, and prints signoff/pending |
+
+Both need ngspice, xschem, magic, netgen, klayout and `signoff` on the PATH, the SKY130 kit in `$PDK_ROOT/sky130A`, and Python 3.11 with the package installed (`pip install -e ".[test]"`). `.ci/run` makes a fresh environment and calls `make test`.
+
+## Sign-off
+
+`signoff` is the sign-off tool that the project needs; it is not part of this repository. It judges DRC, LVS and extraction of every listed cell and the specification rows over the corners of signoff/frontend.limits.toml, on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason.
+
+The limits files under signoff/ are copies of the project's locked specification and are never edited here.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| klover_sizer/ | operating-point runs, headroom budget, netlist filling, bench runs |
+| klover_sizer/layout/ | device primitives drawn with klayout.db: MOSFET, taps and guard rings, deep n-well pocket, xhigh_po resistor, MIM capacitor, via stack |
+| designs/frontend/ | sizing script, xschem schematic and symbol, layout generator |
+| benches/frontend/ | signoff benches |
+| signoff/ | configuration, limits files and pending list |
+| tests/ | unit tests, own inputs in tests/cases/, fault patches in tests/faults/ |
+| doc/ | design review table |
