@@ -71,3 +71,23 @@ The plan of the pixel channel was reviewed once before any design work, for ordi
      - low
      - The preamplifier topology is fixed by this review, and designs/frontend/layout/preamp.py reads every size from build/sizing/frontend.json, so a re-sizing regenerates the layout.
      - tests/test_layout_preamp.py (the generator draws from a sizing record and fails naming a missing size). The re-sized preamplifier passing DRC and LVS comes with step 3.
+
+2. Findings during the work
+===========================
+
+The table below holds the faults that were found in the plan or the kit while the preamplifier was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - ngspice leaves the temperature coefficient of sky130_fd_pr__res_xhigh_po out, because the kit gives the body as a voltage-dependent expression and the model's tc1 of -2.47e-3/K is not applied to it. A 50 kOhm segment reads 50.01, 50.02 and 50.00 kOhm at -40, 27 and 85 °C, where the coefficient gives about +16 % and -14 %. Every corner figure that depends on Rf (the Rf Cf decay, the loop's feedback zero and the Rf noise) is therefore simulated at the room-temperature value.
+     - medium
+     - Not mended in the kit. The sizing of the next step computes Rf at each corner temperature by hand and budgets the loop and the noise with it, so that the margin covers the real resistor.
+     - The sizing check's phase margin and ENC lines at the corners (step 3). Until then only the room-temperature Rf is simulated.

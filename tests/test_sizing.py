@@ -78,3 +78,9 @@ def test_sizing_that_cannot_close_names_device_and_corner(tmp_path, monkeypatch,
         sizing.main(["--out", str(tmp_path / "frontend.json"), "--work", str(tmp_path / "runs")])
     assert "load headroom at ss_cold@1.62" in capsys.readouterr().err
     assert not (tmp_path / "frontend.json").exists()
+
+
+def test_output_level_agrees_with_the_input_operating_point(simulated):
+    # Rf holds OUT at the input VGS, less the 20 nA leakage across Rf (4 mV)
+    nodes = json.loads(RECORD.read_text())["corners"]["tt@1.8"]["nodes"]
+    assert simulated["base"] == pytest.approx(nodes["out"] - 20e-9 * sizing.RF, abs=0.01)
