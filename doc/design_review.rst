@@ -5,7 +5,7 @@ klover-sizer design review findings
 1. Findings
 ===========
 
-The plan of the pixel channel was reviewed once before any design work, for ordinary operation, limits and mode changes, and budgets. The table below keeps each finding with its failing case, the fix that the design carries and the test or run that covers it. A finding whose cover is not built yet names the step that will build it.
+The findings below are those of the Design review of the plan (sections 1 to 11), which looked at ordinary operation, limits and mode changes, and budgets. The table keeps each finding with its failing case, the fix that the design carries and the test or run that covers it. A finding whose cover is not built yet names the step that will build it.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ The plan of the pixel channel was reviewed once before any design work, for ordi
    * - 1
      - Preamplifier headroom at 1.62 V. Rf holds OUT at the input VGS, so the PMOS load keeps only VDDA minus two VGS, which falls to 0.05 to 0.10 V at ss and -40 °C with the reference sizes and pushes the load into triode.
      - high
-     - A PMOS bleed feeds most of the input current, so the load carries 10 uA of the 40 uA. The follower has its own pocket with its body on its source. designs/frontend/sizing.py holds VDDA - VGS(in) - VGS(sf) >= VSD,sat(load) + 0.1 V and 50 mV of saturation margin for every device at every corner of the limits file and at both supplies, and stops naming the device and corner where it cannot. The budget closes with the DC feedback from OUT, so the cascode-node feedback is not needed (10 mV to spare at ss_cold and 1.62 V in the first cut).
+     - A PMOS bleed feeds most of the input current, so the load carries 10 uA of the 40 uA. The follower has its own pocket with its body on its source. designs/frontend/sizing.py holds VDDA - VGS(in) - VGS(sf) >= VSD,sat(load) + 0.1 V and 50 mV of saturation margin for every device at every corner of the limits file and at both supplies, and stops naming the device and corner where it cannot. The budget closes with the DC feedback from OUT, so the cascode-node feedback is not needed (10 mV to spare at ss_cold and 1.62 V, from make size on the first-cut sizes).
      - tests/test_headroom.py and tests/test_sizing.py (a follower at 100 uA fails on the load headroom at ss_cold@1.62). The quiescent and pulse benches of the channel at ss_cold and 1.62 V come with the shaper (step 4).
    * - 2
      - Phase margin at 500 fF with Rf inside the loop. The feedback factor lags between its pole near 1.4 MHz and zero near 57 MHz, which costs about 15° with the reference's gain-bandwidth.

@@ -69,3 +69,5 @@ C {devices/lab_pin.sym} 540 -100 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 -10 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 80 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 260 -180 0 0 {name=l20 sig_type=std_logic lab=Y}
+C {devices/lab_wire.sym} 160 -60 0 0 {name=l21 sig_type=std_logic lab=X}
