@@ -84,3 +84,23 @@ def test_output_level_agrees_with_the_input_operating_point(simulated):
     # Rf holds OUT at the input VGS, less the 20 nA leakage across Rf (4 mV)
     nodes = json.loads(RECORD.read_text())["corners"]["tt@1.8"]["nodes"]
     assert simulated["base"] == pytest.approx(nodes["out"] - 20e-9 * sizing.RF, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Passives against the model card by hand
+# ----------------------------------------------------------------------------
+
+def test_rf_segments_give_200_kohm_by_hand():
+    # xhigh_po at w = 0.35: 2 kOhm/sq body over an effective width of
+    # 0.35 - 0.056 - 0.0672 * 0.34 um, and 188.2 / (0.294 - 0.0228 + 1.41) at each head
+    rf = json.loads(RECORD.read_text())["passives"]["rf"]
+    width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
+    body = 2000 * (rf["l"] - 0.0592) / width
+    heads = 2 * 188.2 / (width + 1.41)
+    assert rf["segments"] * (body + heads) == pytest.approx(sizing.RF, rel=0.01)
+
+
+def test_cf_side_gives_14_ff_by_hand():
+    # cap_mim_m3_1 is 2 fF/um2 over the plate grown by 0.075 um on each edge
+    cf = json.loads(RECORD.read_text())["passives"]["cf"]
+    assert 2e-15 * (cf["w"] + 0.15) * (cf["l"] + 0.15) == pytest.approx(sizing.CF, rel=0.01)
