@@ -2,11 +2,12 @@
 # netlist.py  numeric sizes into xschem netlists
 # ============================================================================
 
-import json
 import math
 import re
 import sys
 from pathlib import Path
+
+from . import record
 
 PLACEHOLDER = re.compile(r"(?<=[ =])([a-z]+_[a-z_]+)(?=\s|$)")
 
@@ -16,29 +17,14 @@ class NetlistError(RuntimeError):
 
 
 def read_record(path):
-    """A sizing record, refused when missing, unreadable or holding a value that is not finite."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no sizing record (run make size)")
+    """A sizing record with its params table, refused as record.read refuses it."""
     try:
-        record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise NetlistError(f"{path}: not a sizing record ({error.msg} at line {error.lineno})") from None
-    if not isinstance(record, dict) or not isinstance(record.get("params"), dict):
+        found = record.read(path)
+    except record.RecordError as error:
+        raise NetlistError(str(error)) from None
+    if not isinstance(found.get("params"), dict):
         raise NetlistError(f"{path}: the record has no params table")
-
-    def walk(value, where):
-        if isinstance(value, dict):
-            for key, inner in value.items():
-                walk(inner, f"{where}.{key}")
-        elif isinstance(value, list):
-            for index, inner in enumerate(value):
-                walk(inner, f"{where}[{index}]")
-        elif isinstance(value, float) and not math.isfinite(value):
-            raise NetlistError(f"{path}: {where} is {value}")
-
-    walk(record, "record")
-    return record
+    return found
 
 
 def fill(text, params):

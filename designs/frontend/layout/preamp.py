@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -23,6 +22,7 @@ from klover_sizer.layout.pocket import NWELL_GAP, POCKET_GAP, dnw_pocket  # noqa
 from klover_sizer.layout.resistor import xhigh_po  # noqa: E402
 from klover_sizer.layout.taps import tap_ring  # noqa: E402
 from klover_sizer.layout.via import via_stack  # noqa: E402
+from klover_sizer.record import RecordError, read  # noqa: E402
 
 CELL = "preamp"
 
@@ -58,24 +58,13 @@ OUT_STACK  = (0.50, 0.50)   # met2 to met3 under Cf's bottom plate
 FB_STRAP   = 0.35           # met4 from Cf's top plate to the FB stack
 
 
-class RecordError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Sizing record
 # ----------------------------------------------------------------------------
 
 def read_sizing(path):
     """Device and passive sizes from the sizing record, checked before any drawing."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RecordError(f"cannot read the sizing record {path}: {error.strerror}") from None
-    try:
-        record = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise RecordError(f"sizing record {path} is not valid JSON ({error})") from None
+    record = read(path)
 
     def item(*keys):
         value = record
