@@ -2,7 +2,8 @@
 # Makefile  klover-sizer flow for the pixel channel
 # ============================================================================
 
-PYTHON   ?= python3
+VENV     ?= .venv
+PYTHON   ?= $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIBRARY  := $(wildcard klover_sizer/*.py)
 LAYOUT   := $(wildcard klover_sizer/layout/*.py)
@@ -11,10 +12,29 @@ SIZING   := build/sizing/frontend.json
 PARAMS   := build/sizing/frontend_params.spice
 NETLISTS := build/netlist/preamp.spice
 GDS      := build/gds/preamp.gds
+EXTRACTED := build/extracted/preamp.spice
 
-.PHONY: all size netlists layout signoff test
+# the environment is made here only when PYTHON is left to its default
+ENV      := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
+
+.PHONY: all env size netlists layout extract signoff test
 
 all: size netlists layout
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+env: $(ENV)
+
+$(VENV)/.installed: pyproject.toml
+	@echo "make: setting up $(VENV) with klover-sizer and its test extras"
+	@python3 -m venv $(VENV) || { echo "make: python3 -m venv could not create $(VENV)" >&2; exit 1; }
+	@$(VENV)/bin/python -m pip install --quiet --upgrade pip \
+	    || { echo "make: pip could not upgrade itself in $(VENV)" >&2; exit 1; }
+	@$(VENV)/bin/python -m pip install --quiet -e ".[test]" \
+	    || { echo "make: pip could not install klover-sizer with its test extras into $(VENV)" >&2; exit 1; }
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Sizing
@@ -22,7 +42,7 @@ all: size netlists layout
 
 size: $(SIZING)
 
-$(SIZING) $(PARAMS) &: designs/frontend/sizing.py $(LIBRARY) signoff/frontend.limits.toml
+$(SIZING) $(PARAMS) &: designs/frontend/sizing.py $(LIBRARY) signoff/frontend.limits.toml | $(ENV)
 	$(PYTHON) designs/frontend/sizing.py
 
 # ----------------------------------------------------------------------------
@@ -32,7 +52,7 @@ $(SIZING) $(PARAMS) &: designs/frontend/sizing.py $(LIBRARY) signoff/frontend.li
 netlists: $(NETLISTS)
 
 # xschem exits without a netlist when HOME has no .xschem folder
-build/netlist/%.spice: designs/frontend/xschem/%.sch $(SIZING) klover_sizer/netlist.py
+build/netlist/%.spice: designs/frontend/xschem/%.sch $(SIZING) klover_sizer/netlist.py | $(ENV)
 	@mkdir -p build/netlist/xschem "$(HOME)/.xschem"
 	xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/netlist/xschem -N $*.spice $<
@@ -45,8 +65,17 @@ build/netlist/%.spice: designs/frontend/xschem/%.sch $(SIZING) klover_sizer/netl
 
 layout: $(GDS)
 
-build/gds/%.gds: designs/frontend/layout/%.py $(LAYOUT) $(SIZING)
+build/gds/%.gds: designs/frontend/layout/%.py $(LAYOUT) $(SIZING) | $(ENV)
 	$(PYTHON) designs/frontend/layout/$*.py --sizing $(SIZING) --out $@
+
+# ----------------------------------------------------------------------------
+# Extraction for the own noise tests
+# ----------------------------------------------------------------------------
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract signoff/frontend.toml $*
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
@@ -55,7 +84,7 @@ build/gds/%.gds: designs/frontend/layout/%.py $(LAYOUT) $(SIZING)
 signoff: all $(PARAMS)
 	signoff run signoff/frontend.toml
 
-test: all $(PARAMS)
+test: all $(PARAMS) $(EXTRACTED) | $(ENV)
 	$(PYTHON) -m pytest -q tests
 	@status=0; $(MAKE) signoff || status=$$?; \
 	    echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -19,8 +19,8 @@ The findings below are those of the Design review of the plan (sections 1 to 11)
    * - 1
      - Preamplifier headroom at 1.62 V. Rf holds OUT at the input VGS, so the PMOS load keeps only VDDA minus two VGS, which falls to 0.05 to 0.10 V at ss and -40 °C with the reference sizes and pushes the load into triode.
      - high
-     - A PMOS bleed feeds most of the input current, so the load carries 10 uA of the 40 uA. The follower has its own pocket with its body on its source. designs/frontend/sizing.py holds VDDA - VGS(in) - VGS(sf) >= VSD,sat(load) + 0.1 V and 50 mV of saturation margin for every device at every corner of the limits file and at both supplies, and stops naming the device and corner where it cannot. The budget closes with the DC feedback from OUT, so the cascode-node feedback is not needed (10 mV to spare at ss_cold and 1.62 V, from make size on the first-cut sizes).
-     - tests/test_headroom.py and tests/test_sizing.py (a follower at 100 uA fails on the load headroom at ss_cold@1.62). The quiescent and pulse benches of the channel at ss_cold and 1.62 V come with the shaper (step 4).
+     - A PMOS bleed feeds most of the input current, so the load carries 10 uA of the 40 uA. The follower has its own pocket with its body on its source. designs/frontend/sizing.py holds VDDA - VGS(in) - VGS(sf) >= VSD,sat(load) + 0.1 V and 50 mV of saturation margin for every device at every corner of the limits file and at both supplies, and stops naming the device and corner where it cannot. The budget closes with the DC feedback from OUT at all six corners of the limits file. After fs_cold was locked (R5), the load went from 24/1 µm at 10 uA to 24/0.5 µm at 5 uA and the bleed from 30 to 35 uA, which leaves 22.1 mV to spare at fs_cold and 1.62 V (from make size).
+     - tests/test_headroom.py and tests/test_sizing.py (a follower at 100 uA fails on the load headroom at ss_cold@1.62, and the first-cut load fails at fs_cold@1.62). The quiescent and pulse benches of the channel at ss_cold and 1.62 V come with the shaper (step 4).
    * - 2
      - Phase margin at 500 fF with Rf inside the loop. The feedback factor lags between its pole near 1.4 MHz and zero near 57 MHz, which costs about 15° with the reference's gain-bandwidth.
      - high
@@ -91,3 +91,73 @@ The table below holds the faults that were found in the plan or the kit while th
      - medium
      - Not mended in the kit. The sizing of the next step computes Rf at each corner temperature by hand and budgets the loop and the noise with it, so that the margin covers the real resistor.
      - The sizing check's phase margin and ENC lines at the corners (step 3). Until then only the room-temperature Rf is simulated.
+
+3. Second review of the plan
+============================
+
+The cases below were found by reading the plan and the specification. Each was checked against the plan and the sizing record, and the rows below give the project's fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The corner-crossing study ran only the shortest bench, which for the channel is the quiescent point. It cannot see the phase margin fall where low R and C move the feedback zero up while slow devices lower the gain-bandwidth.
+     - high
+     - The study runs the short form of the bench of every binding row at each crossing, at both supplies and at each detector capacitance of the row, with one nominal threshold run in place of the Monte Carlo row. Its decks load the device, R and C parameter files separately and print Rf and Cf.
+     - The corner-crossing study (step 5), listed as study:corner_crossings. The worst crossing found so far is locked as ss_hot_lowrc (R2).
+   * - S2
+     - Taking the DC feedback from the cascode node as the headroom fallback puts OUT one follower VGS below the input VGS, near 0 V at ss_cold, so the sink has no voltage and OUT cannot swing down by 0.29 V at 4 fC.
+     - high
+     - The fallback is an nfet_01v8_lvt follower with Rf still from OUT. klover_sizer/headroom.py holds OUT at least VDS,sat(sink) + 0.35 V above GNDA at every corner and supply and fails with its own message naming the corner. The sizing record has OUT at 0.633 to 0.730 V with the sink's VDS,sat at 0.119 to 0.178 V, so the rule has 105.9 mV to spare at ss_hot and ss_hot_lowrc (from make size).
+     - tests/test_headroom.py (OUT 1 mV under its rule, and the worst pick between OUT and the load headroom in both orders).
+   * - S3
+     - A sensor bench that trims at its own supply hides the supply error, which is about 3 °C at 27 °C for 1 % of mirror current between 1.62 V and 1.8 V.
+     - high
+     - One trim value a sample, taken at 27 °C and 1.8 V, converts the output at both supplies. The trimmed_error bench runs the trim point at 1.8 V inside the deck and the sweep at the row's supply.
+     - The trimmed_error bench of the sensor (step 6), listed as unbuilt:tempsense.
+
+4. Review of the amendments
+===========================
+
+The rows below hold the five faults that a reading of the amended plan, with one-device runs on the combined models, showed. Each was run again here where a run could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The combined models give xhigh_po no thermal noise. Four segments of 6.81 µm read 200.1 kOhm and 3.85 nV/√Hz at 1 MHz, against 57.6 nV/√Hz for an ideal 200 kOhm (tests/cases/rf_noise.sp at tt). On the extracted preamplifier at tt and 1.8 V with 250 fF, OUT carries 15.1 nV/√Hz at 1 MHz with the kit's Rf and 59.3 nV/√Hz with the segments made ideal (tests/cases/preamp_rf_noise.sp), so the missing part is 57.4 nV/√Hz, which is 4kT/Rf through Rf. Left out, this would make the signed-off ENC read about 100 to 135 e- low.
+     - high
+     - Every noise deck adds Rf's noise at IN as a noise-only element (an ideal resistor of Rf's corner value with a noiseless VCCS of -1/R), and the leakage's shot noise the same way.
+     - tests/test_rf_noise.py compares both decks with 4kT/R by hand and fails once the kit's Rf gives more than 10 % of 4kT/R, so that the added element is dropped when the kit is mended. The noise bench and the sizing check's ENC line come with the shaper and the tool-sized preamplifier (steps 3 and 4).
+   * - R2
+     - Rf spans 170 to 230 kOhm and Cf 11.6 to 16.75 fF over the R and C corners, so the feedback zero spans 41 to 81 MHz, and the worst phase margin lies at ss devices with low R and C at 85 °C, which the first four corners did not hold.
+     - high
+     - The crossing is locked as ss_hot_lowrc, so every row runs there in CI. Study decks load the R and C parameter files apart from the devices and print Rf and Cf.
+     - The phase_margin_500 row at ss_hot_lowrc, with the loop bench of the tool-sized preamplifier (step 3). The preamp_gain and preamp_rise rows already run there.
+   * - R3
+     - A trim at 1.8 V puts the whole supply error on one side at 1.62 V, where 1 % of output change is 2.3 to 3.6 °C and 0.18 mV of amplifier offset is 1 °C.
+     - high
+     - The sensor sizing holds the output change between the supplies to 0.25 % or less at every corner, with a line in its sizing check.
+     - The trimmed_error rows at 1.62 V and the sensor's sizing check (step 6), listed as unbuilt:tempsense.
+   * - R4
+     - The kit finding first quoted the older set's fixed-width subcircuit (64.0, 57.7 and 53.4 kOhm), where its generic call gives 81.7, 73.6 and 68.0 kOhm at -40, 27 and 85 °C. A budget on 57.7 kOhm would draw Rf 27 % long, and the missing coefficient hides about 1.9° of phase margin at 85 °C.
+     - medium
+     - Rf is budgeted with +11.0 % at -40 °C and -7.6 % at 85 °C, and the sizing aims for 62° at the 85 °C corners.
+     - The sizing record's Rf per corner and the phase margin rows at ss_hot and ss_hot_lowrc (step 3). Finding 12 is corrected with the shaper (step 4).
+   * - R5
+     - The NMOS threshold is higher at fs than at ss, so the least headroom lies at fs and -40 °C. The first-cut sizes stop there with "load headroom at fs_cold@1.62: 82.1 mV of margin, 100 mV needed".
+     - high
+     - fs_cold is a locked corner. The load was re-sized from 24/1 µm at 10 uA to 24/0.5 µm at 5 uA, which lowers its VSD,sat from about 0.10 V to 0.064 V, and the bleed carries 35 uA. 22.1 mV are to spare at fs_cold and 1.62 V (from make size).
+     - tests/test_sizing.py (the first-cut load fails at fs_cold@1.62 and not at ss_cold) and tests/test_headroom.py (a load 1 mV past the limit at fs_cold).

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 SATURATION_MARGIN = 0.05
 LOAD_HEADROOM = 0.1
+OUT_SWING = 0.35
 
 
 class HeadroomError(RuntimeError):
@@ -20,6 +21,10 @@ class Shortfall:
     needed: float
 
     def __str__(self):
+        if self.device == "out level":
+            # OUT's margin is its level above the sink's saturation voltage
+            return (f"OUT level at {self.corner}: {self.margin * 1e3:.1f} mV above VDS,sat(sink), "
+                    f"{self.needed * 1e3:.0f} mV needed for the swing at 4 fC")
         return (f"{self.device} at {self.corner}: {self.margin * 1e3:.1f} mV of margin, "
                 f"{self.needed * 1e3:.0f} mV needed")
 
@@ -39,6 +44,9 @@ def margins(corner, vdd, points):
     try:
         stack = vdd - points["in"]["vgs"] - points["sf"]["vgs"]
         found["load headroom"] = (stack - points["load"]["vdsat"], LOAD_HEADROOM)
+
+        # the sink's drain is OUT, so its VDS is OUT's level above GNDA
+        found["out level"] = (points["sink"]["vds"] - points["sink"]["vdsat"], OUT_SWING)
     except KeyError as missing:
         raise HeadroomError(f"at {corner}: no operating point for {missing}") from None
     return found

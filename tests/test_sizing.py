@@ -80,6 +80,18 @@ def test_sizing_that_cannot_close_names_device_and_corner(tmp_path, monkeypatch,
     assert not (tmp_path / "frontend.json").exists()
 
 
+def test_first_cut_load_fails_at_fs_cold(tmp_path, monkeypatch, capsys):
+    # the first cut's 24/1 um load at 10 uA leaves about 82 mV at fs and -40 C
+    monkeypatch.setattr(sizing, "I_LOAD", 10e-6)
+    monkeypatch.setattr(sizing, "I_BLEED", 30e-6)
+    monkeypatch.setitem(sizing.DEVICES, "load", dict(sizing.DEVICES["load"], l=1.0))
+    with pytest.raises(SystemExit, match="headroom budget does not close"):
+        sizing.main(["--out", str(tmp_path / "frontend.json"), "--work", str(tmp_path / "runs")])
+    errors = capsys.readouterr().err
+    assert "load headroom at fs_cold@1.62" in errors
+    assert "ss_cold" not in errors
+
+
 def test_output_level_agrees_with_the_input_operating_point(simulated):
     # Rf holds OUT at the input VGS, less the 20 nA leakage across Rf (4 mV)
     nodes = json.loads(RECORD.read_text())["corners"]["tt@1.8"]["nodes"]

@@ -13,9 +13,11 @@ LIMITS = Path(__file__).resolve().parents[1] / "signoff/frontend.limits.toml"
 
 def test_corners_follow_the_limits_file():
     corners = spice.corners(LIMITS)
-    assert [corner.name for corner in corners] == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert [corner.name for corner in corners] == ["tt", "ss_hot", "ss_cold", "ff_cold", "fs_cold", "ss_hot_lowrc"]
     cold = corners[2]
     assert (cold.process, cold.vdd, cold.temp, cold.res, cold.cap) == ("ss", 1.62, -40.0, "high", "high")
+    crossing = corners[5]
+    assert (crossing.process, crossing.temp, crossing.res, crossing.cap) == ("ss", 85.0, "low", "low")
 
 
 def test_unknown_kit_is_refused(tmp_path):

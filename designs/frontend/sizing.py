@@ -31,13 +31,13 @@ DEVICES = {
     "in":    dict(kind="n", fingers=16, l=0.3),
     "casc":  dict(kind="n", fingers=6,  l=0.3),
     "bleed": dict(kind="p", fingers=2,  l=1.0),
-    "load":  dict(kind="p", fingers=8,  l=1.0),
+    "load":  dict(kind="p", fingers=8,  l=0.5),
     "sf":    dict(kind="n", fingers=12, l=0.3),
     "sink":  dict(kind="n", fingers=2,  l=1.0),
 }
 
 I_IN = 40e-6
-I_LOAD = 10e-6
+I_LOAD = 5e-6
 I_SF = 20e-6
 I_BLEED = I_IN - I_LOAD
 

@@ -4,12 +4,14 @@ klover-sizer is a gm/ID sizing tool in Python for the SKY130 1.8 V devices, toge
 
 ## Commands
 
+These two commands are the whole set-up on a machine that has the tools and the kit.
+
 | command | what it does |
 |---|---|
-| `make` | sizes the preamplifier (build/sizing/), netlists its schematic (build/netlist/) and draws its layout (build/gds/) |
-| `make test` | runs the unit tests, then `signoff run signoff/frontend.toml`, and prints signoff/pending |
+| `make` | sets up the Python environment in .venv/ on its first run, sizes the preamplifier (build/sizing/), netlists its schematic (build/netlist/) and draws its layout (build/gds/) |
+| `make test` | does the same where needed, extracts the preamplifier (build/extracted/), runs the unit tests, then `signoff run signoff/frontend.toml`, and prints signoff/pending |
 
-Both need ngspice, xschem, magic, netgen, klayout and `signoff` on the PATH, the SKY130 kit in `$PDK_ROOT/sky130A`, and Python 3.11 with the package installed (`pip install -e ".[test]"`). `.ci/run` makes a fresh environment and calls `make test`.
+The tools are ngspice, xschem, magic, netgen, klayout and `signoff` on the PATH, the SKY130 kit in `$PDK_ROOT/sky130A`, and Python 3.11 as `python3` with its venv module. Every Python step runs on .venv/bin/python, which holds klover-sizer and its test extras. A change to pyproject.toml refreshes the environment on the next `make`. `make PYTHON=...` uses another interpreter instead and leaves .venv/ alone, which is how `.ci/run` passes in the fresh environment that it makes outside the tree.
 
 ## Sign-off
 
