@@ -17,9 +17,11 @@ EXTRACTED := build/extracted/preamp.spice
 # the environment is made here only when PYTHON is left to its default
 ENV      := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
 
-.PHONY: all env size netlists layout extract signoff test
+JOBS     ?= $(shell nproc)
 
-all: size netlists layout
+.PHONY: all env tables size netlists layout extract signoff test
+
+all: tables size netlists layout
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -35,6 +37,14 @@ $(VENV)/.installed: pyproject.toml
 	@$(VENV)/bin/python -m pip install --quiet -e ".[test]" \
 	    || { echo "make: pip could not install klover-sizer with its test extras into $(VENV)" >&2; exit 1; }
 	@touch $@
+
+# ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+
+# klover-sizer keeps every table whose header matches the grid, models and ngspice
+tables: | $(ENV)
+	$(PYTHON) -m klover_sizer.cli tables --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Sizing

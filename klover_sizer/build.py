@@ -1,0 +1,82 @@
+# ============================================================================
+# build.py  parallel table builds with a progress bar
+# ============================================================================
+
+import os
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from . import spice, tables
+
+
+class Progress:
+    """A one-line bar on standard error."""
+
+    def __init__(self, total, label="tables", stream=None, width=30):
+        self.total, self.label, self.width = total, label, width
+        self.stream = stream or sys.stderr
+        self.done = 0
+        self.show()
+
+    def show(self):
+        filled = int(self.width * self.done / self.total) if self.total else self.width
+        self.stream.write(f"\r{self.label} [{'#' * filled}{'.' * (self.width - filled)}] {self.done}/{self.total}")
+        self.stream.flush()
+
+    def step(self):
+        self.done += 1
+        self.show()
+
+    def close(self):
+        self.stream.write("\n")
+        self.stream.flush()
+
+
+def build_all(requests, folder, jobs=None, force=False, stream=None):
+    """Build every request that is not current in folder, jobs ngspice runs at a time.
+
+    Returns (built, kept) as lists of paths. A failed table leaves its run folder
+    for reading and no archive; the first failure is raised once the others end.
+    """
+    folder = Path(folder)
+    jobs = jobs or os.cpu_count() or 1
+    if jobs < 1:
+        raise tables.TableError(f"--jobs must be at least 1, not {jobs}")
+    version = tables.ngspice_version()
+    digests = {}
+    wanted, kept = [], []
+    for request in requests:
+        key = (request.process, request.temp)
+        if key not in digests:
+            digests[key] = tables.model_hash(request)
+        path = tables.path_for(request, folder)
+        if not force and tables.current(path, request, version, digests[key]):
+            kept.append(path)
+        else:
+            wanted.append(request)
+
+    progress = Progress(len(wanted), stream=stream) if wanted else None
+    built, failures = [], []
+
+    def one(request):
+        runs = folder / "runs" / request.name
+        shutil.rmtree(runs, ignore_errors=True)
+        path = tables.build(request, runs, tables.path_for(request, folder))
+        shutil.rmtree(runs, ignore_errors=True)
+        return path
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(one, request): request for request in wanted}
+        for future in as_completed(futures):
+            try:
+                built.append(future.result())
+            except (tables.TableError, spice.SpiceError, OSError) as error:
+                failures.append(f"{futures[future].name}: {error}")
+            progress.step()
+    if progress:
+        progress.close()
+    if failures:
+        raise tables.TableError("; ".join(sorted(failures)))
+    return built, kept

@@ -1,0 +1,309 @@
+# ============================================================================
+# lookup.py  table reading, interpolation and device sizing
+# ============================================================================
+
+import json
+import math
+import zipfile
+from pathlib import Path
+
+import numpy
+
+from . import spice, tables
+from .tables import TableError
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build/tables"
+LIMITS = ROOT / "signoff/frontend.limits.toml"
+
+# quantities interpolated in log scale; every other one is interpolated linearly
+LOGARITHMIC = ("id", "sth", "sfl")
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+class Table:
+    """One stored table, checked on reading."""
+
+    def __init__(self, path, header, arrays):
+        self.path = Path(path)
+        self.header = header
+        self.arrays = arrays
+        self.device = header["name"]
+        self.process = header["process"]
+        self.temp = header["temperature"]
+        self.finger = header["finger_width"]
+        axes = header["grid"]
+        self.axes = {name: numpy.array(values, dtype=float) for name, values in axes.items()}
+
+    def __repr__(self):
+        return f"Table({self.device}, {self.process}, {self.temp:g} C, {self.finger:g} um fingers)"
+
+
+def read(path):
+    """A table from its archive, refused with the file named when it is not whole and finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table (run klover-sizer tables)")
+    try:
+        with numpy.load(path, allow_pickle=False) as archive:
+            names = set(archive.files)
+            if "header" not in names:
+                raise TableError(f"{path}: the table has no header")
+            header = json.loads(str(archive["header"]))
+            arrays = {}
+            for quantity, shape in tables.shapes().items():
+                if quantity not in names:
+                    raise TableError(f"{path}: the table lacks {quantity}")
+                arrays[quantity] = archive[quantity].astype(float)
+    except TableError:
+        raise
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+        raise TableError(f"{path}: not a readable table ({type(error).__name__}: {error})") from None
+    if not isinstance(header, dict) or header.get("grid") != tables.grid():
+        raise TableError(f"{path}: the header names another grid than this klover-sizer's; rebuild the table")
+    for key in ("name", "process", "temperature", "finger_width"):
+        if key not in header:
+            raise TableError(f"{path}: the header has no {key}")
+    for quantity, shape in tables.shapes().items():
+        if arrays[quantity].shape != shape:
+            raise TableError(f"{path}: {quantity} has shape {arrays[quantity].shape}, {shape} expected")
+        if not numpy.isfinite(arrays[quantity]).all():
+            raise TableError(f"{path}: {quantity} holds NaN or infinity")
+        if quantity in LOGARITHMIC and (arrays[quantity] <= 0).any():
+            raise TableError(f"{path}: {quantity} holds a value that is not positive")
+    return Table(path, header, arrays)
+
+
+def load(device, corner="tt", finger=3.0, folder=None, limits=None, process=None, temp=None):
+    """The table of a device at a named corner of the limits file, or at a process and temperature."""
+    if device not in tables.DEVICES:
+        raise TableError(f"no device {device!r} (the tables hold {', '.join(tables.DEVICES)})")
+    if process is None or temp is None:
+        found = [entry for entry in spice.corners(limits or LIMITS) if entry.name == corner]
+        if not found:
+            raise TableError(f"no corner {corner!r} in {limits or LIMITS}")
+        process, temp = found[0].process, found[0].temp
+    request = tables.Request(device, process, float(temp), float(finger))
+    return read(tables.path_for(request, folder or TABLES))
+
+
+# ----------------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------------
+
+def _locate(axis, values, name):
+    """Lower grid index and weight of each value along one axis, refusing values off the grid."""
+    values = numpy.asarray(values, dtype=float)
+    if numpy.isnan(values).any():
+        raise TableError(f"{name} holds NaN")
+    low, high = axis[0], axis[-1]
+    outside = (values < low - 1e-9) | (values > high + 1e-9)
+    if outside.any():
+        bad = values[outside].flat[0]
+        raise TableError(f"{name} = {bad:g} is outside the grid ({low:g} to {high:g})")
+    if len(axis) == 1:
+        return numpy.zeros(values.shape, dtype=int), numpy.zeros(values.shape)
+    index = numpy.clip(numpy.searchsorted(axis, values, side="right") - 1, 0, len(axis) - 2)
+    weight = numpy.clip((values - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0)
+    return index, weight
+
+
+def _multilinear(array, located):
+    """Interpolate an n-dimensional array at points given as (index, weight) per axis."""
+    shape = numpy.broadcast_shapes(*(index.shape for index, _ in located))
+    result = numpy.zeros(shape)
+    dimensions = len(located)
+    for corner in range(2 ** dimensions):
+        weight = numpy.ones(shape)
+        indices = []
+        for axis, (index, share) in enumerate(located):
+            upper = (corner >> axis) & 1
+            size = array.shape[axis]
+            indices.append(numpy.minimum(index + upper, size - 1))
+            weight = weight * (share if upper else 1.0 - share)
+        result = result + weight * array[tuple(indices)]
+    return result
+
+
+def _base(table, quantity, l, vgs, vds, vsb, freq):
+    array = table.arrays[quantity]
+    if quantity in tables.NOISE:
+        if freq is None:
+            raise TableError(f"{quantity.upper()} needs freq")
+        located = [_locate(table.axes["l"], l, "l"), _locate(table.axes["noise_vgs"], vgs, "vgs"),
+                   _locate(table.axes["noise_vds"], vds, "vds (noise grid)"),
+                   _locate(numpy.log10(table.axes["frequency"]), numpy.log10(numpy.asarray(freq, dtype=float)),
+                           "log10(freq)")]
+        _locate(table.axes["noise_vsb"], vsb, "vsb (noise grid)")
+    else:
+        located = [_locate(table.axes["l"], l, "l"), _locate(table.axes["vgs"], vgs, "vgs"),
+                   _locate(table.axes["vds"], vds, "vds"), _locate(table.axes["vsb"], vsb, "vsb")]
+    if quantity in LOGARITHMIC:
+        return numpy.exp(_multilinear(numpy.log(array), located))
+    return _multilinear(array, located)
+
+
+def _evaluate(table, quantity, l, vgs, vds, vsb, freq):
+    name = quantity.lower()
+    known = tables.QUANTITIES + tables.NOISE
+    if name in known:
+        return _base(table, name, l, vgs, vds, vsb, freq)
+    if name == "ft":
+        return _base(table, "gm", l, vgs, vds, vsb, freq) / (2 * math.pi * _base(table, "cgg", l, vgs, vds, vsb, freq))
+    top, _, bottom = name.partition("_")
+    if top in known and bottom == "w":
+        return _base(table, top, l, vgs, vds, vsb, freq)
+    if top in known and bottom in known:
+        return _base(table, top, l, vgs, vds, vsb, freq) / _base(table, bottom, l, vgs, vds, vsb, freq)
+    raise TableError(f"unknown quantity {quantity!r} (a stored one, FT, A_W or a ratio A_B of stored ones)")
+
+
+def lookup(table, quantity, l, vgs=None, vds=None, vsb=0.0, gm_id=None, freq=None):
+    """A quantity or ratio at a bias point, or at a gm/ID where gm_id is given in place of vgs.
+
+    Width-scaled quantities are per um of width. Arrays broadcast against each other.
+    """
+    if vds is None:
+        raise TableError("lookup needs vds")
+    if (vgs is None) == (gm_id is None):
+        raise TableError("give either vgs or gm_id")
+    if gm_id is not None:
+        vgs = lookup_vgs(table, gm_id=gm_id, l=l, vds=vds, vsb=vsb)
+    result = _evaluate(table, quantity, l, vgs, vds, vsb, freq)
+    return float(result) if numpy.ndim(result) == 0 else result
+
+
+# ----------------------------------------------------------------------------
+# Inverse lookups
+# ----------------------------------------------------------------------------
+
+def _along_vgs(table, quantity, l, vds, vsb):
+    """A quantity over the whole VGS axis at each (l, vds, vsb) point, as an (N, VGS) array."""
+    l, vds, vsb = (numpy.atleast_1d(numpy.asarray(value, dtype=float)) for value in numpy.broadcast_arrays(l, vds, vsb))
+    gates = table.axes["vgs"]
+    located = [_locate(table.axes["l"], l, "l"), _locate(table.axes["vds"], vds, "vds"),
+               _locate(table.axes["vsb"], vsb, "vsb")]
+    array = numpy.moveaxis(table.arrays[quantity], 1, -1)
+    if quantity in LOGARITHMIC:
+        array = numpy.log(array)
+    located = [(index[:, None], share[:, None]) for index, share in located]
+    rows = numpy.zeros((len(l), len(gates)))
+    for corner in range(8):
+        weight = numpy.ones((len(l), 1))
+        indices = []
+        for axis, (index, share) in enumerate(located):
+            upper = (corner >> axis) & 1
+            indices.append(numpy.minimum(index + upper, array.shape[axis] - 1))
+            weight = weight * (share if upper else 1.0 - share)
+        rows = rows + weight * array[indices[0][:, 0], indices[1][:, 0], indices[2][:, 0], :]
+    return numpy.exp(rows) if quantity in LOGARITHMIC else rows
+
+
+def choose_root(candidates):
+    """The root that a sizing means where one gm/ID is met twice: the one of highest VGS.
+
+    Below the peak of gm/ID the drain current is mostly leakage, so the lower root is no bias.
+    NaN marks a segment without a root.
+    """
+    candidates = numpy.asarray(candidates, dtype=float)
+    if numpy.isnan(candidates).all(axis=-1).any():
+        raise TableError("no VGS gives that value")
+    return numpy.nanmax(candidates, axis=-1)
+
+
+def _roots(curve, target, gates):
+    """VGS of every crossing of curve with target in each row, NaN where a segment has none."""
+    left, right = curve[:, :-1], curve[:, 1:]
+    target = target[:, None]
+    crosses = (left - target) * (right - target) <= 0
+    span = numpy.where(right == left, 1.0, right - left)
+    share = numpy.clip((target - left) / span, 0.0, 1.0)
+    roots = gates[:-1] + share * (gates[1:] - gates[:-1])
+    return numpy.where(crosses, roots, numpy.nan)
+
+
+def lookup_vgs(table, gm_id, l, vds, vsb=0.0):
+    """The VGS at which the device has the given gm/ID, on the branch of falling gm/ID."""
+    shape = numpy.broadcast_shapes(*(numpy.shape(value) for value in (gm_id, l, vds, vsb)))
+    gm_id, l, vds, vsb = (numpy.broadcast_to(numpy.asarray(value, dtype=float), shape).ravel()
+                          for value in (gm_id, l, vds, vsb))
+    result = numpy.empty(gm_id.shape)
+    for start in range(0, len(gm_id), 20000):
+        part = slice(start, start + 20000)
+        curve = _along_vgs(table, "gm", l[part], vds[part], vsb[part]) / \
+            _along_vgs(table, "id", l[part], vds[part], vsb[part])
+        wanted = gm_id[part]
+        peak = curve.max(axis=1)
+        low = curve[:, -1]
+        high_bad = wanted > peak
+        if high_bad.any():
+            index = int(numpy.argmax(high_bad))
+            raise TableError(f"gm/ID {wanted[index]:g} is above the largest, {peak[index]:.3g} S/A, "
+                             f"at l = {l[part][index]:g}, vds = {vds[part][index]:g}, vsb = {vsb[part][index]:g}")
+        low_bad = wanted < low
+        if low_bad.any():
+            index = int(numpy.argmax(low_bad))
+            raise TableError(f"gm/ID {wanted[index]:g} is below the smallest, {low[index]:.3g} S/A at vgs = 1.8, "
+                             f"at l = {l[part][index]:g}")
+        result[part] = choose_root(_roots(curve, wanted, table.axes["vgs"]))
+    result = result.reshape(shape)
+    return float(result) if result.ndim == 0 else result
+
+
+def vgs_for_density(table, id_w, l, vds, vsb=0.0):
+    """The VGS at which the device carries id_w per um of width."""
+    l, vds, vsb, id_w = (numpy.atleast_1d(numpy.asarray(value, dtype=float)) for value in
+                         numpy.broadcast_arrays(l, vds, vsb, id_w))
+    curve = numpy.log(_along_vgs(table, "id", l, vds, vsb))
+    target = numpy.log(id_w)
+    if (target > curve.max(axis=1)).any() or (target < curve.min(axis=1)).any():
+        raise TableError(f"a current density of {float(id_w.flat[0]):g} A/um lies outside the table's VGS range")
+    result = choose_root(_roots(curve, target, table.axes["vgs"]))
+    return float(result[0]) if result.size == 1 else result
+
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+def size(table, gm_id, l, id, vds, vsb=0.0):
+    """Fingers of the table's width for a current at a gm/ID, and every quantity of the sized device.
+
+    The width is rounded to whole fingers, and VGS is then solved again for the
+    current density of the rounded width, so the device carries exactly id.
+    Noise is read at the sized current density and VSB = 0, and at the nearest
+    VDS of the noise grid, because the noise sub-grid holds VSB = 0 and VDS of
+    0.2 to 0.9 V only.
+    """
+    for name, value in (("gm_id", gm_id), ("l", l), ("id", id), ("vds", vds)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise TableError(f"size needs a positive {name}, not {value!r}")
+    first = lookup_vgs(table, gm_id=gm_id, l=l, vds=vds, vsb=vsb)
+    density = lookup(table, "ID", l=l, vgs=first, vds=vds, vsb=vsb)
+    fingers = max(1, round(id / density / table.finger))
+    width = fingers * table.finger
+    vgs = vgs_for_density(table, id / width, l, vds, vsb)
+
+    sized = {"device": table.device, "process": table.process, "temp": table.temp,
+             "w": width, "l": l, "fingers": fingers, "finger_width": table.finger,
+             "id": id, "vds": vds, "vsb": vsb, "vgs": vgs, "gm_id_asked": gm_id}
+    for quantity in tables.QUANTITIES:
+        value = lookup(table, quantity, l=l, vgs=vgs, vds=vds, vsb=vsb)
+        sized[quantity] = value if quantity in ("vth", "vdsat") else value * width
+    sized["id"] = id
+    sized["gm_id"] = sized["gm"] / id
+    sized["gm_gds"] = sized["gm"] / sized["gds"]
+    sized["ft"] = sized["gm"] / (2 * math.pi * sized["cgg"])
+
+    noise_vds = min(max(vds, table.axes["noise_vds"][0]), table.axes["noise_vds"][-1])
+    noise_vgs = vgs if vsb == 0 else vgs_for_density(table, id / width, l, vds, 0.0)
+    frequencies = table.axes["frequency"]
+    sized["noise_vds"] = noise_vds
+    sized["noise_vgs"] = noise_vgs
+    sized["frequency"] = frequencies.tolist()
+    sized["sth"] = (lookup(table, "STH", l=l, vgs=noise_vgs, vds=noise_vds, freq=frequencies) * width).tolist()
+    sized["sfl"] = (lookup(table, "SFL", l=l, vgs=noise_vgs, vds=noise_vds, freq=frequencies) * width).tolist()
+    return sized
