@@ -44,6 +44,16 @@ def _size(args):
         print(f"  {frequency:8.0e} {math.sqrt(thermal):12.4g} {math.sqrt(flicker):12.4g}")
 
 
+def _plot(args):
+    # matplotlib loads only for this command, so the other commands start quickly
+    from . import plot
+
+    _, paths = plot.draw(args.device, corner=args.corner, finger=args.finger, vds=args.vds, vsb=args.vsb,
+                         tables=args.tables, out=args.out, limits=args.limits)
+    for path in paths:
+        print(path)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="klover-sizer", description="gm/ID sizing for the SKY130 1.8 V devices")
     top.add_argument("--limits", default=str(lookup.LIMITS), help="limits file with the corners")
@@ -80,6 +90,16 @@ def parser():
         else:
             command.add_argument("--id", type=float, required=True)
         command.set_defaults(run=run)
+
+    charts = commands.add_parser("plot", help="gm/ID charts of one device table")
+    charts.add_argument("device", choices=sorted(tables.DEVICES))
+    charts.add_argument("--corner", default="tt")
+    charts.add_argument("--finger", type=float, default=3.0, choices=tables.FINGERS)
+    charts.add_argument("--tables", default=str(lookup.TABLES))
+    charts.add_argument("--vds", type=float, default=0.9, help="|VDS| of the charts (default 0.9 V)")
+    charts.add_argument("--vsb", type=float, default=0.0)
+    charts.add_argument("--out", default=str(lookup.ROOT / "build/plots"))
+    charts.set_defaults(run=_plot)
     return top
 
 

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/tables"
 LIMITS = ROOT / "signoff/frontend.limits.toml"
 
-# quantities interpolated in log scale; every other one is interpolated linearly
-LOGARITHMIC = ("id", "sth", "sfl")
+# quantities interpolated in log scale, and on a log L axis; every other one is interpolated linearly
+LOGARITHMIC = ("id", "gm", "gmb", "gds", "sth", "sfl")
 
 
 # ----------------------------------------------------------------------------
@@ -37,6 +37,13 @@ class Table:
         self.finger = header["finger_width"]
         axes = header["grid"]
         self.axes = {name: numpy.array(values, dtype=float) for name, values in axes.items()}
+
+        # noise over gm (white) and gm squared (flicker) varies slowly with VGS, so the coarse
+        # noise grid is interpolated as these ratios and scaled by gm from the fine grid
+        gates = [int(numpy.argmin(numpy.abs(self.axes["vgs"] - value))) for value in self.axes["noise_vgs"]]
+        drains = [int(numpy.argmin(numpy.abs(self.axes["vds"] - value))) for value in self.axes["noise_vds"]]
+        gm = arrays["gm"][:, gates][:, :, drains, 0][..., None]
+        self.noise_ratio = {"sth": numpy.log(arrays["sth"] / gm), "sfl": numpy.log(arrays["sfl"] / gm ** 2)}
 
     def __repr__(self):
         return f"Table({self.device}, {self.process}, {self.temp:g} C, {self.finger:g} um fingers)"
@@ -111,6 +118,15 @@ def _locate(axis, values, name):
     return index, weight
 
 
+def _locate_length(axis, values, logarithmic):
+    """As _locate on the L axis, taken in log scale for the currents, whose 1/L it follows better."""
+    located = _locate(axis, values, "l")
+    if not logarithmic:
+        return located
+    values = numpy.clip(numpy.asarray(values, dtype=float), axis[0], axis[-1])
+    return _locate(numpy.log(axis), numpy.log(values), "l")
+
+
 def _multilinear(array, located):
     """Interpolate an n-dimensional array at points given as (index, weight) per axis."""
     shape = numpy.broadcast_shapes(*(index.shape for index, _ in located))
@@ -133,13 +149,17 @@ def _base(table, quantity, l, vgs, vds, vsb, freq):
     if quantity in tables.NOISE:
         if freq is None:
             raise TableError(f"{quantity.upper()} needs freq")
-        located = [_locate(table.axes["l"], l, "l"), _locate(table.axes["noise_vgs"], vgs, "vgs"),
+        _locate(table.axes["frequency"], freq, "freq")
+        _locate(table.axes["noise_vsb"], vsb, "vsb (noise grid)")
+        located = [_locate_length(table.axes["l"], l, True), _locate(table.axes["noise_vgs"], vgs, "vgs (noise grid)"),
                    _locate(table.axes["noise_vds"], vds, "vds (noise grid)"),
                    _locate(numpy.log10(table.axes["frequency"]), numpy.log10(numpy.asarray(freq, dtype=float)),
                            "log10(freq)")]
-        _locate(table.axes["noise_vsb"], vsb, "vsb (noise grid)")
+        power = 1 if quantity == "sth" else 2
+        gm = _base(table, "gm", l, vgs, vds, 0.0, None)
+        return numpy.exp(_multilinear(table.noise_ratio[quantity], located)) * gm ** power
     else:
-        located = [_locate(table.axes["l"], l, "l"), _locate(table.axes["vgs"], vgs, "vgs"),
+        located = [_locate_length(table.axes["l"], l, quantity in LOGARITHMIC), _locate(table.axes["vgs"], vgs, "vgs"),
                    _locate(table.axes["vds"], vds, "vds"), _locate(table.axes["vsb"], vsb, "vsb")]
     if quantity in LOGARITHMIC:
         return numpy.exp(_multilinear(numpy.log(array), located))
@@ -184,7 +204,7 @@ def _along_vgs(table, quantity, l, vds, vsb):
     """A quantity over the whole VGS axis at each (l, vds, vsb) point, as an (N, VGS) array."""
     l, vds, vsb = (numpy.atleast_1d(numpy.asarray(value, dtype=float)) for value in numpy.broadcast_arrays(l, vds, vsb))
     gates = table.axes["vgs"]
-    located = [_locate(table.axes["l"], l, "l"), _locate(table.axes["vds"], vds, "vds"),
+    located = [_locate_length(table.axes["l"], l, quantity in LOGARITHMIC), _locate(table.axes["vds"], vds, "vds"),
                _locate(table.axes["vsb"], vsb, "vsb")]
     array = numpy.moveaxis(table.arrays[quantity], 1, -1)
     if quantity in LOGARITHMIC:
@@ -236,6 +256,8 @@ def lookup_vgs(table, gm_id, l, vds, vsb=0.0):
         curve = _along_vgs(table, "gm", l[part], vds[part], vsb[part]) / \
             _along_vgs(table, "id", l[part], vds[part], vsb[part])
         wanted = gm_id[part]
+        if (wanted <= 0).any() or numpy.isnan(wanted).any():
+            raise TableError(f"gm/ID must be positive, not {wanted[(wanted <= 0) | numpy.isnan(wanted)][0]:g}")
         peak = curve.max(axis=1)
         low = curve[:, -1]
         high_bad = wanted > peak
@@ -248,7 +270,8 @@ def lookup_vgs(table, gm_id, l, vds, vsb=0.0):
             index = int(numpy.argmax(low_bad))
             raise TableError(f"gm/ID {wanted[index]:g} is below the smallest, {low[index]:.3g} S/A at vgs = 1.8, "
                              f"at l = {l[part][index]:g}")
-        result[part] = choose_root(_roots(curve, wanted, table.axes["vgs"]))
+        # gm and id are both interpolated in log, so log(gm/ID) is linear between the VGS nodes
+        result[part] = choose_root(_roots(numpy.log(curve), numpy.log(wanted), table.axes["vgs"]))
     result = result.reshape(shape)
     return float(result) if result.ndim == 0 else result
 
@@ -274,9 +297,9 @@ def size(table, gm_id, l, id, vds, vsb=0.0):
 
     The width is rounded to whole fingers, and VGS is then solved again for the
     current density of the rounded width, so the device carries exactly id.
-    Noise is read at the sized current density and VSB = 0, and at the nearest
-    VDS of the noise grid, because the noise sub-grid holds VSB = 0 and VDS of
-    0.2 to 0.9 V only.
+    Noise is read at the sized current density and VSB = 0, with VDS held to
+    0.2 to 0.9 V, because the noise sub-grid holds VSB = 0 and VDS of 0.2 to
+    0.9 V only.
     """
     for name, value in (("gm_id", gm_id), ("l", l), ("id", id), ("vds", vds)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):

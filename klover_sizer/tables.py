@@ -82,6 +82,7 @@ class Request:
     process: str
     temp:    float
     finger:  float
+    corners: tuple = ()
 
     @property
     def name(self):
@@ -140,7 +141,8 @@ def requests(limits_file, devices=None, corner=None, process=None, temp=None, fi
             raise TableError(f"no device {name!r} (the tables hold {', '.join(DEVICES)})")
     if not unique:
         raise TableError("no corner left after the filters")
-    return [Request(name, process_name, float(temperature), float(finger))
+    served = {pair: tuple(entry.name for entry in corners if (entry.process, entry.temp) == pair) for pair in unique}
+    return [Request(name, process_name, float(temperature), float(finger), served[(process_name, temperature)])
             for name in names for process_name, temperature in unique for finger in fingers]
 
 
@@ -191,19 +193,34 @@ def devices(request):
             enumerate((li, vi) for li in range(len(LENGTHS)) for vi in range(len(VSB)))]
 
 
-def deck(request):
+def _circuit(request, title, noise_only):
     sign = 1 if request.device.startswith("n") else -1
-    probe = f"m{DEVICES[request.device]}"
-    lines = [f"* table {request.name}", spice.header(request.corner),
-             "vg g 0 dc 0", f"vd d 0 dc {sign * VDS[0]}"]
+    lines = [title, spice.header(request.corner), "vg g 0 dc 0", f"vd d 0 dc {sign * VDS[0]}"]
     for vi, vsb in enumerate(VSB):
         lines.append(f"vb{vi} b{vi} 0 dc {-sign * vsb}")
     for index, li, vi in devices(request):
-        lines.append(_instance(request, index, LENGTHS[li], f"b{vi}"))
+        if not noise_only or VSB[vi] == 0.0:
+            lines.append(_instance(request, index, LENGTHS[li], f"b{vi}"))
 
     # the drain current reaches the noise output through a 1 Ohm transresistance
     lines += ["hout out 0 vd 1", "vin in 0 dc 0 ac 1", "rin in 0 1"]
+    return lines
 
+
+def noise_circuit(request):
+    """The devices at VSB = 0 alone, which the table deck loads for its noise runs."""
+    return "\n".join(_circuit(request, f"* noise of table {request.name}", True) + [".end", ""])
+
+
+def deck(request):
+    """The table deck: the DC sweep of every device, then the noise runs on noise.cir beside it.
+
+    ngspice keeps about 20 MB of every noise run of a 60-device circuit, so the noise
+    runs load a second circuit that holds only the 12 devices at VSB = 0.
+    """
+    sign = 1 if request.device.startswith("n") else -1
+    probe = f"m{DEVICES[request.device]}"
+    lines = _circuit(request, f"* table {request.name}", False)
     saves = ["v(g)", "v(d)"] + [f"@m.xm{index}.{probe}[{quantity}]" for index, _, _ in devices(request)
                                 for quantity in READ]
     lines += [".control", "set filetype=binary", "save " + " ".join(saves)]
@@ -213,6 +230,7 @@ def deck(request):
 
     # a save list would hold back the noise generators, so it goes before the noise runs
     lines.append("delete all")
+    lines.append("source noise.cir")
     run = 0
     for vds in NOISE_VDS:
         for vgs in NOISE_VGS:
@@ -309,6 +327,7 @@ def _noise(request, folder):
 def header_for(request, version=None, digest=None):
     return {
         "device": DEVICES[request.device], "name": request.device, "process": request.process,
+        "corners": list(request.corners) or ["crossing"],
         "temperature": request.temp, "finger_width": request.finger, "table_fingers": TABLE_FINGERS,
         "grid": grid(), "units": UNITS, "capacitances": CAPACITANCES, "conventions": CONVENTIONS,
         "ngspice": version if version is not None else ngspice_version(),
@@ -321,6 +340,8 @@ def build(request, folder, out, timeout=600):
     """Simulate one table in its own run folder and store it at out."""
     folder = Path(folder)
     header = header_for(request)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "noise.cir").write_text(noise_circuit(request))
     spice.run(deck(request), folder, name="table", timeout=timeout)
     arrays = {**_sweep(request, folder), **_noise(request, folder)}
     save(out, header, arrays)

@@ -8,10 +8,23 @@ These two commands are the whole set-up on a machine that has the tools and the 
 
 | command | what it does |
 |---|---|
-| `make` | sets up the Python environment in .venv/ on its first run, sizes the preamplifier (build/sizing/), netlists its schematic (build/netlist/) and draws its layout (build/gds/) |
+| `make` | sets up the Python environment in .venv/ on its first run, builds the device tables (build/tables/), sizes the preamplifier (build/sizing/), netlists its schematic (build/netlist/) and draws its layout (build/gds/) |
 | `make test` | does the same where needed, extracts the preamplifier (build/extracted/), runs the unit tests, then `signoff run signoff/frontend.toml`, and prints signoff/pending |
 
 The tools are ngspice, xschem, magic, netgen, klayout and `signoff` on the PATH, the SKY130 kit in `$PDK_ROOT/sky130A`, and Python 3.11 as `python3` with its venv module. Every Python step runs on .venv/bin/python, which holds klover-sizer and its test extras. A change to pyproject.toml refreshes the environment on the next `make`. `make PYTHON=...` uses another interpreter instead and leaves .venv/ alone, which is how `.ci/run` passes in the fresh environment that it makes outside the tree.
+
+## Sizing tool
+
+The device tables hold gm/ID data of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` at every process and temperature of the limits file and at the crossings of the corner study, for 1 µm and 3 µm fingers. doc/tables.rst describes them. The command line reads them as follows.
+
+```
+klover-sizer tables [--device D] [--corner NAME | --process P --temp T] [--jobs N]
+klover-sizer lookup nfet_01v8 GM_ID --corner tt --l 0.42 --vgs 0.63 --vds 0.55 --vsb 0.3
+klover-sizer size nfet_01v8 --corner tt --gm-id 15 --l 0.3 --id 40e-6 --vds 0.3 --vsb 0
+klover-sizer plot nfet_01v8 --corner tt
+```
+
+In Python the same calls are `lookup.load`, `lookup.lookup`, `lookup.lookup_vgs` and `lookup.size` of the klover_sizer package.
 
 ## Sign-off
 
@@ -23,10 +36,10 @@ The limits files under signoff/ are copies of the project's locked specification
 
 | folder | contents |
 |---|---|
-| klover_sizer/ | operating-point runs, headroom budget, netlist filling, bench runs |
+| klover_sizer/ | device tables, lookup and sizing, command line, operating-point runs, headroom budget, netlist filling, bench runs |
 | klover_sizer/layout/ | device primitives drawn with klayout.db: MOSFET, taps and guard rings, deep n-well pocket, xhigh_po resistor, MIM capacitor, via stack |
 | designs/frontend/ | sizing script, xschem schematic and symbol, layout generator |
 | benches/frontend/ | signoff benches |
 | signoff/ | configuration, limits files and pending list |
 | tests/ | unit tests, own inputs in tests/cases/, fault patches in tests/faults/ |
-| doc/ | design review table |
+| doc/ | design review table, description of the device tables |
