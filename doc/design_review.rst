@@ -39,13 +39,13 @@ The findings below are those of the Design review of the plan (sections 1 to 11)
    * - 5
      - ngspice reports some BSIM capacitances with a negative sign and without overlap and junction parts, and a NaN can pass a check written as abs(p - s) > tol.
      - medium
-     - The first-cut sizing reads the gate and drain capacitances from a small-signal run of each device at its operating point, with the junction areas of the kit's symbols, instead of the operating-point values. The sizing record and every figure are refused when they hold NaN or infinity. The tables store positive physical values (step 2).
-     - tests/test_netlist.py (NaN in the record) and tests/test_spice.py (NaN and infinite printed figures). The table test against an AC run comes with the tables (step 2).
+     - The first-cut sizing reads the gate and drain capacitances from a small-signal run of each device at its operating point, with the junction areas of the kit's symbols, instead of the operating-point values. The sizing record and every figure are refused when they hold NaN or infinity. The tables store each capacitance as its physical derivative with the overlap and junction parts added to the BSIM4 values (doc/tables.rst, section 5), and refuse a table holding NaN or infinity.
+     - tests/test_netlist.py (NaN in the record), tests/test_spice.py (NaN and infinite printed figures), and tests/test_lookup.py (every stored capacitance against an AC run, and tables holding NaN refused). cdb at 0.36 mA misses the AC run by 6.4 % and is listed on signoff/pending.
    * - 6
      - Noise tables mispredict the input device, because the flicker exponent of nfet_01v8 is 0.84 and the thermal noise depends on VDS.
      - medium
      - Flicker is stored at every decade from 1 kHz to 1 GHz and the noise sub-grid has VDS of 0.2, 0.5 and 0.9 V.
-     - The noise test against a direct .noise at 10 MHz and 100 MHz (step 2).
+     - tests/test_lookup.py compares the white and flicker parts of one device with a direct .noise at 10 MHz and 100 MHz, on a VGS node of the noise grid and between two, within 2 %.
    * - 7
      - Halving the input width raises ENC by only 15 to 19 %, which stays under the 400 e- of enc_250, so that row cannot catch the fault.
      - medium

@@ -143,14 +143,18 @@ def test_off_grid_points_lie_between_nodes():
             assert numpy.abs(nodes - wanted).min() > 1e-3, f"{name}: {axis} sits on a grid node"
 
 
+def table_and_simulation(simulate, case, point, quantity):
+    """A quantity of the table device from the table and from a direct run of the case deck."""
+    table = load(point.device, point.finger)
+    printed = simulate(case, point)
+    looked = lookup.lookup(table, quantity.upper(), l=point.l, vgs=point.vgs, vds=point.vds, vsb=point.vsb)
+    return looked * tables.TABLE_FINGERS * point.finger, printed[quantity]
+
+
 @pytest.mark.parametrize(("name", "quantity"), cases(OFF_GRID, ("id", "gm", "gds", "cgg"), OFF_GRID_MISSES))
 def test_off_grid_lookup_agrees_with_operating_point(simulate, name, quantity):
-    point = OFF_GRID[name]
-    table = load(point.device, point.finger)
-    printed = simulate("lookup_op.sp", point)
-    looked = lookup.lookup(table, quantity.upper(), l=point.l, vgs=point.vgs, vds=point.vds, vsb=point.vsb)
-    width = tables.TABLE_FINGERS * point.finger
-    assert looked * width == pytest.approx(abs(printed[quantity]), rel=TOLERANCE, abs=0)
+    looked, printed = table_and_simulation(simulate, "lookup_op.sp", OFF_GRID[name], quantity)
+    assert looked == pytest.approx(abs(printed), rel=TOLERANCE, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -173,12 +177,8 @@ CAPACITANCE_MISSES = {
 @pytest.mark.parametrize(("name", "quantity"),
                          cases(CAPACITANCE_POINTS, tuple(tables.CAPACITANCES), CAPACITANCE_MISSES))
 def test_stored_capacitance_agrees_with_ac_run(simulate, name, quantity):
-    point = CAPACITANCE_POINTS[name]
-    table = load(point.device, point.finger)
-    printed = simulate("lookup_caps.sp", point)
-    looked = lookup.lookup(table, quantity.upper(), l=point.l, vgs=point.vgs, vds=point.vds, vsb=point.vsb)
-    width = tables.TABLE_FINGERS * point.finger
-    assert looked * width == pytest.approx(printed[quantity], rel=TOLERANCE, abs=0)
+    looked, printed = table_and_simulation(simulate, "lookup_caps.sp", CAPACITANCE_POINTS[name], quantity)
+    assert looked == pytest.approx(printed, rel=TOLERANCE, abs=0)
 
 
 # ----------------------------------------------------------------------------
