@@ -114,8 +114,8 @@ The cases below were found by reading the plan and the specification. Each was c
    * - S2
      - Taking the DC feedback from the cascode node as the headroom fallback puts OUT one follower VGS below the input VGS, near 0 V at ss_cold, so the sink has no voltage and OUT cannot swing down by 0.29 V at 4 fC.
      - high
-     - The fallback is an nfet_01v8_lvt follower with Rf still from OUT. klover_sizer/headroom.py holds OUT at least VDS,sat(sink) + 0.35 V above GNDA at every corner and supply and fails with its own message naming the corner. The sizing record has OUT at 0.633 to 0.730 V with the sink's VDS,sat at 0.119 to 0.178 V, so the rule has 105.9 mV to spare at ss_hot and ss_hot_lowrc (from make size).
-     - tests/test_headroom.py (OUT 1 mV under its rule, and the worst pick between OUT and the load headroom in both orders).
+     - The fallback is an nfet_01v8_lvt follower with Rf still from OUT. klover_sizer/headroom.py holds OUT at least VDS,sat(sink) + 0.35 V above GNDA at every corner and supply and fails with its own message naming the corner. The sizing record has OUT at 0.633 to 0.730 V with the sink's VDS,sat at 0.119 to 0.178 V, so the rule has 105.9 mV to spare at ss_hot and ss_hot_lowrc (from make size). An operating point of the schematic at ss_cold and 1.62 V with Rf moved to the cascode node puts OUT at 55 mV, against 714 mV as built (tests/cases/fallback_out_level.sp).
+     - tests/test_headroom.py (OUT 1 mV under its rule, and the worst pick between OUT and the load headroom in both orders) and tests/test_sizing.py (the fallback's OUT under the rule at ss_cold).
    * - S3
      - A sensor bench that trims at its own supply hides the supply error, which is about 3 °C at 27 °C for 1 % of mirror current between 1.62 V and 1.8 V.
      - high

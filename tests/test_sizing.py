@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs/frontend"))
 
 import sizing  # noqa: E402
-from klover_sizer import bench, spice  # noqa: E402
+from klover_sizer import bench, headroom, spice  # noqa: E402
 
 RECORD = ROOT / "build/sizing/frontend.json"
 PARAMS = ROOT / "build/sizing/frontend_params.spice"
@@ -116,3 +117,22 @@ def test_cf_side_gives_14_ff_by_hand():
     # cap_mim_m3_1 is 2 fF/um2 over the plate grown by 0.075 um on each edge
     cf = json.loads(RECORD.read_text())["passives"]["cf"]
     assert 2e-15 * (cf["w"] + 0.15) * (cf["l"] + 0.15) == pytest.approx(sizing.CF, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# The rejected headroom fallback
+# ----------------------------------------------------------------------------
+
+def test_rf_from_the_cascode_node_would_leave_out_under_its_rule(tmp_path):
+    # With Rf from Y, Y sits at the input VGS and OUT one follower VGS lower (design review S2)
+    text = NETLIST.read_text()
+    copy, cells = re.subn(r"^\.subckt preamp\b", ".subckt preamp_rf_from_y", text, flags=re.M)
+    copy, ends = re.subn(r"^(XR1 \S+) OUT ", r"\1 Y ", copy, flags=re.M)
+    assert cells == 1 and ends == 1, "the netlist no longer has one Rf segment ending on OUT"
+    (tmp_path / "fallback.spice").write_text(copy)
+    cold = next(corner for corner in spice.corners(ROOT / "signoff/frontend.limits.toml") if corner.name == "ss_cold")
+    printed = bench.simulate(ROOT / "tests/cases/fallback_out_level.sp", cold, 1.62, tmp_path / "run",
+                             includes=[PARAMS], netlists=[NETLIST, tmp_path / "fallback.spice"])
+    assert printed["out_built"] - printed["sink_vdsat_built"] >= headroom.OUT_SWING
+    assert printed["out_fallback"] - printed["sink_vdsat_fallback"] < headroom.OUT_SWING
+    assert printed["out_fallback"] < 0.1
