@@ -285,7 +285,7 @@ B4 writes a deck that holds only the tt model cards and one device with an opera
    $ for run in 1 2 3 4 5; do OMP_NUM_THREADS=1 taskset -c 3 /usr/bin/time -f "%e" ngspice -b models.sp > /dev/null; done
    $ OMP_NUM_THREADS=1 taskset -c 3 /usr/bin/time -f "table.sp %e s" ngspice -b table.sp > table.log
 
-B5 times the lookups on one core.
+B5 times the lookups on one core, in three runs of the script below.
 
 .. code-block:: console
 
@@ -325,12 +325,12 @@ One table, size on disk                   6.97 MB                      B1
 32 tables, wall time                      68.70 s                      B3       2 pinned, 2 jobs (199 % CPU)
 Model cards and one device, ngspice       0.15 s (5 runs)              B4       1 pinned
 Full table deck, ngspice                  4.03 s                       B4       1 pinned
-Table load                                0.07 s                       B5       1 pinned
-lookup, 10^6 points                       0.38 s                       B5       1 pinned
-lookup_vgs, 10^5 points                   1.53 s                       B5       1 pinned
+Table load                                0.09 to 0.11 s (3 runs)      B5       1 pinned
+lookup, 10^6 points                       0.40 to 0.53 s (3 runs)      B5       1 pinned
+lookup_vgs, 10^5 points                   1.57 to 2.12 s (3 runs)      B5       1 pinned
 ========================================  ===========================  =======  ==========================
 
-The model cards are read twice in a table run, once for each circuit, which takes 0.30 s of the 4.72 s of one table, or 6 %. The rest goes to the DC sweep of the 60 instances and the 111 noise analyses. The eight-job build runs 3.3 times faster than the pinned two-job build. A lookup handles about 2.6 million points per second and an inverse lookup about 65,000.
+The model cards are read twice in a table run, once for each circuit, which takes 0.30 s of the 4.72 s of one table, or 6 %. The rest goes to the DC sweep of the 60 instances and the 111 noise analyses. The eight-job build runs 3.3 times faster than the pinned two-job build. A lookup handles about 2 million points per second and an inverse lookup about 50,000 to 60,000.
 
 11. Agreement with ngspice
 ==========================

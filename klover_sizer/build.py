@@ -41,7 +41,7 @@ def build_all(requests, folder, jobs=None, force=False, stream=None):
     for reading and no archive; the first failure is raised once the others end.
     """
     folder = Path(folder)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     if jobs < 1:
         raise tables.TableError(f"--jobs must be at least 1, not {jobs}")
     version = tables.ngspice_version()

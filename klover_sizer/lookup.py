@@ -44,6 +44,7 @@ class Table:
         drains = [int(numpy.argmin(numpy.abs(self.axes["vds"] - value))) for value in self.axes["noise_vds"]]
         gm = arrays["gm"][:, gates][:, :, drains, 0][..., None]
         self.noise_ratio = {"sth": numpy.log(arrays["sth"] / gm), "sfl": numpy.log(arrays["sfl"] / gm ** 2)}
+        self.logarithms = {quantity: numpy.log(arrays[quantity]) for quantity in LOGARITHMIC}
 
     def __repr__(self):
         return f"Table({self.device}, {self.process}, {self.temp:g} C, {self.finger:g} um fingers)"
@@ -158,11 +159,11 @@ def _base(table, quantity, l, vgs, vds, vsb, freq):
         power = 1 if quantity == "sth" else 2
         gm = _base(table, "gm", l, vgs, vds, 0.0, None)
         return numpy.exp(_multilinear(table.noise_ratio[quantity], located)) * gm ** power
-    else:
-        located = [_locate_length(table.axes["l"], l, quantity in LOGARITHMIC), _locate(table.axes["vgs"], vgs, "vgs"),
-                   _locate(table.axes["vds"], vds, "vds"), _locate(table.axes["vsb"], vsb, "vsb")]
+
+    located = [_locate_length(table.axes["l"], l, quantity in LOGARITHMIC), _locate(table.axes["vgs"], vgs, "vgs"),
+               _locate(table.axes["vds"], vds, "vds"), _locate(table.axes["vsb"], vsb, "vsb")]
     if quantity in LOGARITHMIC:
-        return numpy.exp(_multilinear(numpy.log(array), located))
+        return numpy.exp(_multilinear(table.logarithms[quantity], located))
     return _multilinear(array, located)
 
 
@@ -206,9 +207,7 @@ def _along_vgs(table, quantity, l, vds, vsb):
     gates = table.axes["vgs"]
     located = [_locate_length(table.axes["l"], l, quantity in LOGARITHMIC), _locate(table.axes["vds"], vds, "vds"),
                _locate(table.axes["vsb"], vsb, "vsb")]
-    array = numpy.moveaxis(table.arrays[quantity], 1, -1)
-    if quantity in LOGARITHMIC:
-        array = numpy.log(array)
+    array = numpy.moveaxis(table.logarithms[quantity] if quantity in LOGARITHMIC else table.arrays[quantity], 1, -1)
     located = [(index[:, None], share[:, None]) for index, share in located]
     rows = numpy.zeros((len(l), len(gates)))
     for corner in range(8):
