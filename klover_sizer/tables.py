@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from . import rawfile, spice
+from . import oppoint, rawfile, spice
 
 # ----------------------------------------------------------------------------
 # Grid
@@ -179,12 +179,9 @@ def ngspice_version():
 # ----------------------------------------------------------------------------
 
 def _instance(request, index, length, body):
-    finger = request.finger
-    width = TABLE_FINGERS * finger
-    # two fingers with a shared drain, areas as the kit's symbols give them
+    width = TABLE_FINGERS * request.finger
     return (f"xm{index} d g 0 {body} {DEVICES[request.device]} w={width:g} l={length:g} nf={TABLE_FINGERS} "
-            f"ad={finger * 0.29:.6g} as={2 * finger * 0.29:.6g} "
-            f"pd={2 * (finger + 0.29):.6g} ps={4 * (finger + 0.29):.6g}")
+            + oppoint.junctions(width, TABLE_FINGERS))
 
 
 def devices(request):
