@@ -150,7 +150,7 @@ generator          klover-sizer tables
 7.3 Rebuild rule
 ----------------
 
-``klover-sizer tables`` keeps a table whose header matches the request in device, process, temperature, finger_width, table_fingers, grid, model_hash and ngspice version, and rebuilds every other one. A change of the kit's model files, of the grid or of ngspice therefore rebuilds the affected tables on the next ``make tables``, and ``--force`` rebuilds all of them. A table is written to a partial file and renamed when complete, so an interrupted build never leaves a half table. A failed build leaves its ngspice run folder under runs/ in the output folder for reading, writes no archive and fails the command once the other builds have ended.
+``klover-sizer tables`` keeps a table whose header matches the request in device, process, temperature, finger_width, table_fingers, grid, model_hash and ngspice version, and rebuilds every other one. A change of the kit's model files, of the grid or of ngspice therefore rebuilds the affected tables on the next ``make tables``, and ``--force`` rebuilds all of them. A table whose archive cannot be decompressed or fails the checksum of a member is rebuilt as well, and the command prints its path with the words "was unreadable and is rebuilt". A table is written to a partial file and renamed when complete, so an interrupted build never leaves a half table. A failed build leaves its ngspice run folder under runs/ in the output folder for reading, writes no archive and fails the command once the other builds have ended.
 
 7.4 Refusals
 ------------
@@ -211,6 +211,10 @@ A lookup prints one value in SI units.
    1.17956e-29
    $ klover-sizer lookup nfet_01v8 GM_ID --l 0.5 --vgs 0.7 --vds 2.5
    klover-sizer: vds = 2.5 is outside the grid (0.1 to 1.8)
+   $ klover-sizer lookup nfet_01v8 GM_ID --process ff --temp 85 --l 0.5 --vgs 0.7 --vds 0.9
+   12.1659
+
+PMOS voltages are magnitudes, so a negative one is refused with that reminder. A table outside the corners of the limits file, such as the crossing tables of section 1, is named by ``--process`` and ``--temp``.
 
 A sizing prints the sized device with its noise.
 
@@ -218,13 +222,21 @@ A sizing prints the sized device with its noise.
 
    $ klover-sizer size nfet_01v8 --gm-id 15 --l 0.5 --id 100e-6 --vds 0.9
    nfet_01v8 at tt, 27 C, 3 um fingers
-     w                  36 um
-     l                 0.5 um
-     fingers            12
-     vgs            0.7143 V
-     id             0.0001 A
-     gm_id           15.15 S/A
+     w                     36 um
+     l                    0.5 um
+     fingers               12
+     vgs               0.7143 V
+     id                0.0001 A
+     gm_id              15.15 S/A
+     gm_id_asked           15 S/A
    ...
+
+Whole fingers move gm/ID off the asked value, most of all for a device of one or two fingers. Where the move is larger than ``--tolerance`` (10 % unless given), the sizing is refused with exit status 1, and the message names the current that fills the nearest whole device at the asked gm/ID and, where one exists, an L that reaches it at the asked current.
+
+.. code-block:: console
+
+   $ klover-sizer size nfet_01v8 --gm-id 5 --l 0.3 --id 1e-6 --vds 0.3
+   klover-sizer: gm/ID 5 S/A is out of reach at id = 1e-06 A and L = 0.3 um: it needs 0.00856 fingers of 3 um, and the smallest device, one finger, reaches 22.1 S/A. It takes id = 0.000117 A; no L from 0.15 to 4 um reaches it at 1e-06 A
 
 The plot command is described in section 9.
 

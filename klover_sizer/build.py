@@ -37,8 +37,9 @@ class Progress:
 def build_all(requests, folder, jobs=None, force=False, stream=None):
     """Build every request that is not current in folder, jobs ngspice runs at a time.
 
-    Returns (built, kept) as lists of paths. A failed table leaves its run folder
-    for reading and no archive; the first failure is raised once the others end.
+    Returns (built, kept, unreadable) as lists of paths, where unreadable holds the
+    tables that were rebuilt because their archive was damaged. A failed table leaves
+    its run folder for reading and no archive; the failures are raised once the others end.
     """
     folder = Path(folder)
     jobs = jobs or len(os.sched_getaffinity(0))
@@ -46,13 +47,16 @@ def build_all(requests, folder, jobs=None, force=False, stream=None):
         raise tables.TableError(f"--jobs must be at least 1, not {jobs}")
     version = tables.ngspice_version()
     digests = {}
-    wanted, kept = [], []
+    wanted, kept, unreadable = [], [], []
     for request in requests:
         key = (request.process, request.temp)
         if key not in digests:
             digests[key] = tables.model_hash(request)
         path = tables.path_for(request, folder)
-        if not force and tables.current(path, request, version, digests[key]):
+        found = tables.state(path, request, version, digests[key])
+        if found == "unreadable":
+            unreadable.append(path)
+        if found == "current" and not force:
             kept.append(path)
         else:
             wanted.append(request)
@@ -79,4 +83,4 @@ def build_all(requests, folder, jobs=None, force=False, stream=None):
         progress.close()
     if failures:
         raise tables.TableError("; ".join(sorted(failures)))
-    return built, kept
+    return built, kept, unreadable

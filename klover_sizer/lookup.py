@@ -5,6 +5,7 @@
 import json
 import math
 import zipfile
+import zlib
 from pathlib import Path
 
 import numpy
@@ -68,7 +69,7 @@ def read(path):
                 arrays[quantity] = archive[quantity].astype(float)
     except TableError:
         raise
-    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile, zlib.error) as error:
         raise TableError(f"{path}: not a readable table ({type(error).__name__}: {error})") from None
     if not isinstance(header, dict) or header.get("grid") != tables.grid():
         raise TableError(f"{path}: the header names another grid than this klover-sizer's; rebuild the table")
@@ -89,13 +90,23 @@ def load(device, corner="tt", finger=3.0, folder=None, limits=None, process=None
     """The table of a device at a named corner of the limits file, or at a process and temperature."""
     if device not in tables.DEVICES:
         raise TableError(f"no device {device!r} (the tables hold {', '.join(tables.DEVICES)})")
-    if process is None or temp is None:
+    if (process is None) != (temp is None):
+        raise TableError("give a process and a temperature together, or a corner")
+    if process is None:
         found = [entry for entry in spice.corners(limits or LIMITS) if entry.name == corner]
         if not found:
             raise TableError(f"no corner {corner!r} in {limits or LIMITS}")
         process, temp = found[0].process, found[0].temp
+    elif process not in tables.PROCESSES:
+        raise TableError(f"no process {process!r} (the kit has {', '.join(tables.PROCESSES)})")
+    elif not math.isfinite(temp):
+        raise TableError(f"the temperature must be a finite number, not {temp!r}")
     request = tables.Request(device, process, float(temp), float(finger))
-    return read(tables.path_for(request, folder or TABLES))
+    path = tables.path_for(request, folder or TABLES)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table of {device} at {process}, {float(temp):g} C with {float(finger):g} um "
+                         f"fingers (run klover-sizer tables --process {process} --temp {float(temp):g})")
+    return read(path)
 
 
 # ----------------------------------------------------------------------------
@@ -111,7 +122,10 @@ def _locate(axis, values, name):
     outside = (values < low - 1e-9) | (values > high + 1e-9)
     if outside.any():
         bad = values[outside].flat[0]
-        raise TableError(f"{name} = {bad:g} is outside the grid ({low:g} to {high:g})")
+        hint = ""
+        if bad < 0 and name.split()[0] in ("vgs", "vds", "vsb"):
+            hint = "; voltages are magnitudes for the PMOS too (|VGS|, |VDS|, |VSB|)"
+        raise TableError(f"{name} = {bad:g} is outside the grid ({low:g} to {high:g}){hint}")
     if len(axis) == 1:
         return numpy.zeros(values.shape, dtype=int), numpy.zeros(values.shape)
     index = numpy.clip(numpy.searchsorted(axis, values, side="right") - 1, 0, len(axis) - 2)
@@ -291,20 +305,57 @@ def vgs_for_density(table, id_w, l, vds, vsb=0.0):
 # Sizing
 # ----------------------------------------------------------------------------
 
-def size(table, gm_id, l, id, vds, vsb=0.0):
+def _lengths_reaching(table, gm_id, id_w, vds, vsb, tolerance):
+    """Lengths of the grid's span at which a current density gives gm_id within tolerance."""
+    span = numpy.geomspace(table.axes["l"][0], table.axes["l"][-1], 120)
+    found = []
+    for length in span:
+        try:
+            vgs = vgs_for_density(table, id_w, length, vds, vsb)
+        except TableError:
+            continue
+        reached = lookup(table, "GM_ID", l=length, vgs=vgs, vds=vds, vsb=vsb)
+        if abs(reached / gm_id - 1) <= tolerance:
+            found.append(float(length))
+    return found
+
+
+def fingers_for(table, gm_id, l, id, vds, vsb=0.0):
+    """The finger count, not rounded, that carries id at gm_id."""
+    vgs = lookup_vgs(table, gm_id=gm_id, l=l, vds=vds, vsb=vsb)
+    return id / lookup(table, "ID", l=l, vgs=vgs, vds=vds, vsb=vsb) / table.finger
+
+
+def size(table, gm_id, l, id, vds, vsb=0.0, tolerance=0.1):
     """Fingers of the table's width for a current at a gm/ID, and every quantity of the sized device.
 
     The width is rounded to whole fingers, and VGS is then solved again for the
-    current density of the rounded width, so the device carries exactly id.
+    current density of the rounded width, so the device carries exactly id. Where
+    the rounding moves gm/ID by more than tolerance (a share of the asked value),
+    the sizing is refused with the current and the L that would reach it.
     """
     for name, value in (("gm_id", gm_id), ("l", l), ("id", id), ("vds", vds)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise TableError(f"size needs a positive {name}, not {value!r}")
-    first = lookup_vgs(table, gm_id=gm_id, l=l, vds=vds, vsb=vsb)
-    density = lookup(table, "ID", l=l, vgs=first, vds=vds, vsb=vsb)
-    fingers = max(1, round(id / density / table.finger))
+            hint = "; voltages are magnitudes for the PMOS too" if name == "vds" else ""
+            raise TableError(f"size needs a positive {name}, not {value!r}{hint}")
+    exact = fingers_for(table, gm_id, l, id, vds, vsb)
+    density = id / (exact * table.finger)
+    fingers = max(1, round(exact))
     sized = operating(table, fingers, l, id, vds, vsb)
     sized["gm_id_asked"] = gm_id
+
+    if abs(sized["gm_id"] / gm_id - 1) > tolerance:
+        device = "the smallest device, one finger," if fingers == 1 else f"the nearest whole device, {fingers} fingers,"
+        needed = density * table.finger * fingers
+        lengths = _lengths_reaching(table, gm_id, id / (fingers * table.finger), vds, vsb, tolerance)
+        if lengths:
+            nearest = min(lengths, key=lambda length: abs(math.log(length / l)))
+            other = f", or L = {nearest:.3g} um at {id:g} A"
+        else:
+            other = f"; no L from {table.axes['l'][0]:g} to {table.axes['l'][-1]:g} um reaches it at {id:g} A"
+        raise TableError(f"gm/ID {gm_id:g} S/A is out of reach at id = {id:g} A and L = {l:g} um: it needs "
+                         f"{exact:.3g} fingers of {table.finger:g} um, and {device} reaches {sized['gm_id']:.3g} S/A. "
+                         f"It takes id = {needed:.3g} A{other}")
     return sized
 
 

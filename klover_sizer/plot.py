@@ -145,9 +145,16 @@ def write(figure, folder, name):
     return paths
 
 
-def draw(device, corner="tt", finger=3.0, vds=VDS, vsb=VSB, tables=None, out=None, limits=None):
-    """Chart one table and write it into out; returns the figure and the written paths."""
-    table = lookup.load(device, corner=corner, finger=finger, folder=tables, limits=limits)
+def draw(device, corner="tt", finger=3.0, vds=VDS, vsb=VSB, tables=None, out=None, limits=None, process=None,
+         temp=None):
+    """Chart one table and write it into out; returns the figure and the written paths.
+
+    A process and temperature, where given, name the table in place of the corner.
+    """
+    table = lookup.load(device, corner=corner, finger=finger, folder=tables, limits=limits, process=process,
+                        temp=temp)
+    if process is not None:
+        corner = f"{process}_{'m' if temp < 0 else ''}{abs(temp):g}"
     figure = sheet(table, corner, vds=vds, vsb=vsb)
     paths = write(figure, out or PLOTS, stem(device, corner, finger, vds, vsb))
     return figure, paths

@@ -41,16 +41,29 @@ def corners(limits_file):
     path = Path(limits_file)
     if not path.is_file():
         raise SpiceError(f"{path}: no such limits file")
-    data = tomllib.loads(path.read_text())
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path}: not a valid TOML file ({error})") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"{path}: cannot read the limits file ({error})") from None
     if data.get("kit") != "sky130":
         raise SpiceError(f"{path}: kit {data.get('kit')!r} is not sky130")
+    entries = data.get("corner", [])
+    if not isinstance(entries, list):
+        raise SpiceError(f"{path}: corner must be an array of tables ([[corner]])")
     found = []
-    for entry in data.get("corner", []):
+    for entry in entries:
         try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                entry.get("res", "typ"), entry.get("cap", "typ")))
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ"))
         except KeyError as missing:
             raise SpiceError(f"{path}: a corner lacks {missing}") from None
+        except (TypeError, ValueError, AttributeError):
+            raise SpiceError(f"{path}: corner {entry!r} is not a table of a name, process, vdd and temp") from None
+        if not (math.isfinite(corner.vdd) and math.isfinite(corner.temp)):
+            raise SpiceError(f"{path}: corner {corner.name} has a vdd or temp that is not a finite number")
+        found.append(corner)
     if not found:
         raise SpiceError(f"{path}: no corner")
     return found

@@ -4,10 +4,12 @@
 
 import hashlib
 import json
+import math
 import os
 import re
 import subprocess
 import zipfile
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,6 +23,7 @@ from . import oppoint, rawfile, spice
 
 DEVICES = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
 FINGERS = (1.0, 3.0)
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TABLE_FINGERS = 2
 
 LENGTHS = (0.15, 0.18, 0.25, 0.3, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
@@ -116,6 +119,10 @@ def requests(limits_file, devices=None, corner=None, process=None, temp=None, fi
     Corners that share a process and temperature share a table, because R and C
     do not move the transistors. The crossings are added unless a filter names a corner.
     """
+    if temp is not None and not math.isfinite(float(temp)):
+        raise TableError(f"the temperature must be a finite number, not {temp!r}")
+    if process is not None and process not in PROCESSES:
+        raise TableError(f"no process {process!r} (the kit has {', '.join(PROCESSES)})")
     corners = spice.corners(limits_file)
     pairs = []
     if corner is not None:
@@ -371,19 +378,38 @@ def read_header(path):
             return json.loads(str(archive["header"]))
     except FileNotFoundError:
         raise TableError(f"{path}: no such table") from None
-    except (OSError, ValueError, KeyError, zipfile.BadZipFile, EOFError) as error:
+    except (OSError, ValueError, KeyError, zipfile.BadZipFile, EOFError, zlib.error) as error:
         raise TableError(f"{path}: not a readable table ({error})") from None
+
+
+def intact(path):
+    """True where every member of the archive decompresses and matches its CRC."""
+    try:
+        with zipfile.ZipFile(path) as archive:
+            return archive.testzip() is None
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error):
+        return False
+
+
+def state(path, request, version, digest):
+    """absent, unreadable, stale or current: what a stored table is worth to a request."""
+    path = Path(path)
+    if not path.is_file():
+        return "absent"
+    try:
+        header = read_header(path)
+    except TableError:
+        return "unreadable"
+    if not isinstance(header, dict) or not intact(path):
+        return "unreadable"
+    wanted = header_for(request, version, digest)
+    keys = ("device", "process", "temperature", "finger_width", "table_fingers", "grid", "model_hash", "ngspice")
+    return "current" if all(header.get(key) == wanted[key] for key in keys) else "stale"
 
 
 def current(path, request, version, digest):
     """True where the stored table was made for this request, grid, models and ngspice."""
-    try:
-        header = read_header(path)
-    except TableError:
-        return False
-    wanted = header_for(request, version, digest)
-    return all(header.get(key) == wanted[key] for key in
-               ("device", "process", "temperature", "finger_width", "table_fingers", "grid", "model_hash", "ngspice"))
+    return state(path, request, version, digest) == "current"
 
 
 def path_for(request, folder):

@@ -219,8 +219,8 @@ def test_build_keeps_current_tables_and_reports_every_failure(tmp_path, monkeypa
     assert tables.path_for(requests[1], tmp_path).is_file()
     assert not tables.path_for(requests[2], tmp_path).exists()
 
-    built, kept = build.build_all(requests[:2], tmp_path, jobs=1, stream=io.StringIO())
-    assert built == [] and len(kept) == 2
+    built, kept, unreadable = build.build_all(requests[:2], tmp_path, jobs=1, stream=io.StringIO())
+    assert built == [] and len(kept) == 2 and unreadable == []
 
 
 def test_missing_ngspice_stops_the_build(tmp_path, monkeypatch):

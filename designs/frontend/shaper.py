@@ -107,16 +107,16 @@ def size_stages(tables, vdd=sizing.TYPICAL_VDD):
         table = tables("n", stage["finger"])
         vds = 0.5
         for _ in range(10):
-            first = lookup.size(table, gm_id=stage["gm_id"], l=stage["l"], id=stage["id"], vds=vds)
-            even = max(2, 2 * round(first["fingers"] / 2))
+            exact = lookup.fingers_for(table, stage["gm_id"], stage["l"], stage["id"], vds)
+            even = max(2, 2 * round(max(1, round(exact)) / 2))
             point = lookup.operating(table, even, stage["l"], stage["id"], vds)
             if abs(point["vgs"] - vds) < 1e-4:
                 break
             vds = point["vgs"]
         fingers[f"{name}_in"], sized[f"{name}_in"] = even, point
         load_table = tables("p", stage["load_finger"])
-        first = lookup.size(load_table, gm_id=stage["load_gm_id"], l=stage["load_l"], id=stage["id"], vds=vdd - vds)
-        even = max(2, 2 * round(first["fingers"] / 2))
+        exact = lookup.fingers_for(load_table, stage["load_gm_id"], stage["load_l"], stage["id"], vdd - vds)
+        even = max(2, 2 * round(max(1, round(exact)) / 2))
         fingers[f"{name}_load"] = even
         sized[f"{name}_load"] = lookup.operating(load_table, even, stage["load_l"], stage["id"], vdd - vds)
     return fingers, sized

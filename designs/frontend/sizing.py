@@ -230,9 +230,9 @@ def size_devices(tables, vdd=TYPICAL_VDD):
         for name, choice in DEVICES.items():
             vds, vsb = drains[name]
             table = tables(choice["kind"])
-            first = lookup.size(table, gm_id=choice["gm_id"], l=choice["l"], id=currents[name], vds=vds, vsb=vsb)
+            exact = lookup.fingers_for(table, choice["gm_id"], choice["l"], currents[name], vds, vsb)
             # an even finger count puts every drain between two gates, as in the tables' devices
-            even = max(2, 2 * round(first["fingers"] / 2))
+            even = max(2, 2 * round(max(1, round(exact)) / 2))
             sized[name] = lookup.operating(table, even, choice["l"], currents[name], vds, vsb)
         settled = sized["in"]["vgs"] - I_LEAK * feedback_resistor(feedback_capacitor())
         moved = abs(settled - vout) + abs(settled + sized["sf"]["vgs"] - vy)

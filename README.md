@@ -11,7 +11,7 @@ These two commands are the whole set-up on a machine that has the tools and the 
 | `make` | sets up the Python environment in .venv/ on its first run, builds the device tables (build/tables/), sizes the preamplifier and the shaper (build/sizing/), netlists the preamp, shaper and channel schematics (build/netlist/) and draws their layouts (build/gds/) |
 | `make test` | does the same where needed, extracts the preamplifier and the channel (build/extracted/), runs the unit tests, then `make check-sizing` and `signoff run signoff/frontend.toml`, and prints signoff/pending |
 
-The tools are ngspice, xschem, magic, netgen, klayout and `signoff` on the PATH, the SKY130 kit in `$PDK_ROOT/sky130A`, and Python 3.11 as `python3` with its venv module. Every Python step runs on .venv/bin/python, which holds klover-sizer and its test extras. A change to pyproject.toml refreshes the environment on the next `make`. `make PYTHON=...` uses another interpreter instead and leaves .venv/ alone, which is how `.ci/run` passes in the fresh environment that it makes outside the tree.
+The tools are ngspice, xschem, magic, netgen, klayout and `signoff` on the PATH, the SKY130 kit in `$PDK_ROOT/sky130A`, and Python 3.11 or later as `python3` with its venv module. `make` and `.ci/run` make the environment with the first `python3` on the PATH. pyproject.toml bounds every dependency by the lowest and the newest versions that the tests passed on, under Python 3.11.7 and 3.13.5 (numpy 2.2.0 to 2.5.5, klayout 0.30.1 to 0.30.12, matplotlib 3.10.0 to 3.11.2, pytest 8.3.0 to 9.2.0). klayout 0.29.12 fails a layout test, and numpy 2.5 exists for Python 3.12 and later only. Every Python step runs on .venv/bin/python, which holds klover-sizer and its test extras. A change to pyproject.toml refreshes the environment on the next `make`. `make PYTHON=...` uses another interpreter instead and leaves .venv/ alone, which is how `.ci/run` passes in the fresh environment that it makes outside the tree.
 
 ## Sizing tool
 
@@ -21,8 +21,10 @@ The device tables hold gm/ID data of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr
 klover-sizer tables [--device D] [--corner NAME | --process P --temp T] [--jobs N]
 klover-sizer lookup nfet_01v8 GM_ID --corner tt --l 0.42 --vgs 0.63 --vds 0.55 --vsb 0.3
 klover-sizer size nfet_01v8 --corner tt --gm-id 15 --l 0.3 --id 40e-6 --vds 0.3 --vsb 0
-klover-sizer plot nfet_01v8 --corner tt
+klover-sizer plot nfet_01v8 --process ff --temp 85
 ```
+
+Lengths are in um, voltages in V, currents in A, gm/ID in S/A and temperatures in degrees C. PMOS voltages and currents are given as magnitudes, as for the NMOS. `lookup`, `size` and `plot` take a table either by a corner of the limits file or by `--process` and `--temp`, which also reach the crossing tables. `size` refuses a gm/ID that whole fingers miss by more than 10 % (`--tolerance`) and names the current and the L that would reach it. A damaged table is refused with its file named, and `klover-sizer tables` rebuilds it.
 
 In Python the same calls are `lookup.load`, `lookup.lookup`, `lookup.lookup_vgs` and `lookup.size` of the klover_sizer package, and `lookup.operating` gives every quantity of a device of fixed size at a current.
 
