@@ -133,6 +133,11 @@ The table below holds the faults that were found in the plan or the kit while th
      - high
      - The noise bench holds the bias lines with 1 nF, standing for the filter of the bias cell, which is not built yet. The bias cell must filter its lines as well as this.
      - unbuilt:bias on signoff/pending until the bias cell exists, and doc/channel_datasheet.rst.
+   * - 21
+     - The kit models both devices in L bins that start at 0.18, 0.25, 0.5, 1, 2 and 4 µm, and away from tt and 27 °C the bins do not meet. Across 0.18 µm the PMOS current at ff and -40 °C steps by up to 340 % and its gds by 370 %, the NMOS current at ss and 85 °C by 96 %. Twelve L nodes with linear interpolation then blended two bins below every edge, and 360 random off-grid points in moderate and strong inversion missed ngspice by up to 150 % in ID/W, 7.5 % in gm/ID and 155 % in gm/gds.
+     - high
+     - Each bin edge carries a second L node 0.1 nm below it and no lookup interpolates across the pair. 41 L nodes crowd at the lower end of each bin, VDS runs in 50 mV steps to 0.4 V, VGS in 50 mV steps, and every axis is interpolated with four-point cubics (doc/tables.rst, section 2). The largest misses at the same points fell to 2.8 %, 0.6 % and 4.0 %.
+     - tests/test_lookup_offgrid.py (360 points against one ngspice run, three listed misses on signoff/pending), tests/test_tables.py (a node below every bin edge) and tests/test_interpolation.py (no tap across an edge).
 
 3. Second review of the plan
 ============================

@@ -5,7 +5,7 @@ klover-sizer device tables
 1. Design
 =========
 
-A device table holds the small-signal operating point of one SKY130 1.8 V transistor (nfet_01v8 or pfet_01v8) at one process, one temperature and one finger width, sampled on a fixed bias grid. Every table comes from a single ngspice batch run. The deck places 60 instances of the device (12 lengths at 5 body biases) on shared gate and drain sources and sweeps VGS inside VDS in one DC analysis. The same ngspice run then loads a second circuit that holds only the 12 instances at VSB = 0 and runs one noise analysis per point of the noise sub-grid. ngspice keeps about 20 MB of every noise analysis of the 60-instance circuit, so the smaller circuit cuts the peak memory from 2.4 GB to 0.59 GB and halves the run time. The operating-point values that ngspice reports for each instance are read back from its binary raw files, divided by the device width and stored.
+A device table holds the small-signal operating point of one SKY130 1.8 V transistor (nfet_01v8 or pfet_01v8) at one process, one temperature and one finger width, sampled on a fixed bias grid. Every table comes from a single ngspice batch run. For each body bias the deck loads a circuit of 41 instances of the device (one per L node) on shared gate and drain sources and sweeps VGS inside VDS in two DC analyses, one for the 50 mV VDS steps up to 0.4 V and one for the 0.1 V steps above. The circuit at VSB = 0 then runs one noise analysis per point of the noise sub-grid. Each circuit is removed before the next is loaded, and every ngspice plot is destroyed once it is written, because ngspice would otherwise keep about 0.3 MB per instance of every noise analysis. The operating-point values that ngspice reports for each instance are read back from its binary raw files, divided by the device width and stored.
 
 The table device is two fingers of the finger width with one shared drain. Its diffusion areas and perimeters are those that the kit's symbols give a two-finger device, shown below for a finger width Wf in µm.
 
@@ -40,17 +40,25 @@ fs         27           crossing
 
 The main grid below holds every quantity except the noise densities. All voltages are magnitudes (section 4).
 
-=========  ================================  ======
-Axis       Values                            Points
-=========  ================================  ======
-L          0.15, 0.18, 0.25, 0.3, 0.35,      12
-           0.5, 0.75, 1, 1.5, 2, 3, 4 µm
-VGS        0 to 1.8 V in 10 mV steps         181
-VDS        0.1 to 1.8 V in 0.1 V steps       18
-VSB        0, 0.2, 0.4, 0.6, 0.8 V           5
-=========  ================================  ======
+=========  ==========================================  ======
+Axis       Values                                      Points
+=========  ==========================================  ======
+L          0.15, 0.155, 0.165, 0.175, 0.1799,          41
+           0.18, 0.185, 0.19, 0.195, 0.2, 0.205,
+           0.23, 0.2499, 0.25, 0.26, 0.31, 0.33,
+           0.44, 0.4999, 0.5, 0.51, 0.52, 0.53,
+           0.57, 0.58, 0.7, 0.76, 0.78, 0.9999,
+           1, 1.02, 1.1, 1.12, 1.25, 1.3, 1.9999,
+           2, 2.4, 2.7, 3.9999, 4 µm
+VGS        0 to 1.8 V in 50 mV steps                   37
+VDS        0.1 to 0.4 V in 50 mV steps, then           21
+           0.5 to 1.8 V in 0.1 V steps
+VSB        0, 0.2, 0.4, 0.6, 0.8 V                     5
+=========  ==========================================  ======
 
-Lookups interpolate multilinearly between grid points. The currents and conductances (id, gm, gmb, gds) and both noise densities are interpolated in logarithm and on a logarithmic L axis, which follows their rise in weak inversion and their 1/L better. The capacitances, vth and vdsat are interpolated linearly in every axis, because the capacitances grow with L. A point outside the grid is refused with the axis and its range named, and is never extrapolated. Note that the kit's models change their parameter bins between some L nodes, so a lookup between two L nodes can miss a direct simulation by a few percent where it agrees on the nodes (section 11).
+The kit models both devices in bins of L that start at 0.18, 0.25, 0.5, 1, 2 and 4 µm. At tt and 27 °C neighbouring bins meet within 1.5 %, but at the ss and ff corners they do not. Across the edge at 0.18 µm the current of a PMOS at ff and −40 °C steps by up to 340 % and its gds by up to 370 %, and the NMOS current at ss and 85 °C by up to 96 % (design review finding 21). Every bin edge therefore carries a second node 0.1 nm below it, in the lower bin, and a lookup never interpolates across such a pair. The other L nodes crowd at the lower end of each bin, where the threshold rolls off and the PMOS gds dips and rises. They were placed by adding, from 135 L values of dense ngspice sweeps, the node that most lowered the largest miss of its bin until every quantity was within 2 %. VDS is finer below 0.4 V, where gds falls fast as the device leaves triode.
+
+Lookups interpolate with four-point Lagrange polynomials (cubic) on every axis of the main grid, falling back to three or two points at the ends of an axis and next to a bin edge. The currents and conductances (id, gm, gmb, gds) are interpolated in logarithm and on a logarithmic L axis, which follows their rise in weak inversion and their 1/L better. The capacitances, vth and vdsat are interpolated in linear scale. The inverse lookups (lookup_vgs and vgs_for_density) solve on a 5 mV VGS axis filled in by the same cubic, so that the gm/ID that a lookup gives at the returned VGS agrees with the asked value within 0.05 %. A point outside the grid is refused with the axis and its range named, and is never extrapolated. Section 11 gives the agreement with ngspice between the nodes.
 
 3. Stored quantities
 ====================
@@ -105,14 +113,14 @@ The noise densities are stored on the coarser sub-grid below, at VSB = 0 only. T
 ==============  ===================================  ======
 Axis            Values                               Points
 ==============  ===================================  ======
-L               as the main grid                     12
+L               as the main grid                     41
 VGS             0 to 1.8 V in 50 mV steps            37
 VDS             0.2, 0.5, 0.9 V                      3
 VSB             0 V                                  1
 Frequency       1 kHz to 1 GHz, one per decade       7
 ==============  ===================================  ======
 
-sth is the sum of every noise generator of the instance except flicker, and sfl is the flicker generator alone, each at its frequency. Between the 50 mV VGS nodes a lookup interpolates sth/gm and sfl/gm², which vary slowly with VGS, and scales them by gm from the 10 mV main grid. The white part is summed from its generators, because the total less flicker cancels badly where flicker dominates. A density below 1e-36 A²/Hz/µm (near VGS = 0) would underflow float32 and is stored as 1e-36. A noise lookup at VSB other than 0 or at VDS outside 0.2 to 0.9 V is refused. The sizing reads noise at the sized current density, VSB = 0 and the asked VDS limited to the range 0.2 to 0.9 V.
+sth is the sum of every noise generator of the instance except flicker, and sfl is the flicker generator alone, each at its frequency. Between the noise nodes a lookup interpolates sth/gm and sfl/gm², which vary slowly with VGS, multilinearly, and scales them by gm from the cubic lookup of the main grid. The white part is summed from its generators, because the total less flicker cancels badly where flicker dominates. A density below 1e-36 A²/Hz/µm (near VGS = 0) would underflow float32 and is stored as 1e-36. A noise lookup at VSB other than 0 or at VDS outside 0.2 to 0.9 V is refused. The sizing reads noise at the sized current density, VSB = 0 and the asked VDS limited to the range 0.2 to 0.9 V.
 
 7. Storage
 ==========
@@ -120,7 +128,7 @@ sth is the sum of every noise generator of the instance except flicker, and sfl 
 7.1 Files
 ---------
 
-Each table is one compressed NumPy archive named after its device, finger width, process and temperature, with a negative temperature written with the prefix m (nfet_01v8_w3_tt_27.npz, pfet_01v8_w1_ss_m40.npz). The tables are placed in build/tables/ unless --out names another folder. The archive contains one float32 array per quantity and a JSON header. The eleven main-grid arrays have the axis order L, VGS, VDS, VSB and the shape (12, 181, 18, 5). The two noise arrays have the axis order L, VGS, VDS, frequency and the shape (12, 37, 3, 7). A table is about 8.7 MB before compression and 6.8 to 7.1 MB on disk (section 10).
+Each table is one compressed NumPy archive named after its device, finger width, process and temperature, with a negative temperature written with the prefix m (nfet_01v8_w3_tt_27.npz, pfet_01v8_w1_ss_m40.npz). The tables are placed in build/tables/ unless --out names another folder. The archive contains one float32 array per quantity and a JSON header. The eleven main-grid arrays have the axis order L, VGS, VDS, VSB and the shape (41, 37, 21, 5). The two noise arrays have the axis order L, VGS, VDS, frequency and the shape (41, 37, 3, 7). A table is about 7.3 MB before compression and 5.8 to 6.1 MB on disk (section 10).
 
 7.2 Header
 ----------
@@ -251,53 +259,32 @@ The plot command is described in section 9.
    build/plots/nfet_01v8_tt_w3_vds0.9_vsb0.png
    build/plots/nfet_01v8_tt_w3_vds0.9_vsb0.svg
    $ klover-sizer plot nfet_01v8 --tables /tmp/nothing
-   klover-sizer: /tmp/nothing/nfet_01v8_w3_tt_27.npz: no such table (run klover-sizer tables)
+   klover-sizer: /tmp/nothing/nfet_01v8_w3_tt_27.npz: no such table of nfet_01v8 at tt, 27 C with 3 um fingers (run klover-sizer tables --process tt --temp 27)
 
 The PMOS curves fold back at short L, because the gm/ID of the pfet_01v8 model falls, rises again and only then falls for good as VGS goes up. At L = 0.15 µm, tt and a VDS magnitude of 0.9 V, ``klover-sizer lookup pfet_01v8 GM_ID --l 0.15 --vgs 0.4 --vds 0.9`` gives 13.90 S/A and the same command at ``--vgs 0.6`` gives 15.05 S/A. A DC sweep of a single pfet_01v8 (W = 3 µm, L = 0.15 µm) in ngspice shows the same dip, so it belongs to the model and not to the table. A lookup by gm/ID inside the fold takes the root of highest VGS (section 8), and the PMOS curve at 20 S/A against L jumps between branches for that reason.
 
 10. Benchmark figures
 =====================
 
-The figures below are benchmark figures from one run on an 8-core AMD EPYC virtual machine with 23 GB of memory, ngspice 45 and the tables of this document. They are not timed tests and will vary with the load of the machine. The commands were run from the top of the repository with klover-sizer installed in the active Python environment.
+The figures below are benchmark figures from runs on an 8-core AMD EPYC virtual machine with 23 GB of memory and ngspice 45, made on 2026-12-22 with the grid of section 2 and, for comparison, with the grid that it replaced (12 L nodes, VGS in 10 mV steps, 18 VDS nodes, linear interpolation, one circuit of 60 instances). They are not timed tests and will vary with the load of the machine. The commands were run from the top of the repository with klover-sizer installed in the active Python environment, and the figures of the former grid from an archive of the commit before the change.
 
 10.1 Commands
 -------------
 
-B1 builds one table with one ngspice run.
+B1 builds one table with one ngspice run on one pinned core. It was run three times for each grid.
 
 .. code-block:: console
 
-   $ /usr/bin/time -v klover-sizer tables --device nfet_01v8 --corner tt --finger 3 --jobs 1 --force --out /tmp/tb1
+   $ /usr/bin/time -f "wall %e s maxrss %M kB" taskset -c 2 klover-sizer tables --device nfet_01v8 --corner tt --finger 3 --jobs 1 --force --out /tmp/b1
 
 B2 builds all 32 tables with eight runs at a time on all eight cores, and B3 with two runs at a time pinned to two cores.
 
 .. code-block:: console
 
-   $ /usr/bin/time -f "wall %e s user %U s sys %S s cpu %P maxrss %M kB" klover-sizer tables --jobs 8 --force --out /tmp/tb32
-   $ /usr/bin/time -f "wall %e s user %U s sys %S s cpu %P maxrss %M kB" taskset -c 0,1 klover-sizer tables --jobs 2 --force --out /tmp/tb32j2
+   $ /usr/bin/time -f "wall %e s cpu %P maxrss %M kB" klover-sizer tables --jobs 8 --force --out /tmp/b2
+   $ /usr/bin/time -f "wall %e s cpu %P maxrss %M kB" taskset -c 0,1 klover-sizer tables --jobs 2 --force --out /tmp/b3
 
-B4 writes a deck that holds only the tt model cards and one device with an operating point, and the full deck of the B1 table with its noise circuit, and times both in ngspice on one core. The model-only deck was run five times.
-
-.. code-block:: console
-
-   $ mkdir -p /tmp/models && cd /tmp/models
-   $ python - <<'EOF'
-   from pathlib import Path
-   from klover_sizer import spice, tables
-   request = tables.Request("nfet_01v8", "tt", 27.0, 3.0)
-   Path(".spiceinit").write_text(spice.SPICEINIT)
-   Path("models.sp").write_text("\n".join([
-       "* tt model cards and one device", spice.header(request.corner),
-       "vg g 0 dc 0.9", "vd d 0 dc 0.9",
-       "xm0 d g 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16",
-       ".control", "op", ".endc", ".end", ""]))
-   Path("table.sp").write_text(tables.deck(request))
-   Path("noise.cir").write_text(tables.noise_circuit(request))
-   EOF
-   $ for run in 1 2 3 4 5; do OMP_NUM_THREADS=1 taskset -c 3 /usr/bin/time -f "%e" ngspice -b models.sp > /dev/null; done
-   $ OMP_NUM_THREADS=1 taskset -c 3 /usr/bin/time -f "table.sp %e s" ngspice -b table.sp > table.log
-
-B5 times the lookups on one core, in three runs of the script below.
+B5 times the lookups on one pinned core, in three runs of the script below for each grid.
 
 .. code-block:: console
 
@@ -315,6 +302,13 @@ B5 times the lookups on one core, in three runs of the script below.
    lookup.lookup(table, "GM_ID", l=0.5, vgs=vgs, vds=0.9)
    print(f"lookup     10^6    {time.perf_counter() - start:.2f} s")
 
+   generator = numpy.random.default_rng(5)
+   l = numpy.exp(generator.uniform(numpy.log(0.16), numpy.log(3.8), 10**6))
+   vds = generator.uniform(0.15, 1.5, 10**6)
+   start = time.perf_counter()
+   lookup.lookup(table, "GM_ID", l=l, vgs=vgs, vds=vds, vsb=0.2)
+   print(f"scattered  10^6    {time.perf_counter() - start:.2f} s")
+
    gm_id = numpy.linspace(5, 20, 10**5)
    start = time.perf_counter()
    lookup.lookup_vgs(table, gm_id=gm_id, l=0.5, vds=0.9)
@@ -324,39 +318,51 @@ B5 times the lookups on one core, in three runs of the script below.
 10.2 Results
 ------------
 
-The results of the commands of section 10.1 are given below.
+The results of the commands of section 10.1 are given below. The memory is the largest resident set of one process, which is ngspice in B1 and the Python process of the parallel build in B2 and B3.
 
-========================================  ===========================  =======  ==========================
-Figure                                    Value                        Run      Cores
-========================================  ===========================  =======  ==========================
-One table, wall time                      4.72 s                       B1       8, 1 job (115 % CPU)
-One table, ngspice peak memory            0.59 GB                      B1       8, 1 job
-One table, size on disk                   6.97 MB                      B1
-32 tables, wall time                      20.95 s                      B2       8, 8 jobs (728 % CPU)
-32 tables, size on disk                   221.6 MB (6.75 to 7.06 MB)   B2
-32 tables, wall time                      68.70 s                      B3       2 pinned, 2 jobs (199 % CPU)
-Model cards and one device, ngspice       0.15 s (5 runs)              B4       1 pinned
-Full table deck, ngspice                  4.03 s                       B4       1 pinned
-Table load                                0.09 to 0.11 s (3 runs)      B5       1 pinned
-lookup, 10^6 points                       0.40 to 0.53 s (3 runs)      B5       1 pinned
-lookup_vgs, 10^5 points                   1.57 to 2.12 s (3 runs)      B5       1 pinned
-========================================  ===========================  =======  ==========================
+========================================  ==========================  ==========================  =======
+Figure                                    Former grid                 Grid of section 2           Run
+========================================  ==========================  ==========================  =======
+One table, wall time on one core          6.90 to 7.02 s              7.09 to 7.28 s              B1
+One table, peak memory                    585 MB                      79 MB                       B1
+One table, size on disk                   6.97 MB                     6.02 MB                     B1
+32 tables, wall time on eight cores       42.7 s (745 % CPU)          45.6 s (621 % CPU)          B2
+32 tables, size on disk                   221.6 MB (6.75 to 7.06 MB)  191.3 MB (5.79 to 6.13 MB)  B2
+32 tables, wall time on two cores         129.7 s                     148.8 s                     B3
+Table load                                0.20 to 0.31 s              0.09 to 0.12 s              B5
+lookup, 10^6 points along VGS             1.46 to 1.83 s              0.55 to 0.93 s              B5
+lookup, 10^6 scattered points             3.64 to 3.90 s              3.36 to 4.26 s              B5
+lookup_vgs, 10^5 points                   4.60 to 6.24 s              4.55 to 6.50 s              B5
+========================================  ==========================  ==========================  =======
 
-The model cards are read twice in a table run, once for each circuit, which takes 0.30 s of the 4.72 s of one table, or 6 %. The rest goes to the DC sweep of the 60 instances and the 111 noise analyses. The eight-job build runs 3.3 times faster than the pinned two-job build. A lookup handles about 2 million points per second and an inverse lookup about 50,000 to 60,000.
+The peak memory of a table fell because every ngspice plot is now destroyed once written, where the former deck kept about 20 MB of every noise analysis. Each of the five circuits reads the model cards again, which costs about 0.15 s apiece. A cubic lookup reads 256 table values where a multilinear one read 16, but the table holds fewer points and an axis read at one value is summed out of the whole array first, so lookups along one axis got faster. The B5 runs of the two grids were made while B3 loaded two other cores.
 
 11. Agreement with ngspice
 ==========================
 
-tests/test_lookup.py compares the tables with direct ngspice runs of a device drawn like the table device (tests/cases/lookup_op.sp, lookup_caps.sp and lookup_noise.sp) at a tolerance of 2 %. The run of ``python -m pytest tests/test_lookup.py`` on the tables of section 10 gives the results below.
+tests/test_lookup_offgrid.py compares the tables with one ngspice run that holds 360 devices drawn like the table device, each with its own bias. The points come from tests/cases/offgrid_points.py with seed 2218: 60 for each device at tt, ss_hot and ff_cold, with a finger width of 1 or 3 µm, L log-uniform from 0.16 to 3.8 µm, VDS from 0.15 to 1.5 V, VSB from 0 to 0.7 V and VGS where gm/ID lies between 5 and 25 S/A, every coordinate at least 1 mV or 1 nm away from a node. The median and largest misses of the tables against ngspice are given below for the former grid of section 10 and for the grid of section 2, in percent.
+
+============  ======================  ======================
+Quantity      Former grid             Grid of section 2
+============  ======================  ======================
+ID/W          0.88 / 150              0.04 / 2.83
+gm/ID         0.27 / 7.46             0.03 / 0.59
+gm/gds        2.22 / 155              0.10 / 4.00
+cgg           0.09 / 7.38             0.00 / 0.14
+============  ======================  ======================
+
+With the former grid 308 of the 1440 values missed by more than 2 %, most of them in the PMOS at ff_cold and tt. With the grid of section 2 three miss, and they stand in the test as listed misses. An NMOS at ff_cold with L = 0.188 µm and VSB = 0.55 V reads ID/W 2.8 % high and gm/gds 3.6 % low, because the kit's current bends sharply between the L nodes 0.185 and 0.19 µm, and a 3 µm PMOS at ss_hot with L = 0.72 µm and VSB = 0.08 V reads gm/gds 4.0 % high between the VSB nodes 0 and 0.2 V. Dense single-axis sweeps show that gm/gds of the 3 µm PMOS between L 0.5 and 1 µm at high VDS can miss by up to 11 % between the VSB nodes, at 0.3 % of the bias points in moderate and strong inversion. VSB nodes every 0.1 V would remove these misses at about twice the build time of a table.
+
+tests/test_lookup.py compares the tables with direct runs of single devices (tests/cases/lookup_op.sp, lookup_caps.sp and lookup_noise.sp) at a tolerance of 2 %. Its results on the tables of section 10 are given below.
 
 ===========================================  =================================================
 Comparison                                   Result
 ===========================================  =================================================
-ID, gm, gds, cgg at five off-grid points     14 of 20 within 2 % (worst passing 1.5 %)
+ID, gm, gds, cgg at five off-grid points     19 of 20 within 2 %, gds of a weak PMOS -2.8 %
 every capacitance at three grid points       within 0.5 % at two, up to 1.95 % at the third
 cdb at 0.36 mA, L = 0.25 µm (third point)    6.4 % under the AC run
 white and flicker noise at 10 and 100 MHz    within 2 % on and between the VGS nodes
-sized devices, current and gm/ID             within 0.2 % with L on a node
+sized devices, current and gm/ID             within 2 % at four sizings, two of them off the L nodes
 ===========================================  =================================================
 
-The misses are listed on signoff/pending under cases:. At L = 0.42 µm, between the nodes 0.35 and 0.5 µm, ID, gm and gds read 3.3 to 4.0 % low, against 0.3 % with L moved onto its node. gds misses by 5 to 7 % between the L nodes of long PMOS devices. cdb at high current differs because the table holds the derivatives at the model's internal nodes, which the drain and source resistance of the kit's instance separates from the terminals. A PMOS sized at L = 0.215 µm for 1 µA at gm/ID 25 (4.6 nA/µm) carries 0.79 µA in simulation.
+The misses that remain are listed on signoff/pending under cases:. cdb at high current differs because the table holds the derivatives at the model's internal nodes, which the drain and source resistance of the kit's instance separates from the terminals.

@@ -2,6 +2,7 @@
 # lookup.py  table reading, interpolation and device sizing
 # ============================================================================
 
+import itertools
 import json
 import math
 import zipfile
@@ -17,8 +18,11 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/tables"
 LIMITS = ROOT / "signoff/frontend.limits.toml"
 
-# quantities interpolated in log scale, and on a log L axis; every other one is interpolated linearly
+# quantities interpolated in log scale, and on a log L axis; every other one in linear scale
 LOGARITHMIC = ("id", "gm", "gmb", "gds", "sth", "sfl")
+
+# fine VGS points per main-grid step for the inverse lookups
+REFINE = 10
 
 
 # ----------------------------------------------------------------------------
@@ -46,6 +50,13 @@ class Table:
         gm = arrays["gm"][:, gates][:, :, drains, 0][..., None]
         self.noise_ratio = {"sth": numpy.log(arrays["sth"] / gm), "sfl": numpy.log(arrays["sfl"] / gm ** 2)}
         self.logarithms = {quantity: numpy.log(arrays[quantity]) for quantity in LOGARITHMIC}
+
+        # the inverse lookups solve on a fine VGS axis, filled in by the same cubic as every lookup
+        gates = self.axes["vgs"]
+        self.fine_vgs = numpy.linspace(gates[0], gates[-1], REFINE * (len(gates) - 1) + 1)
+        self.refine = numpy.zeros((len(gates), len(self.fine_vgs)))
+        for index, weight in _taps(gates, self.fine_vgs, "vgs"):
+            numpy.add.at(self.refine, (index, numpy.arange(len(self.fine_vgs))), weight)
 
     def __repr__(self):
         return f"Table({self.device}, {self.process}, {self.temp:g} C, {self.finger:g} um fingers)"
@@ -159,6 +170,75 @@ def _multilinear(array, located):
     return result
 
 
+def _taps(axis, values, name, segments=None):
+    """Four-point Lagrange taps of each value along one axis, as (index, weight) pairs.
+
+    At the ends of the axis, and next to a bin edge where segments is given, the outer
+    taps that would fall off or reach across are dropped, leaving three or two points.
+    """
+    values = numpy.asarray(values, dtype=float)
+    index, _ = _locate(axis, values, name)
+    if len(axis) == 1:
+        return [(index, numpy.ones(values.shape))]
+    low, high = index, index + 1
+    left, right = numpy.maximum(low - 1, 0), numpy.minimum(high + 1, len(axis) - 1)
+    used = [low >= 1, numpy.ones(values.shape, dtype=bool), numpy.ones(values.shape, dtype=bool),
+            high + 1 < len(axis)]
+    if segments is not None:
+        inside = segments[low] == segments[high]
+        used[0] = used[0] & inside & (segments[left] == segments[low])
+        used[3] = used[3] & inside & (segments[right] == segments[high])
+    stencil = [left, low, high, right]
+    nodes = [axis[entry] for entry in stencil]
+    taps = []
+    for tap in range(4):
+        weight = used[tap].astype(float)
+        for other in range(4):
+            if other == tap:
+                continue
+            gap = nodes[tap] - nodes[other]
+            factor = (values - nodes[other]) / numpy.where(gap == 0, 1.0, gap)
+            weight = weight * numpy.where(used[other], factor, 1.0)
+        taps.append((stencil[tap], weight))
+    return taps
+
+
+def _taps_length(axis, values, logarithmic):
+    """As _taps on the L axis, in log scale for the currents, and never across a bin edge of the kit.
+
+    A bin edge is marked in the grid by two nodes tables.EDGE_GAP apart.
+    """
+    values = numpy.asarray(values, dtype=float)
+    _locate(axis, values, "l")
+    segments = numpy.concatenate([[0], numpy.cumsum(numpy.diff(axis) < 1.5 * tables.EDGE_GAP)])
+    if logarithmic:
+        values = numpy.clip(values, axis[0], axis[-1])
+        return _taps(numpy.log(axis), numpy.log(values), "l", segments)
+    return _taps(axis, values, "l", segments)
+
+
+def _interpolate(array, taps):
+    """Sum of weight times array over every combination of one tap per axis."""
+
+    # an axis read at one point only is summed out of the whole array first, which is cheap
+    for axis in reversed(range(len(taps))):
+        if all(numpy.ndim(index) == 0 for index, _ in taps[axis]):
+            array = sum(float(share) * numpy.take(array, int(index), axis=axis) for index, share in taps[axis])
+            taps = taps[:axis] + taps[axis + 1:]
+    if not taps:
+        return array
+    flat = array.ravel()
+    strides = [math.prod(array.shape[axis + 1:]) for axis in range(array.ndim)]
+
+    # depth first, so each partial weight and offset is formed once and only one path is held
+    def walk(axis, offset, weight):
+        if axis == len(taps):
+            return weight * numpy.take(flat, offset)
+        return sum(walk(axis + 1, offset + index * strides[axis], weight * share) for index, share in taps[axis])
+
+    return walk(0, 0, 1.0)
+
+
 def _base(table, quantity, l, vgs, vds, vsb, freq):
     array = table.arrays[quantity]
     if quantity in tables.NOISE:
@@ -174,11 +254,11 @@ def _base(table, quantity, l, vgs, vds, vsb, freq):
         gm = _base(table, "gm", l, vgs, vds, 0.0, None)
         return numpy.exp(_multilinear(table.noise_ratio[quantity], located)) * gm ** power
 
-    located = [_locate_length(table.axes["l"], l, quantity in LOGARITHMIC), _locate(table.axes["vgs"], vgs, "vgs"),
-               _locate(table.axes["vds"], vds, "vds"), _locate(table.axes["vsb"], vsb, "vsb")]
+    taps = [_taps_length(table.axes["l"], l, quantity in LOGARITHMIC), _taps(table.axes["vgs"], vgs, "vgs"),
+            _taps(table.axes["vds"], vds, "vds"), _taps(table.axes["vsb"], vsb, "vsb")]
     if quantity in LOGARITHMIC:
-        return numpy.exp(_multilinear(table.logarithms[quantity], located))
-    return _multilinear(array, located)
+        return numpy.exp(_interpolate(table.logarithms[quantity], taps))
+    return _interpolate(array, taps)
 
 
 def _evaluate(table, quantity, l, vgs, vds, vsb, freq):
@@ -216,22 +296,16 @@ def lookup(table, quantity, l, vgs=None, vds=None, vsb=0.0, gm_id=None, freq=Non
 # ----------------------------------------------------------------------------
 
 def _along_vgs(table, quantity, l, vds, vsb):
-    """A quantity over the whole VGS axis at each (l, vds, vsb) point, as an (N, VGS) array."""
+    """A quantity over the fine VGS axis at each (l, vds, vsb) point, as an (N, fine VGS) array."""
     l, vds, vsb = (numpy.atleast_1d(numpy.asarray(value, dtype=float)) for value in numpy.broadcast_arrays(l, vds, vsb))
-    gates = table.axes["vgs"]
-    located = [_locate_length(table.axes["l"], l, quantity in LOGARITHMIC), _locate(table.axes["vds"], vds, "vds"),
-               _locate(table.axes["vsb"], vsb, "vsb")]
+    taps = [_taps_length(table.axes["l"], l, quantity in LOGARITHMIC), _taps(table.axes["vds"], vds, "vds"),
+            _taps(table.axes["vsb"], vsb, "vsb")]
     array = numpy.moveaxis(table.logarithms[quantity] if quantity in LOGARITHMIC else table.arrays[quantity], 1, -1)
-    located = [(index[:, None], share[:, None]) for index, share in located]
-    rows = numpy.zeros((len(l), len(gates)))
-    for corner in range(8):
-        weight = numpy.ones((len(l), 1))
-        indices = []
-        for axis, (index, share) in enumerate(located):
-            upper = (corner >> axis) & 1
-            indices.append(numpy.minimum(index + upper, array.shape[axis] - 1))
-            weight = weight * (share if upper else 1.0 - share)
-        rows = rows + weight * array[indices[0][:, 0], indices[1][:, 0], indices[2][:, 0], :]
+    rows = numpy.zeros((len(l), array.shape[-1]))
+    for combination in itertools.product(*taps):
+        weight = math.prod(share for _, share in combination)
+        rows = rows + weight[:, None] * array[tuple(index for index, _ in combination)]
+    rows = rows @ table.refine
     return numpy.exp(rows) if quantity in LOGARITHMIC else rows
 
 
@@ -264,8 +338,8 @@ def lookup_vgs(table, gm_id, l, vds, vsb=0.0):
     gm_id, l, vds, vsb = (numpy.broadcast_to(numpy.asarray(value, dtype=float), shape).ravel()
                           for value in (gm_id, l, vds, vsb))
     result = numpy.empty(gm_id.shape)
-    for start in range(0, len(gm_id), 20000):
-        part = slice(start, start + 20000)
+    for start in range(0, len(gm_id), 5000):
+        part = slice(start, start + 5000)
         curve = _along_vgs(table, "gm", l[part], vds[part], vsb[part]) / \
             _along_vgs(table, "id", l[part], vds[part], vsb[part])
         wanted = gm_id[part]
@@ -283,8 +357,7 @@ def lookup_vgs(table, gm_id, l, vds, vsb=0.0):
             index = int(numpy.argmax(low_bad))
             raise TableError(f"gm/ID {wanted[index]:g} is below the smallest, {low[index]:.3g} S/A at vgs = 1.8, "
                              f"at l = {l[part][index]:g}")
-        # gm and id are both interpolated in log, so log(gm/ID) is linear between the VGS nodes
-        result[part] = choose_root(_roots(numpy.log(curve), numpy.log(wanted), table.axes["vgs"]))
+        result[part] = choose_root(_roots(numpy.log(curve), numpy.log(wanted), table.fine_vgs))
     result = result.reshape(shape)
     return float(result) if result.ndim == 0 else result
 
@@ -297,7 +370,7 @@ def vgs_for_density(table, id_w, l, vds, vsb=0.0):
     target = numpy.log(id_w)
     if (target > curve.max(axis=1)).any() or (target < curve.min(axis=1)).any():
         raise TableError(f"a current density of {float(id_w.flat[0]):g} A/um lies outside the table's VGS range")
-    result = choose_root(_roots(curve, target, table.axes["vgs"]))
+    result = choose_root(_roots(curve, target, table.fine_vgs))
     return float(result[0]) if result.size == 1 else result
 
 

@@ -40,12 +40,12 @@ ID_W_FLOOR = 1e-9
 def against_gm_id(table, quantity, lengths, vds, vsb):
     """gm/ID and a quantity at every stored VGS, one row per length, NaN under ID_W_FLOOR.
 
-    The curves are drawn parametric in VGS, so they show every stored point.
+    The curves are drawn parametric in VGS on the fine axis of the inverse lookups.
     Where the model's gm/ID is not monotonic in VGS (short PMOS), a curve folds
     back, and a lookup by gm/ID takes the root of highest VGS there.
     """
     l = numpy.asarray(lengths, dtype=float)[:, None]
-    vgs = table.axes["vgs"][None, :]
+    vgs = table.fine_vgs[None, :]
     gm_id = lookup.lookup(table, "GM_ID", l=l, vgs=vgs, vds=vds, vsb=vsb)
     value = lookup.lookup(table, quantity, l=l, vgs=vgs, vds=vds, vsb=vsb)
     faint = lookup.lookup(table, "ID_W", l=l, vgs=vgs, vds=vds, vsb=vsb) < ID_W_FLOOR
@@ -54,7 +54,7 @@ def against_gm_id(table, quantity, lengths, vds, vsb):
 
 def reachable(table, gm_ids, l, vds, vsb):
     """Mask of the (gm/ID, L) pairs that lie between gm/ID at VGS = 1.8 V and its peak."""
-    curve = lookup.lookup(table, "GM_ID", l=l[:, None], vgs=table.axes["vgs"][None, :], vds=vds, vsb=vsb)
+    curve = lookup.lookup(table, "GM_ID", l=l[:, None], vgs=table.fine_vgs[None, :], vds=vds, vsb=vsb)
     peak, low = curve.max(axis=1), curve[:, -1]
     wanted = numpy.asarray(gm_ids, dtype=float)[:, None]
     return (wanted < peak * (1 - 1e-9)) & (wanted > low * (1 + 1e-9))

@@ -26,9 +26,27 @@ FINGERS = (1.0, 3.0)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TABLE_FINGERS = 2
 
-LENGTHS = (0.15, 0.18, 0.25, 0.3, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
-VGS = tuple(round(0.01 * step, 2) for step in range(181))
-VDS = tuple(round(0.1 * step, 1) for step in range(1, 19))
+# The kit bins both devices in L at 0.18, 0.25, 0.5, 1, 2 and 4 um, and away from tt at 27 C the
+# bins do not meet (the PMOS current steps by up to 340 % at 0.18 um at ff, -40 C). Every edge
+# therefore carries a second node EDGE_GAP below it, in the lower bin, and lookups never
+# interpolate across such a pair.
+EDGE_GAP = 1e-4
+
+# the nodes crowd at the lower end of each bin, where gds bends hardest
+LENGTHS = (0.15, 0.155, 0.165, 0.175, 0.1799,
+           0.18, 0.185, 0.19, 0.195, 0.2, 0.205, 0.23, 0.2499,
+           0.25, 0.26, 0.31, 0.33, 0.44, 0.4999,
+           0.5, 0.51, 0.52, 0.53, 0.57, 0.58, 0.7, 0.76, 0.78, 0.9999,
+           1.0, 1.02, 1.1, 1.12, 1.25, 1.3, 1.9999,
+           2.0, 2.4, 2.7, 3.9999,
+           4.0)
+VGS_STEP = 0.05
+VGS = tuple(round(VGS_STEP * step, 2) for step in range(37))
+
+# VDS is swept in runs of equal step (first, last, step), finer below 0.4 V where gds falls fast
+VDS_SWEEPS = ((0.1, 0.4, 0.05), (0.5, 1.8, 0.1))
+VDS = tuple(round(first + step * index, 2) for first, last, step in VDS_SWEEPS
+            for index in range(round((last - first) / step) + 1))
 VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
 
 NOISE_VGS = tuple(round(0.05 * step, 2) for step in range(37))
@@ -197,13 +215,12 @@ def devices(request):
             enumerate((li, vi) for li in range(len(LENGTHS)) for vi in range(len(VSB)))]
 
 
-def _circuit(request, title, noise_only):
+def _circuit(request, title, vi):
     sign = 1 if request.device.startswith("n") else -1
-    lines = [title, spice.header(request.corner), "vg g 0 dc 0", f"vd d 0 dc {sign * VDS[0]}"]
-    for vi, vsb in enumerate(VSB):
-        lines.append(f"vb{vi} b{vi} 0 dc {-sign * vsb}")
-    for index, li, vi in devices(request):
-        if not noise_only or VSB[vi] == 0.0:
+    lines = [title, spice.header(request.corner), "vg g 0 dc 0", f"vd d 0 dc {sign * VDS[0]}",
+             f"vb{vi} b{vi} 0 dc {-sign * VSB[vi]}"]
+    for index, li, body in devices(request):
+        if body == vi:
             lines.append(_instance(request, index, LENGTHS[li], f"b{vi}"))
 
     # the drain current reaches the noise output through a 1 Ohm transresistance
@@ -211,41 +228,60 @@ def _circuit(request, title, noise_only):
     return lines
 
 
+def circuit(request, vi):
+    """The devices at one VSB alone, which the table deck loads as vsbN.cir."""
+    return "\n".join(_circuit(request, f"* table {request.name} at vsb {VSB[vi]:g}", vi) + [".end", ""])
+
+
 def noise_circuit(request):
-    """The devices at VSB = 0 alone, which the table deck loads for its noise runs."""
-    return "\n".join(_circuit(request, f"* noise of table {request.name}", True) + [".end", ""])
+    """The devices at VSB = 0 alone, on which the table deck runs its noise analyses."""
+    return circuit(request, VSB.index(0.0))
 
 
 def deck(request):
-    """The table deck: the DC sweep of every device, then the noise runs on noise.cir beside it.
+    """The table deck: the DC sweeps of the devices at each VSB, then the noise runs at VSB = 0.
 
-    ngspice keeps about 20 MB of every noise run of a 60-device circuit, so the noise
-    runs load a second circuit that holds only the 12 devices at VSB = 0.
+    The circuit of each VSB (vsbN.cir beside the deck) is loaded on its own, because ngspice
+    takes longer per device as a circuit grows. Every plot is destroyed once written, because
+    ngspice would keep about 0.3 MB per device of every noise run.
     """
     sign = 1 if request.device.startswith("n") else -1
     probe = f"m{DEVICES[request.device]}"
-    lines = _circuit(request, f"* table {request.name}", False)
-    saves = ["v(g)", "v(d)"] + [f"@m.xm{index}.{probe}[{quantity}]" for index, _, _ in devices(request)
-                                for quantity in READ]
-    lines += [".control", "set filetype=binary", "save " + " ".join(saves)]
-    step = 0.01 * sign
-    lines.append(f"dc vg 0 {sign * VGS[-1]} {step:g} vd {sign * VDS[0]:g} {sign * VDS[-1]:g} {0.1 * sign:g}")
-    lines.append("write dc.raw")
+    lines = [f"* table {request.name}", ".control", "set filetype=binary"]
+    for vi in range(len(VSB)):
+        saves = ["v(g)", "v(d)"] + [f"@m.xm{index}.{probe}[{quantity}]" for index, _, body in devices(request)
+                                    if body == vi for quantity in READ]
+        lines.append(f"source vsb{vi}.cir")
 
-    # a save list would hold back the noise generators, so it goes before the noise runs
-    lines.append("delete all")
-    lines.append("source noise.cir")
+        # ngspice refuses a save line of more than about a thousand names
+        lines += ["save " + " ".join(saves[start:start + 500]) for start in range(0, len(saves), 500)]
+        for number, (first, last, step) in enumerate(VDS_SWEEPS):
+            lines.append(f"dc vg 0 {sign * VGS[-1]:g} {sign * VGS_STEP:g} vd {sign * first:g} {sign * last:g} "
+                         f"{sign * step:g}")
+            lines += [f"write dc{vi}_{number}.raw", "destroy all"]
+
+        # a save list would hold back the noise generators, so it goes before the noise runs
+        lines.append("delete all")
+        if VSB[vi] == 0.0:
+            lines += _noise_runs(sign)
+        lines.append("remcirc")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _noise_runs(sign):
+    lines = []
     run = 0
     for vds in NOISE_VDS:
         for vgs in NOISE_VGS:
             lines.append(f"alter vg dc = {sign * vgs:g}")
             lines.append(f"alter vd dc = {sign * vds:g}")
             lines.append(f"noise v(out) vin dec 1 {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g} 1")
-            lines.append(f"setplot noise{2 * run + 1}")
-            lines.append(f"write noise{run}.raw")
+
+            # the plots before were destroyed, so the spectrum of every run is noise1
+            lines += ["setplot noise1", f"write noise{run}.raw", "destroy all"]
             run += 1
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -253,31 +289,37 @@ def deck(request):
 # ----------------------------------------------------------------------------
 
 def _sweep(request, folder):
-    plots = rawfile.read(folder / "dc.raw")
-    plot = plots[-1]
     sign = 1 if request.device.startswith("n") else -1
-    count = len(VGS) * len(VDS)
-    gate, drain = plot.get("v(g)"), plot.get("v(d)")
-    if gate is None or drain is None or len(gate) != count:
-        raise TableError(f"{request.name}: the DC sweep gave {0 if gate is None else len(gate)} points, "
-                         f"{count} expected")
-    gate = (sign * gate).reshape(len(VDS), len(VGS)).T
-    drain = (sign * drain).reshape(len(VDS), len(VGS)).T
-    if (numpy.abs(gate - numpy.array(VGS)[:, None]).max() > 1e-6
-            or numpy.abs(drain - numpy.array(VDS)[None, :]).max() > 1e-6):
-        raise TableError(f"{request.name}: the DC sweep points are not the grid")
-
+    probe = f"m{DEVICES[request.device]}"
     shape = (len(LENGTHS), len(VGS), len(VDS), len(VSB))
     read = {quantity: numpy.empty(shape) for quantity in READ}
-    probe = f"m{DEVICES[request.device]}"
-    for index, li, vi in devices(request):
-        for quantity in READ:
-            name = f"@m.xm{index}.{probe}[{quantity}]"
-            # ngspice wraps currents and voltages of a device in i() and v()
-            found = [plot[key] for key in (name, f"i({name})", f"v({name})") if key in plot]
-            if not found:
-                raise TableError(f"{request.name}: ngspice saved no {name}")
-            read[quantity][li, :, :, vi] = found[0].reshape(len(VDS), len(VGS)).T
+    column = 0
+    for number, (first, last, step) in enumerate(VDS_SWEEPS):
+        drains = [value for value in VDS if first - 1e-9 <= value <= last + 1e-9]
+        count = len(VGS) * len(drains)
+        for vi in range(len(VSB)):
+            plot = rawfile.read(folder / f"dc{vi}_{number}.raw")[-1]
+            gate, drain = plot.get("v(g)"), plot.get("v(d)")
+            if gate is None or drain is None or len(gate) != count:
+                raise TableError(f"{request.name}: DC sweep {number} at VSB {VSB[vi]:g} gave "
+                                 f"{0 if gate is None else len(gate)} points, {count} expected")
+            gate = (sign * gate).reshape(len(drains), len(VGS)).T
+            drain = (sign * drain).reshape(len(drains), len(VGS)).T
+            if (numpy.abs(gate - numpy.array(VGS)[:, None]).max() > 1e-6
+                    or numpy.abs(drain - numpy.array(drains)[None, :]).max() > 1e-6):
+                raise TableError(f"{request.name}: the DC sweep points are not the grid")
+            for index, li, body in devices(request):
+                if body != vi:
+                    continue
+                for quantity in READ:
+                    name = f"@m.xm{index}.{probe}[{quantity}]"
+                    # ngspice wraps currents and voltages of a device in i() and v()
+                    found = [plot[key] for key in (name, f"i({name})", f"v({name})") if key in plot]
+                    if not found:
+                        raise TableError(f"{request.name}: ngspice saved no {name}")
+                    read[quantity][li, :, column:column + len(drains), vi] = \
+                        found[0].reshape(len(drains), len(VGS)).T
+        column += len(drains)
 
     width = TABLE_FINGERS * request.finger
     table = {
@@ -345,7 +387,8 @@ def build(request, folder, out, timeout=600):
     folder = Path(folder)
     header = header_for(request)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "noise.cir").write_text(noise_circuit(request))
+    for vi in range(len(VSB)):
+        (folder / f"vsb{vi}.cir").write_text(circuit(request, vi))
     spice.run(deck(request), folder, name="table", timeout=timeout)
     arrays = {**_sweep(request, folder), **_noise(request, folder)}
     save(out, header, arrays)

@@ -126,11 +126,7 @@ OFF_GRID = {
 
 # measured misses, table against operating point
 OFF_GRID_MISSES = {
-    ("nfet_moderate", "id"):  "ID -3.3 % at L 0.42, between the L nodes 0.35 and 0.5 (0.2 % with L on its node)",
-    ("nfet_moderate", "gm"):  "gm -3.4 % at L 0.42, between the L nodes 0.35 and 0.5 (0.0 % with L on its node)",
-    ("nfet_moderate", "gds"): "gds -4.0 % at L 0.42, between the L nodes 0.35 and 0.5 (0.3 % with L on its node)",
-    ("pfet_weak", "gds"):     "gds -5.1 % in weak inversion between the L nodes 0.75 and 1.0",
-    ("pfet_strong", "gds"):   "gds +7.3 % between the L nodes 2.0 and 3.0",
+    ("pfet_weak", "gds"): "gds -2.8 % at gm/ID 27.9 S/A in weak inversion, between the L nodes 0.78 and 0.9999",
 }
 
 
@@ -474,12 +470,7 @@ SIZINGS = {
     "pfet_between_lengths": Sizing("pfet_01v8", 3.0, 25.0, 0.215,  1e-6, 0.9, 0.0),
 }
 
-SIZING_MISSES = {
-    ("nfet_between_lengths", "id"):    "the sized device carries +3.3 % between the L nodes 0.35 and 0.5",
-    ("pfet_between_lengths", "id"):    "the sized device carries -21 % (0.79 uA for 1 uA) at 4.6 nA/um between "
-                                       "the L nodes 0.18 and 0.25",
-    ("pfet_between_lengths", "gm_id"): "simulated gm/ID 27.0 S/A against 25.0 S/A from the table",
-}
+SIZING_MISSES = {}
 
 
 @pytest.fixture(scope="module")
@@ -524,7 +515,6 @@ def test_gm_id_between_length_nodes_stays_below_q_over_kt(vgs):
     assert looked < THERMAL_LIMIT
 
 
-@listed_miss("GM_ID 18.45 S/A from the table against 18.05 S/A simulated (+2.2 %) at L 0.215")
 def test_gm_id_between_length_nodes_agrees_with_operating_point(simulate):
     table = load(SHORT_PFET.device, SHORT_PFET.finger)
     printed = simulate("lookup_op.sp", SHORT_PFET)

@@ -54,17 +54,38 @@ def test_wrong_kit_in_the_limits_file_fails(tmp_path):
 # Deck
 # ----------------------------------------------------------------------------
 
-def test_deck_holds_every_length_and_body_on_one_sweep():
-    text = tables.deck(tables.Request("pfet_01v8", "tt", 27.0, 1.0))
-    devices = [line for line in text.splitlines() if line.startswith("xm")]
+def test_deck_sweeps_every_length_at_each_body_bias_in_its_own_circuit():
+    request = tables.Request("pfet_01v8", "tt", 27.0, 1.0)
+    text = tables.deck(request)
+    circuits = [tables.circuit(request, vi) for vi in range(len(tables.VSB))]
+    devices = [line for circuit in circuits for line in circuit.splitlines() if line.startswith("xm")]
     assert len(devices) == len(tables.LENGTHS) * len(tables.VSB)
     assert "l=0.15 " in devices[0] and "l=4 " in devices[-1]
     assert "w=2 " in devices[0] and "nf=2 " in devices[0]
-    # PMOS bodies sit above the source, and the sweep runs to negative voltages
-    assert "vb4 b4 0 dc 0.8" in text
-    assert "dc vg 0 -1.8 -0.01 vd -0.1 -1.8 -0.1" in text
+
+    # PMOS bodies sit above the source, and the sweeps run to negative voltages
+    assert "vb4 b4 0 dc 0.8" in circuits[4]
+    assert text.count("dc vg 0 -1.8 -0.05 vd -0.1 -0.4 -0.05") == len(tables.VSB)
+    assert text.count("dc vg 0 -1.8 -0.05 vd -0.5 -1.8 -0.1") == len(tables.VSB)
+    assert [line for line in text.splitlines() if line.startswith("source")] == \
+        [f"source vsb{vi}.cir" for vi in range(len(tables.VSB))]
     assert text.count("\nnoise ") == len(tables.NOISE_VGS) * len(tables.NOISE_VDS)
-    assert text.index("delete all") < text.index("source noise.cir") < text.index("\nnoise ")
+    assert text.index("source vsb0.cir") < text.index("delete all") < text.index("\nnoise ") < \
+        text.index("source vsb1.cir")
+
+
+def test_vds_sweeps_join_into_the_vds_axis():
+    joined = [round(first + step * index, 2) for first, last, step in tables.VDS_SWEEPS
+              for index in range(round((last - first) / step) + 1)]
+    assert tuple(joined) == tables.VDS and sorted(set(joined)) == joined
+
+
+def test_every_bin_edge_of_the_kit_carries_a_node_just_below_it():
+    lengths = numpy.array(tables.LENGTHS)
+    for edge in (0.18, 0.25, 0.5, 1.0, 2.0, 4.0):
+        assert edge in tables.LENGTHS
+        assert numpy.isclose(lengths, edge - tables.EDGE_GAP, rtol=0, atol=1e-9).any(), edge
+    assert (numpy.diff(lengths) > 0).all()
 
 
 def test_noise_circuit_holds_the_devices_at_zero_vsb_under_their_table_names():

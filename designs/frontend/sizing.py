@@ -179,6 +179,10 @@ def cf_side_for(found, cf):
 # Tables
 # ----------------------------------------------------------------------------
 
+# corners of one process and temperature share their tables, which take about 40 MB each
+LOADED = {}
+
+
 class Tables:
     """The device tables of one corner."""
 
@@ -187,8 +191,11 @@ class Tables:
         self.found = {}
         for kind, device in (("n", "nfet_01v8"), ("p", "pfet_01v8")):
             for finger in (1.0, FINGER):
-                self.found[kind, finger] = lookup.load(device, process=corner.process, temp=corner.temp,
-                                                       finger=finger, folder=folder)
+                key = (device, corner.process, corner.temp, finger, str(folder))
+                if key not in LOADED:
+                    LOADED[key] = lookup.load(device, process=corner.process, temp=corner.temp, finger=finger,
+                                              folder=folder)
+                self.found[kind, finger] = LOADED[key]
 
     def __call__(self, kind, finger=FINGER):
         return self.found[kind, finger]
