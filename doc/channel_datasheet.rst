@@ -109,7 +109,7 @@ The first stage takes its gain from CC over CFIRST and not from a resistor ratio
 2.5 Gain and swing
 ------------------
 
-The channel gain is chosen near 70 mV/fC at the discriminator input, recomputed for this design from the preamplifier's charge gain of about 40 mV/fC at POUT and the stage gains of 3, 1.71 and 1.43, less what the shaping takes from the peak. At 70 mV/fC the 0.7 fC threshold sits about 49 mV above the baseline, and 4 fC stays within the swing of every stage. The sizing predicts 65.5 to 79.7 mV/fC at 250 fF over the corners and supplies (make size), which places the 0.7 fC threshold 46 to 56 mV above the baseline. The extracted channel gives less (section 6.2).
+The channel gain is chosen near 70 mV/fC at the discriminator input, recomputed for this design from the preamplifier's charge gain of about 40 mV/fC at POUT and the stage gains of 3, 1.71 and 1.43, less what the shaping takes from the peak. At 70 mV/fC the 0.7 fC threshold sits about 49 mV above the baseline, and 4 fC stays within the swing of every stage. The sizing predicts 65.6 to 79.8 mV/fC at 250 fF over the corners and supplies (make size), which places the 0.7 fC threshold 46 to 56 mV above the baseline. The extracted channel gives less (section 6.2).
 
 For 4 fC on 250 fF the sizing predicts O1 to rise by 0.24 to 0.26 V, O2 to fall by 0.25 to 0.28 V and SHOUT to rise by 0.26 to 0.32 V over the corners and supplies (make size). It keeps VDS - VDS,sat of every stage device at 50 mV or more at the far end of these swings, and A1 at least 50 mV above the VDS,sat of first_in, and it stops and names the device and the corner where one of them fails. tests/test_shaper.py shows a second stage gain of 5.7 (rsecond_fb of 400 kΩ) stopping the sizing on second_in at ss_hot_lowrc and 1.8 V.
 
@@ -195,11 +195,11 @@ The operating point of every shaper device at tt and 1.8 V is listed below (make
 Device       id (µA)   vgs (V)  vds (V)  vdsat    gm/ID    gm (µS)    gds (µS)
                                          (V)      (S/A)
 ===========  ========  =======  =======  =======  =======  =========  =========
-first_in     19.98     0.679    0.679    0.076    18.5     370.6      4.04
-first_load   19.98     1.174    1.121    0.233    7.9      157.7      0.356
-second_in    8.00      0.664    0.639    0.075    18.3     146.7      1.42
-second_load  8.00      1.174    1.161    0.233    7.9      63.1       0.137
-third_in     7.99      0.663    0.699    0.075    18.4     146.6      1.36
+first_in     19.98     0.679    0.679    0.077    18.5     370.3      4.03
+first_load   19.98     1.174    1.121    0.233    7.9      157.8      0.356
+second_in    8.00      0.664    0.638    0.075    18.3     146.7      1.42
+second_load  8.00      1.174    1.162    0.233    7.9      63.2       0.137
+third_in     7.99      0.663    0.699    0.075    18.3     146.6      1.36
 third_load   7.99      1.174    1.101    0.233    7.9      63.1       0.145
 ===========  ========  =======  =======  =======  =======  =========  =========
 
@@ -212,7 +212,7 @@ POUT        0.620
 A1          0.679
 O1          0.679
 A2          0.664
-O2          0.639
+O2          0.638
 A3          0.663
 SHOUT       0.699
 VB_SH       0.626
@@ -270,20 +270,20 @@ Corner         VDDA (V)  250 fF     250 fF     250 fF     500 fF     500 fF     
                          (ns)       (ns)       (ns)       (ns)       (ns)       (ns)
 =============  ========  =========  =========  =========  =========  =========  =========
 tt             1.62      5.54       6.50       7.27       6.17       7.25       7.91
-tt             1.8       5.45       6.39       7.18       6.05       7.13       7.80
-ss_hot         1.62      6.62       7.65       8.55       7.35       8.53       9.36
-ss_hot         1.8       6.52       7.53       8.45       7.23       8.40       9.24
-ss_cold        1.62      6.20       7.10       7.92       6.85       7.88       8.64
+tt             1.8       5.44       6.39       7.18       6.05       7.12       7.80
+ss_hot         1.62      6.61       7.64       8.55       7.35       8.53       9.36
+ss_hot         1.8       6.52       7.53       8.45       7.22       8.39       9.24
+ss_cold        1.62      6.19       7.08       7.92       6.84       7.87       8.64
 ss_cold        1.8       6.06       6.94       7.81       6.68       7.70       8.50
 ff_cold        1.62      4.58       5.44       6.06       5.09       6.06       6.52
 ff_cold        1.8       4.49       5.33       5.99       4.98       5.93       6.43
-fs_cold        1.62      6.19       7.07       7.51       6.82       7.84       8.14
-fs_cold        1.8       6.04       6.91       7.41       6.63       7.64       8.01
-ss_hot_lowrc   1.62      5.19       6.19       7.06       5.80       6.92       7.71
+fs_cold        1.62      6.18       7.06       7.51       6.81       7.83       8.14
+fs_cold        1.8       6.04       6.90       7.41       6.63       7.64       8.01
+ss_hot_lowrc   1.62      5.18       6.19       7.06       5.80       6.92       7.71
 ss_hot_lowrc   1.8       5.10       6.09       6.98       5.70       6.81       7.61
 =============  ========  =========  =========  =========  =========  =========  =========
 
-The wiring allowance adds 0.84 to 1.18 ns to the schematic prediction, and the extracted channel peaks 0.30 to 0.92 ns after the wired prediction. Part of that difference is the 4 fC pulse, which peaks 0.19 to 0.31 ns after the 1 fC pulse at the crossings of section 7. The spread over the corners follows Rf Cf, which runs from 2.0 ns at low R and C to 3.9 ns at high R and C (klover-sizer charge preamplifier, section 1.2), so the high R and C corners peak latest.
+The wiring allowance adds 0.84 to 1.18 ns to the schematic prediction, and the extracted channel peaks 0.31 to 0.92 ns after the wired prediction. Part of that difference is the 4 fC pulse, which peaks 0.19 to 0.31 ns after the 1 fC pulse at the crossings of section 7. The spread over the corners follows Rf Cf, which runs from 2.0 ns at low R and C to 3.9 ns at high R and C (klover-sizer charge preamplifier, section 1.2), so the high R and C corners peak latest.
 
 6.2 Gain, linearity and calibration
 -----------------------------------
@@ -295,18 +295,18 @@ Corner         VDDA (V)  Gain        Gain        Nonlinearity  Calibration
                          predicted   extracted   (%)           ratio
                          (mV/fC)     (mV/fC)
 =============  ========  ==========  ==========  ============  ============
-tt             1.62      72.2        61.5        0.44          1.055
-tt             1.8       73.9        63.0        0.49          1.055
-ss_hot         1.62      68.2        59.0        0.22          1.239
+tt             1.62      72.3        61.5        0.44          1.055
+tt             1.8       74.0        63.0        0.49          1.055
+ss_hot         1.62      68.3        59.0        0.22          1.239
 ss_hot         1.8       69.6        60.2        0.24          1.239
-ss_cold        1.62      76.6        67.9        0.20          1.240
-ss_cold        1.8       79.7        70.0        0.24          1.239
-ff_cold        1.62      73.5        61.8        0.79          0.892
-ff_cold        1.8       75.7        63.5        0.90          0.893
-fs_cold        1.62      74.0        66.4        0.13          1.241
-fs_cold        1.8       77.4        69.5        0.13          1.239
-ss_hot_lowrc   1.62      65.5        53.2        0.63          0.892
-ss_hot_lowrc   1.8       67.4        54.8        0.71          0.892
+ss_cold        1.62      77.1        67.9        0.20          1.240
+ss_cold        1.8       79.8        70.0        0.24          1.239
+ff_cold        1.62      73.6        61.8        0.79          0.892
+ff_cold        1.8       75.8        63.5        0.90          0.893
+fs_cold        1.62      74.3        66.4        0.13          1.241
+fs_cold        1.8       77.5        69.5        0.13          1.239
+ss_hot_lowrc   1.62      65.6        53.2        0.63          0.892
+ss_hot_lowrc   1.8       67.5        54.8        0.71          0.892
 =============  ========  ==========  ==========  ============  ============
 
 The extracted channel gives 10 to 19 % less charge gain than the prediction, most at the low R and C corners. The prediction has no wiring allowance for the gain, and the schematic lies only 1.3 % under it at tt (section 8.1), so the loss comes from the layout. At 53.2 to 70.0 mV/fC the 0.7 fC threshold lies 37 to 49 mV above the baseline.
@@ -325,21 +325,21 @@ Corner         VDDA (V)  250 fF     250 fF,     250 fF      500 fF     500 fF,  
                          model Rf   Rf at       extracted   model Rf   Rf at       extracted
                          (e-)       temp (e-)   (e-)        (e-)       temp (e-)   (e-)
 =============  ========  =========  ==========  ==========  =========  ==========  ==========
-tt             1.62      300.9      300.9       311.8       443.6      443.6       439.1
-tt             1.8       296.0      296.0       306.9       436.4      436.4       432.1
-ss_hot         1.62      319.6      324.5       340.4       465.0      471.3       473.9
-ss_hot         1.8       315.2      320.0       335.7       458.5      464.7       467.1
-ss_cold        1.62      245.7      241.4       258.0       355.6      350.2       361.5
-ss_cold        1.8       240.7      236.4       254.3       348.6      343.2       356.7
-ff_cold        1.62      277.3      271.6       277.0       411.1      403.8       392.1
-ff_cold        1.8       271.4      265.9       271.8       402.6      395.5       384.4
-fs_cold        1.62      247.6      243.2       251.1       357.1      351.9       347.3
-fs_cold        1.8       241.6      237.3       247.0       348.6      343.3       342.5
-ss_hot_lowrc   1.62      365.3      372.1       383.1       543.8      553.0       543.9
-ss_hot_lowrc   1.8       360.0      366.8       377.5       537.0      546.1       536.1
+tt             1.62      300.8      300.8       311.8       443.5      443.5       439.1
+tt             1.8       295.9      295.9       306.9       436.3      436.3       432.1
+ss_hot         1.62      319.4      324.3       340.4       464.8      471.1       473.9
+ss_hot         1.8       315.0      319.9       335.7       458.3      464.5       467.1
+ss_cold        1.62      245.1      240.7       258.0       354.8      349.4       361.5
+ss_cold        1.8       240.4      236.1       254.3       348.2      342.8       356.7
+ff_cold        1.62      277.0      271.4       277.0       410.8      403.5       392.1
+ff_cold        1.8       271.2      265.7       271.8       402.4      395.2       384.4
+fs_cold        1.62      247.0      242.7       251.1       356.4      351.2       347.3
+fs_cold        1.8       241.4      237.1       247.0       348.2      343.0       342.5
+ss_hot_lowrc   1.62      365.1      371.9       383.1       543.5      552.7       543.9
+ss_hot_lowrc   1.8       359.9      366.6       377.5       536.7      545.9       536.1
 =============  ========  =========  ==========  ==========  =========  ==========  ==========
 
-The noise bench takes the noise of Rf and of the shaper's resistors at the corner temperature, so it is compared with the prediction at temperature. The extracted enc_250 lies 2.0 to 7.6 % above it, most at ss_cold, and enc_500 lies between 2.9 % below and 3.9 % above it.
+The noise bench takes the noise of Rf and of the shaper's resistors at the corner temperature, so it is compared with the prediction at temperature. The extracted enc_250 lies 2.1 to 7.7 % above it, most at ss_cold, and enc_500 lies between 2.8 % below and 4.1 % above it.
 
 At tt and 1.8 V the sizing gives 249 e- of the 296 e- at 250 fF to the preamplifier's own sources and 160 e- to the shaper's, added in quadrature (make size). The largest shaper sources are the inputs of the first and third stages with 76 and 72 e-, and each of the five resistor chains gives 41 to 49 e-.
 
@@ -399,10 +399,10 @@ make check-sizing compares the channel figures of the record with the schematic 
 Figure                Unit    1.62 V     1.62 V     1.8 V      1.8 V      Worst off    Tolerance
                               predicted  simulated  predicted  simulated
 ====================  ======  =========  =========  =========  =========  ===========  ===========
-channel.peaking_ns    ns      5.54       5.69       5.45       5.60       +2.8 %       10 %
-channel.gain_mv_fc    mV/fC   72.2       71.3       73.9       73.0       -1.3 %       5 %
-channel.enc_250_e     e-      300.9      310.6      296.0      306.1      +3.4 %       5 %
-channel.idd_ua        µA      80.09      79.74      81.98      81.63      -0.4 %       3 %
+channel.peaking_ns    ns      5.54       5.69       5.44       5.60       +3.0 %       10 %
+channel.gain_mv_fc    mV/fC   72.3       71.3       74.0       73.0       -1.3 %       5 %
+channel.enc_250_e     e-      300.8      310.6      295.9      306.1      +3.4 %       5 %
+channel.idd_ua        µA      80.09      79.74      81.99      81.63      -0.4 %       3 %
 ====================  ======  =========  =========  =========  =========  ===========  ===========
 
 8.2 Hand values
@@ -438,7 +438,7 @@ The supply_current row, at most 150 µA over every supply pin, is measured by a 
 9.4 Noise margin
 ----------------
 
-The enc_250 row keeps 16.9 e- to its 400 e- at ss_hot_lowrc and 1.62 V on the extracted channel, and 7.6 e- at the ff_hot_lowrc crossing. At ss_cold and 1.8 V the extracted ENC at 250 fF lies 7.6 % above the prediction at temperature, which is more than the 5 % that make check-sizing allows at tt. The margin also depends on the bias cell's filter (section 9.2) and on the discriminator load (section 9.1).
+The enc_250 row keeps 16.9 e- to its 400 e- at ss_hot_lowrc and 1.62 V on the extracted channel, and 7.6 e- at the ff_hot_lowrc crossing. At ss_cold and 1.8 V the extracted ENC at 250 fF lies 7.7 % above the prediction at temperature, which is more than the 5 % that make check-sizing allows at tt. The margin also depends on the bias cell's filter (section 9.2) and on the discriminator load (section 9.1).
 
 9.5 Resistors in the combined models
 ------------------------------------
@@ -448,4 +448,4 @@ The combined models give sky130_fd_pr__res_xhigh_po no temperature coefficient a
 9.6 Charge gain after layout
 ----------------------------
 
-The extracted channel gives 53.2 to 70.0 mV/fC at the locked corners and 45.9 mV/fC at the ff_hot_lowrc crossing, against the 65.5 to 79.7 mV/fC of the prediction, which has no wiring allowance for the gain. The 0.7 fC threshold therefore sits 32 to 49 mV above the baseline, and the threshold of the discriminator must be set against the extracted gain.
+The extracted channel gives 53.2 to 70.0 mV/fC at the locked corners and 45.9 mV/fC at the ff_hot_lowrc crossing, against the 65.6 to 79.8 mV/fC of the prediction, which has no wiring allowance for the gain. The 0.7 fC threshold therefore sits 32 to 49 mV above the baseline, and the threshold of the discriminator must be set against the extracted gain.

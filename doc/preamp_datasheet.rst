@@ -10,14 +10,14 @@ The charge preamplifier is the first stage of the pixel channel. It is an NMOS-i
 1.1 Devices
 -----------
 
-The design choices of designs/frontend/sizing.py are listed below. Each device is sized at tt and 1.8 V for its current at the chosen gm/ID and L, in fingers of 3 µm rounded to an even count of at least two. Where two fingers are already wider than the chosen gm/ID asks for, the sized gm/ID lies above the chosen one (make size).
+The design choices of designs/frontend/preamp.py are listed below. Each device is sized at tt and 1.8 V for its current at the chosen gm/ID and L, in fingers of 3 µm rounded to an even count of at least two. Where two fingers are already wider than the chosen gm/ID asks for, the sized gm/ID lies above the chosen one (make size).
 
 =======  =========  =============  ============  ======  ================  ============
 Device   Type       gm/ID chosen   gm/ID sized   L       Fingers × width   Current
                     (S/A)          (S/A)         (µm)    (µm)              (µA)
 =======  =========  =============  ============  ======  ================  ============
 in       nfet_01v8  21.0           21.0          0.15    22 × 3            35
-casc     nfet_01v8  14.0           16.6          0.15    2 × 3             30
+casc     nfet_01v8  14.0           16.7          0.15    2 × 3             30
 bleed    pfet_01v8  8.0            11.2          1.0     2 × 3             5
 load     pfet_01v8  14.5           14.8          0.25    12 × 3            30
 sf       nfet_01v8  21.5           21.5          0.15    8 × 3             14
@@ -43,7 +43,7 @@ ss_hot_lowrc   ss       85           low     170.0      11.62      0.924
 1.3 Reference figures
 ---------------------
 
-The reference figures of the preamplifier were recomputed for SKY130 in designs/frontend/sizing.py as follows.
+The reference figures of the preamplifier were recomputed for SKY130 in designs/frontend/preamp.py as follows.
 
 Cf must hold the largest charge of 4 fC within the swing that the OUT rule of section 4 allows. That rule keeps 0.35 V between OUT and the VDS,sat of the sink, and 60 mV of it is left for the loop's overshoot, so the swing is 0.29 V. 4 fC over 0.29 V is 13.8 fF, which is rounded up in 0.5 fF steps to 14.0 fF.
 
@@ -51,12 +51,12 @@ Rf is set by the 2.8 ns decay of the preamplifier pulse, which gives 2.8 ns / 14
 
 The input current is checked against the white series noise of the input device. Held to 60 % of the 400 e- of enc_250 behind the planned CR-RC², with γ = 0.8 and 250 fF of detector together with Cf and the input gate at IN, the input needs 6.85 µA at gm/ID 21 (reference.i_in_needed in the record). 35 µA are chosen, about five times that, and the input still gives the largest share of the noise (section 7).
 
-The cascode carries 30 of the 35 µA and the bleed only 5 µA. This departs from the bleed-heavy split of the architecture (klover-sizer design review findings, finding 13), because the pole at X, set by the cascode's gm against the capacitance of the input drain, limits the phase margin. With 30 µA the cascode reaches a gm of 460 µS at tt and 1.8 V, and the extracted cell keeps 62.9° of phase margin at 500 fF in the worst corner, ss_hot_lowrc at 1.8 V (section 6). The cost is the load's output conductance of 9.4 µS at that current, which holds the open-loop gain a0 to 43 to 57 over the corners and with it the charge gain (section 8.1).
+The cascode carries 30 of the 35 µA and the bleed only 5 µA. This departs from the bleed-heavy split of the architecture (klover-sizer design review findings, finding 13), because the pole at X, set by the cascode's gm against the capacitance of the input drain, limits the phase margin. With 30 µA the cascode reaches a gm of 461 µS at tt and 1.8 V, and the extracted cell keeps 62.9° of phase margin at 500 fF in the worst corner, ss_hot_lowrc at 1.8 V (section 6). The cost is the load's output conductance of 9.4 µS at that current, which holds the open-loop gain a0 to 44 to 57 over the corners and with it the charge gain (section 8.1).
 
 1.4 Prediction
 --------------
 
-designs/frontend/sizing.py solves the operating point at every corner and at 1.62 V and 1.8 V from the device tables (klover-sizer device tables, section 8). The bias is that of the benches. The bleed, load and sink gates sit on diode-connected copies of their own size, fed by the bias currents, and the cascode gate sits on its narrow diode. klover_sizer/network.py then builds the small-signal circuit of each point from the table values (gm, gmb, gds, capacitances and noise densities) with the detector at IN, the 15 fF at OUT and Rf in four segments whose body capacitance is split to their ends. The loop is broken between FB and IN by a Tian probe, as in the loop bench. The pulse is 1 fC in a 0.5 ns box on 250 fF. The ENC is the output noise from 1 kHz to 10 GHz behind an ideal CR-RC² of 3 ns, over the peak that one electron gives, with the noise of Rf and the shot noise of the leakage added at IN and the bias nodes decoupled. a0 and the gain-bandwidth come from OUT over IN with FB grounded.
+designs/frontend/preamp.py solves the operating point at every corner and at 1.62 V and 1.8 V from the device tables (klover-sizer device tables, section 8). The bias is that of the benches. The bleed, load and sink gates sit on diode-connected copies of their own size, fed by the bias currents, and the cascode gate sits on its narrow diode. klover_sizer/network.py then builds the small-signal circuit of each point from the table values (gm, gmb, gds, capacitances and noise densities) with the detector at IN, the 15 fF at OUT and Rf in four segments whose body capacitance is split to their ends. The loop is broken between FB and IN by a Tian probe, as in the loop bench. The pulse is 1 fC in a 0.5 ns box on 250 fF. The ENC is the output noise from 1 kHz to 10 GHz behind an ideal CR-RC² of 3 ns, over the peak that one electron gives, with the noise of Rf and the shot noise of the leakage added at IN and the bias nodes decoupled. a0 and the gain-bandwidth come from OUT over IN with FB grounded.
 
 The loop is solved a second time with the wiring capacitance below added from each node to AC ground. It was read from the extracted netlist of the drawn floorplan and gives the wired phase margins (pm_250_wired_deg, pm_500_wired_deg).
 
@@ -100,7 +100,7 @@ OUT         output     follower output to the shaper
 VB_BLEED    input      bleed gate, from a diode copy at 5 µA
 VB_LOAD     input      load gate, from a diode copy at 30 µA
 VB_CASC     input      cascode gate, from an nfet_01v8 diode of 1 × 1 µm and L = 2 µm at
-                       12.96 µA, which puts X at 0.3 V at tt
+                       12.97 µA, which puts X at 0.3 V at tt
 VB_SF       input      sink gate, from a diode copy at 14 µA
 VDDA        supply     1.62 V to 1.8 V, feeds the bleed, the load and the follower
 GNDA        ground     sources of the input and the sink, pocket wells of the input,
@@ -118,11 +118,11 @@ Device   id (µA)    vgs (V)  vds (V)  vdsat    gm/ID    gm (µS)    gds (µS)
                                       (V)      (S/A)
 =======  =========  =======  =======  =======  =======  =========  =========
 in       32.15      0.624    0.305    0.047    21.2     680        53.2
-casc     27.10      0.752    0.903    0.061    17.0     460        22.2
+casc     27.11      0.753    0.903    0.060    17.0     461        22.2
 bleed    5.04       1.130    1.495    0.153    11.1     56.2       0.11
-load     27.10      0.907    0.592    0.095    15.0     405        9.38
-sf       13.86      0.589    1.180    0.045    21.5     298        9.79
-sink     13.86      0.714    0.620    0.130    13.1     181        1.53
+load     27.11      0.907    0.592    0.095    15.0     405        9.38
+sf       13.87      0.589    1.180    0.045    21.5     298        9.79
+sink     13.87      0.714    0.620    0.130    13.1     181        1.52
 =======  =========  =======  =======  =======  =======  =========  =========
 
 The load delivers 27.1 µA and not the 30 µA of its diode copy, because its VSD is 0.59 V where the diode copy sits at 0.91 V, and at L = 0.25 µm its current depends noticeably on VSD. The input therefore carries 32.2 µA. Over every corner and supply the input carries 27.2 to 33.5 µA and the cascode 22.1 to 28.4 µA (make size).
@@ -145,7 +145,7 @@ VB_SF       0.714
 4. Headroom
 ===========
 
-designs/frontend/sizing.py holds three rules at every corner and supply and stops with the corner and the rule named when one fails (klover_sizer/headroom.py):
+designs/frontend/preamp.py holds three rules at every corner and supply and stops with the corner and the rule named when one fails (klover_sizer/headroom.py):
 
 * every device keeps VDS - VDS,sat of at least 50 mV,
 * the load keeps VDDA - VGS(in) - VGS(sf) - VSD,sat(load) of at least 100 mV,
@@ -158,38 +158,38 @@ Corner         VDDA (V)  Worst item       Margin (mV)  Needed (mV)  Spare (mV)
 =============  ========  ===============  ===========  ===========  ==========
 tt             1.62      OUT level        486.3        350          136.3
 tt             1.8       OUT level        489.2        350          139.2
-ss_hot         1.62      OUT level        443.6        350          93.6
-ss_hot         1.8       OUT level        446.3        350          96.3
-ss_cold        1.62      load headroom    149.8        100          49.8
-ss_cold        1.8       in               216.8        50           166.8
-ff_cold        1.62      load headroom    273.7        100          173.7
-ff_cold        1.8       in               229.9        50           179.9
-fs_cold        1.62      load headroom    126.1        100          26.1
+ss_hot         1.62      OUT level        443.5        350          93.5
+ss_hot         1.8       OUT level        446.2        350          96.2
+ss_cold        1.62      load headroom    150.0        100          50.0
+ss_cold        1.8       in               216.9        50           166.9
+ff_cold        1.62      load headroom    274.0        100          174.0
+ff_cold        1.8       in               229.8        50           179.8
+fs_cold        1.62      load headroom    126.2        100          26.2
 fs_cold        1.8       in               217.0        50           167.0
-ss_hot_lowrc   1.62      OUT level        444.8        350          94.8
-ss_hot_lowrc   1.8       OUT level        447.5        350          97.5
+ss_hot_lowrc   1.62      OUT level        444.6        350          94.6
+ss_hot_lowrc   1.8       OUT level        447.4        350          97.4
 =============  ========  ===============  ===========  ===========  ==========
 
-The least spare is 26.1 mV of load headroom at fs_cold and 1.62 V.
+The least spare is 26.2 mV of load headroom at fs_cold and 1.62 V.
 
 5. Predicted against simulated
 ==============================
 
-make check-sizing compares the record with the schematic netlist (build/netlist/preamp.spice) at tt and both supplies, using the operating-point deck, the pulse and loop benches and the ENC deck behind the ideal CR-RC². The id, gm and vgs of all six devices agree within 0.4 % against a tolerance of 2 %, the worst being sf.id at 1.62 V and sf.gm at 1.8 V, both 0.4 % low. The figures of the whole preamplifier are compared below, and every line passes. The predicted gain-bandwidth of 3.20 GHz at 1.62 V and 3.48 GHz at 1.8 V has no direct measure in simulation and is not compared.
+make check-sizing compares the record with the schematic netlist (build/netlist/preamp.spice) at tt and both supplies, using the operating-point deck, the pulse and loop benches and the ENC deck behind the ideal CR-RC². The id, gm and vgs of all six devices agree within 0.4 % against a tolerance of 2 %, the worst being sf.id and sf.gm at 1.8 V, both 0.4 % low. The figures of the whole preamplifier are compared below, and every line passes. The predicted gain-bandwidth of 3.20 GHz at 1.62 V and 3.48 GHz at 1.8 V has no direct measure in simulation and is not compared.
 
 ============  ======  =========  =========  =========  =========  ===========  ===========
 Figure        Unit    1.62 V     1.62 V     1.8 V      1.8 V      Worst off    Tolerance
                       predicted  simulated  predicted  simulated
 ============  ======  =========  =========  =========  =========  ===========  ===========
 gain_mv_fc    mV/fC   38.9       38.9       40.2       40.2       -0.1 %       5 %
-rise_ns       ns      1.09       1.09       1.05       1.05       +0.4 %       10 %
-fc_250_hz     MHz     115.6      115.1      125.5      125.0      -0.4 %       10 %
-fc_500_hz     MHz     66.2       66.1       72.2       72.1       -0.2 %       10 %
-pm_250_deg    °       83.03      82.61      82.06      81.65      -0.4°        3°
-pm_500_deg    °       88.96      88.55      88.45      88.04      -0.4°        3°
-enc_250_e     e-      279.9      286.0      275.3      281.2      +2.2 %       5 %
-enc_500_e     e-      447.6      457.4      440.4      449.7      +2.2 %       5 %
-idd_ua        µA      44.24      44.09      46.01      45.85      -0.4 %       3 %
+rise_ns       ns      1.09       1.09       1.05       1.05       +0.5 %       10 %
+fc_250_hz     MHz     115.7      115.1      125.7      125.0      -0.5 %       10 %
+fc_500_hz     MHz     66.3       66.1       72.3       72.1       -0.3 %       10 %
+pm_250_deg    °       83.01      82.61      82.05      81.65      -0.4°        3°
+pm_500_deg    °       88.95      88.55      88.45      88.04      -0.4°        3°
+enc_250_e     e-      279.8      286.0      275.3      281.2      +2.2 %       5 %
+enc_500_e     e-      447.5      457.4      440.3      449.7      +2.2 %       5 %
+idd_ua        µA      44.25      44.09      46.02      45.85      -0.4 %       3 %
 ============  ======  =========  =========  =========  =========  ===========  ===========
 
 6. Loop and pulse at every corner
@@ -203,17 +203,17 @@ The phase margin at 500 fF, the binding row phase_margin_500 of at least 60°, i
 Corner         VDDA (V)  Model (°)  Wired (°)  Wired, Rf at  Extracted
                                                temp (°)      (°)
 =============  ========  =========  =========  ============  =========
-tt             1.62      89.0       80.4       80.4          80.2
+tt             1.62      88.9       80.4       80.4          80.2
 tt             1.8       88.5       79.8       79.8          79.6
-ss_hot         1.62      90.4       82.8       80.4          80.9
-ss_hot         1.8       89.1       81.7       79.4          80.0
-ss_cold        1.62      97.6       90.4       93.5          86.1
-ss_cold        1.8       93.5       86.7       89.6          83.6
-ff_cold        1.62      86.2       77.5       80.8          80.4
-ff_cold        1.8       86.2       77.2       80.6          80.0
-fs_cold        1.62      101.8      94.3       97.5          96.6
-fs_cold        1.8       97.3       90.2       93.1          91.5
-ss_hot_lowrc   1.62      73.6       65.1       62.6          63.6
+ss_hot         1.62      90.3       82.7       80.3          80.9
+ss_hot         1.8       89.1       81.7       79.3          80.0
+ss_cold        1.62      96.8       89.6       92.6          86.1
+ss_cold        1.8       93.4       86.6       89.5          83.6
+ff_cold        1.62      86.1       77.4       80.7          80.4
+ff_cold        1.8       86.2       77.2       80.5          80.0
+fs_cold        1.62      101.3      93.8       96.9          96.6
+fs_cold        1.8       97.2       90.1       93.1          91.5
+ss_hot_lowrc   1.62      73.5       65.1       62.6          63.6
 ss_hot_lowrc   1.8       72.9       64.3       61.8          62.9
 =============  ========  =========  =========  ============  =========
 
@@ -225,19 +225,19 @@ Corner         VDDA (V)  Model (°)  Wired (°)  Wired, Rf at  Extracted
 =============  ========  =========  =========  ============  =========
 tt             1.62      83.0       75.9       75.9          75.9
 tt             1.8       82.1       75.1       75.1          75.1
-ss_hot         1.62      81.0       75.8       74.0          74.9
-ss_hot         1.8       79.5       74.5       72.8          73.8
-ss_cold        1.62      86.8       82.2       84.3          79.3
-ss_cold        1.8       82.5       78.5       80.3          76.8
-ff_cold        1.62      82.6       74.1       77.3          76.9
-ff_cold        1.8       82.3       73.8       77.0          76.5
-fs_cold        1.62      89.8       85.2       87.4          86.8
-fs_cold        1.8       84.6       80.8       82.6          81.5
-ss_hot_lowrc   1.62      70.3       62.1       59.6          61.1
+ss_hot         1.62      80.9       75.8       74.0          74.9
+ss_hot         1.8       79.4       74.5       72.8          73.8
+ss_cold        1.62      86.0       81.4       83.5          79.3
+ss_cold        1.8       82.4       78.4       80.2          76.8
+ff_cold        1.62      82.6       74.0       77.2          76.9
+ff_cold        1.8       82.3       73.7       76.9          76.5
+fs_cold        1.62      89.2       84.7       86.8          86.8
+fs_cold        1.8       84.5       80.7       82.5          81.5
+ss_hot_lowrc   1.62      70.3       62.0       59.6          61.1
 ss_hot_lowrc   1.8       69.8       61.5       59.0          60.6
 =============  ========  =========  =========  ============  =========
 
-The model puts the crossover at 65 to 89 MHz with 500 fF and at 101 to 161 MHz with 250 fF, and the wiring allowance lowers it to 57 to 72 MHz and 84 to 124 MHz (make size).
+The model puts the crossover at 65 to 89 MHz with 500 fF and at 101 to 162 MHz with 250 fF, and the wiring allowance lowers it to 57 to 72 MHz and 85 to 124 MHz (make size).
 
 The open-loop figures and the pulse at 250 fF are listed below. a0 and the gain-bandwidth are predicted only, and the charge gain and rise time are compared with the stretch rows preamp_gain and preamp_rise, which carry no limit.
 
@@ -248,19 +248,19 @@ Corner         VDDA (V)  a0    GBW (GHz)  Gain        Gain        Rise        Ri
 =============  ========  ====  =========  ==========  ==========  ==========  ==========
 tt             1.62      48    3.20       38.9        36.1        1.09        1.40
 tt             1.8       52    3.48       40.2        37.3        1.05        1.36
-ss_hot         1.62      51    2.90       37.1        34.5        1.16        1.55
-ss_hot         1.8       56    3.14       38.3        35.5        1.12        1.51
-ss_cold        1.62      47    3.31       36.5        34.6        1.00        1.36
-ss_cold        1.8       57    3.76       38.9        36.2        0.95        1.30
-ff_cold        1.62      44    3.61       40.3        37.7        1.00        1.20
+ss_hot         1.62      51    2.91       37.2        34.5        1.16        1.55
+ss_hot         1.8       56    3.14       38.4        35.5        1.12        1.51
+ss_cold        1.62      49    3.35       36.9        34.6        1.00        1.36
+ss_cold        1.8       57    3.77       39.0        36.2        0.95        1.30
+ff_cold        1.62      44    3.63       40.4        37.7        1.00        1.20
 ff_cold        1.8       48    3.99       42.0        39.1        0.95        1.15
-fs_cold        1.62      43    3.41       35.7        33.9        0.98        1.20
-fs_cold        1.8       52    3.92       38.4        36.2        0.93        1.15
-ss_hot_lowrc   1.62      51    2.87       41.3        37.7        1.23        1.61
-ss_hot_lowrc   1.8       55    3.10       42.8        39.0        1.19        1.57
+fs_cold        1.62      44    3.43       36.0        33.9        0.98        1.20
+fs_cold        1.8       52    3.93       38.5        36.2        0.93        1.15
+ss_hot_lowrc   1.62      51    2.87       41.4        37.7        1.23        1.61
+ss_hot_lowrc   1.8       55    3.10       42.9        39.0        1.19        1.57
 =============  ========  ====  =========  ==========  ==========  ==========  ==========
 
-The pulse is predicted without the wiring allowance. The extracted cell gives 1.8 to 3.9 mV/fC less charge gain and rises 0.20 to 0.39 ns slower than the prediction.
+The pulse is predicted without the wiring allowance. The extracted cell gives 2.1 to 3.9 mV/fC less charge gain and rises 0.20 to 0.39 ns slower than the prediction.
 
 7. Noise
 ========
@@ -272,15 +272,15 @@ Corner         250 fF      250 fF,      250 fF      500 fF      500 fF,      500
                model Rf    Rf at temp   simulated   model Rf    Rf at temp   simulated
                (e-)        (e-)         (e-)        (e-)        (e-)         (e-)
 =============  ==========  ===========  ==========  ==========  ===========  ==========
-tt             279.9       279.9        286.0       447.6       447.6        457.4
-ss_hot         308.6       312.8        319.3       494.9       501.6        509.5
-ss_cold        233.9       229.9        244.5       371.6       365.5        390.7
-ff_cold        244.0       240.1        242.0       388.4       382.0        385.3
-fs_cold        232.8       228.7        236.9       368.6       362.5        376.3
-ss_hot_lowrc   328.1       332.2        341.9       532.3       539.7        554.4
+tt             279.8       279.8        286.0       447.5       447.5        457.4
+ss_hot         308.5       312.6        319.3       494.8       501.4        509.5
+ss_cold        233.9       229.8        244.5       371.8       365.6        390.7
+ff_cold        243.8       239.9        242.0       388.2       381.8        385.3
+fs_cold        232.6       228.6        236.9       368.5       362.5        376.3
+ss_hot_lowrc   328.0       332.1        341.9       532.2       539.6        554.4
 =============  ==========  ===========  ==========  ==========  ===========  ==========
 
-The highest ENC at 250 fF is 341.9 e- at ss_hot_lowrc, against the 400 e- of the binding row enc_250. That row is measured by the channel's noise bench, which waits for the shaper. The simulation lies 0.8 to 6.9 % above the prediction with Rf at temperature, most at ss_cold, where make check-sizing, which runs at tt only, holds the ENC lines to 5 %.
+The highest ENC at 250 fF is 341.9 e- at ss_hot_lowrc, against the 400 e- of the binding row enc_250. That row is measured by the channel's noise bench, which waits for the shaper. The simulation lies 0.9 to 6.9 % above the prediction with Rf at temperature, most at ss_cold, where make check-sizing, which runs at tt only, holds the ENC lines to 5 %.
 
 The share of each noise source at tt and 1.62 V is listed below, largest first (make size, model Rf). The shares add in quadrature to the predicted ENC.
 
@@ -288,12 +288,12 @@ The share of each noise source at tt and 1.62 V is listed below, largest first (
 Source     250 fF (e-)   500 fF (e-)
 =========  ============  ============
 in         209.5         352.5
-load       142.8         233.7
+load       142.7         233.6
 Rf         94.9          99.0
 bleed      50.0          83.8
-casc       38.1          54.7
+casc       38.0          54.6
 leakage    26.4          27.5
-sink       14.7          21.8
+sink       14.7          21.7
 sf         13.8          20.6
 =========  ============  ============
 
@@ -315,7 +315,7 @@ The input_half_width fault (the input at 33 µm in 11 fingers) is not caught on 
 8.3 Wiring allowance
 --------------------
 
-The wiring allowance of section 1.4 was read from the extracted netlist of the present floorplan and costs 6.8 to 9.0° of phase margin at 500 fF. The extracted margins lie between 4.3° below and 2.9° above the wired prediction at every corner and at both detector capacitances. The layout generator (designs/frontend/layout/preamp.py) redraws the cell from the record, and the allowance must be read again from the new extracted netlist after a re-sizing before the wired margins are relied on.
+The wiring allowance of section 1.4 was read from the extracted netlist of the present floorplan and costs 6.8 to 9.0° of phase margin at 500 fF. The extracted margins lie between 3.5° below and 3.0° above the wired prediction at every corner and at both detector capacitances. The layout generator (designs/frontend/layout/preamp.py) redraws the cell from the record, and the allowance must be read again from the new extracted netlist after a re-sizing before the wired margins are relied on.
 
 8.4 Rf in the combined models
 -----------------------------
