@@ -19,9 +19,9 @@ ENV      := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
 
 JOBS     ?= $(shell nproc)
 
-.PHONY: all env tables size netlists layout extract check-sizing signoff test
+.PHONY: all env tables mismatch size netlists layout extract check-sizing signoff test
 
-all: tables size netlists layout
+all: tables mismatch size netlists layout
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -47,12 +47,20 @@ tables: | $(ENV)
 	$(PYTHON) -m klover_sizer.cli tables --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
+# Mismatch coefficients
+# ----------------------------------------------------------------------------
+
+# kept, as the tables are, while the header matches the sizes, seeds, models and ngspice
+mismatch: | $(ENV)
+	$(PYTHON) -m klover_sizer.cli mismatch --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
 
 size: $(SIZING)
 
-$(SIZING) $(PARAMS) &: designs/frontend/sizing.py designs/frontend/shaper.py $(LIBRARY) signoff/frontend.limits.toml | $(ENV)
+$(SIZING) $(PARAMS) &: $(wildcard designs/frontend/*.py) $(LIBRARY) signoff/frontend.limits.toml | $(ENV)
 	$(PYTHON) designs/frontend/sizing.py
 
 # ----------------------------------------------------------------------------

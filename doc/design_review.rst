@@ -138,6 +138,16 @@ The table below holds the faults that were found in the plan or the kit while th
      - high
      - Each bin edge carries a second L node 0.1 nm below it and no lookup interpolates across the pair. 41 L nodes crowd at the lower end of each bin, VDS runs in 50 mV steps to 0.4 V, VGS in 50 mV steps, and every axis is interpolated with four-point cubics (doc/tables.rst, section 2). The largest misses at the same points fell to 2.8 %, 0.6 % and 4.0 %.
      - tests/test_lookup_offgrid.py (360 points against one ngspice run, three listed misses on signoff/pending), tests/test_tables.py (a node below every bin edge) and tests/test_interpolation.py (no tap across an edge).
+   * - 22
+     - The plan holds the high-pass corner of DIN below 1 kHz at every corner and asks DIN to settle within 0.5 mV of VBL in 1 ms. A biased pseudo-resistor pair (an NMOS and a PMOS of 0.42/8 µm, each gate held by a 0.42/1 µm replica diode carrying 0.136 nA from VBL) on 275 fF gives 303, 598 and 844 MOhm at -40, 27 and 85 °C, so a corner of 1907 Hz at -40 °C, and settles from 0.3 V off in 0.48 to 0.50 ms at -40 °C but 1.22 to 1.58 ms at 85 °C (python designs/frontend/studies/pseudo_settle.py, tt, gmin 1e-18 S). Below about 2 UT the settling is the linear tail of the small-signal time constant, so the two rules leave a window of about 1.25 in resistance against a spread of 2.8 over temperature at a fixed bias current.
+     - high
+     - The discriminator sets DIN to VBL with a reset switch during a power-up pulse from VDDD, and sizes the pseudo-resistor for a corner below 1 kHz at the corner of least resistance, so that after the pulse it only holds DIN against leakage. A bias current that rises with temperature is the other way out, and is not planned.
+     - The start-up bench of the discriminator (issue 15), listed under unbuilt:disc until it exists.
+   * - 23
+     - The shaper's first stage is held by an unbiased pseudo-resistor pair (two 0.42/0.5 µm PMOS in their own well). After a supply ramp of 10 µs from 0 V with the input held at 0.6 V and gmin of 1e-18 S, A1 and O1 still read 0.622 V and 1.635 V at 3 s at tt, against an operating point of 0.678 V and 0.679 V, so SHOUT sits at its rail for seconds after power-up. At ss_hot, where the junctions leak more, they are settled by 0.1 s (python designs/frontend/studies/shaper_startup.py --corner tt and --corner ss_hot).
+     - high
+     - The first stage gets the same cure as DIN (finding 22): a reset switch across its feedback capacitor during the power-up pulse, or a biased pseudo-resistor, with a start-up bench on the shaper cell at every corner.
+     - The shaper start-up bench of issue 15, listed under unbuilt:startup until it exists.
 
 3. Second review of the plan
 ============================

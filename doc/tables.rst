@@ -366,3 +366,18 @@ sized devices, current and gm/ID             within 2 % at four sizings, two of 
 ===========================================  =================================================
 
 The misses that remain are listed on signoff/pending under cases:. cdb at high current differs because the table holds the derivatives at the model's internal nodes, which the drain and source resistance of the kit's instance separates from the terminals.
+
+12. Mismatch coefficients
+=========================
+
+The mismatch coefficients are the third kind of table. ``klover-sizer mismatch``, which ``make`` runs after the device tables, simulates 400 pairs of diode-connected devices side by side at each of three sizes, one ngspice run per size with its own fixed seed, at tt and 27 °C. Each pair is read at a moderate and a strong current, and the two VGS differences give ΔVth and Δβ/β of the pair, because ΔVGS = ΔVth − (ID/gm)·Δβ/β. σ(ΔVth) and σ(Δβ/β) are fitted as A/√(WL), each size weighted by the inverse variance of its sample spread. The kit draws its mismatch the same way at every process corner (the same seed at tt and ff gives a pair correlation above 0.999), so the coefficients of tt serve every corner. The results of the ``make`` run of 2026-12-22 are given below.
+
+==========  ============  ==============  ==========================  ==========================
+Device      A_VT (mV·µm)  A_beta (%·µm)   σ(ΔVth) at 1×0.5, 4×1,      σ(Δβ/β) at the same sizes
+                                          9×2 µm (mV)                 (%)
+==========  ============  ==============  ==========================  ==========================
+nfet_01v8   5.42          0.036           9.83, 2.59, 1.15            0.038, 0.034, 0.020
+pfet_01v8   8.24          0.091           11.96, 4.17, 1.87           0.097, 0.062, 0.040
+==========  ============  ==============  ==========================  ==========================
+
+The kit's only mismatch parameter is a threshold shift, so the small Δβ/β follows from it. ``lookup.offset(device, w, l, gm_id)`` gives the input offset σ of a pair as the root sum of σ(ΔVth) and σ(Δβ/β)/(gm/ID). tests/test_mismatch.py compares the prediction for an NMOS pair of 6 × 0.35 µm at gm/ID 15 S/A, a size outside the fit, with its own run of 300 pairs, which gives 3.737 mV against 3.779 mV sampled. The NMOS card adds mismatch in 1/L and 1/W, so at 1 × 0.5 µm the NMOS spread is 1.28 times the fit, a listed miss (cases:mismatch_nfet_small), and pairs at L of 0.25 µm or less may be predicted low as well.

@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from . import build, check, lookup, spice, tables
+from . import build, check, lookup, mismatch, spice, tables
 from .rawfile import RawError
 
 # argparse takes "-40e-6" for an option, because its own test for a negative number knows no exponent
@@ -64,6 +64,17 @@ def _tables(args):
     for path in unreadable:
         print(f"tables: {path} was unreadable and is rebuilt")
     print(f"tables: {len(built)} built, {len(kept)} current, in {args.out}")
+
+
+def _mismatch(args):
+    built, kept, unreadable = mismatch.build_all(args.device or list(tables.DEVICES), args.out, jobs=args.jobs,
+                                                 force=args.force)
+    for path in unreadable:
+        print(f"mismatch: {path} was unreadable and is rebuilt")
+    for path in built:
+        found = mismatch.read(path)
+        print(f"mismatch: {found.device} A_VT {found.a_vt:.3g} mV*um, A_beta {found.a_beta:.3g} %*um")
+    print(f"mismatch: {len(built)} built, {len(kept)} current, in {args.out}")
 
 
 def _table(args):
@@ -157,6 +168,17 @@ def parser():
     build_tables.add_argument("--force", action="store_true", help="rebuild tables that are current")
     build_tables.add_argument("--out", default=str(lookup.TABLES), help="folder of the tables")
     build_tables.set_defaults(run=_tables)
+
+    # mismatch
+    pairs = commands.add_parser("mismatch", help="build the pair mismatch coefficients",
+                                description="Pair mismatch coefficients (A_VT, A_beta) of each device, fitted to "
+                                            "fixed-seed Monte Carlo runs of the kit's mismatch models at tt, 27 C.")
+    pairs.add_argument("--device", action="append", choices=sorted(tables.DEVICES),
+                       help="a device (repeat for more; default both)")
+    pairs.add_argument("--jobs", type=count, default=None, help="parallel ngspice runs (default nproc)")
+    pairs.add_argument("--force", action="store_true", help="rebuild coefficients that are current")
+    pairs.add_argument("--out", default=str(lookup.TABLES), help="folder of the tables")
+    pairs.set_defaults(run=_mismatch)
 
     # lookup
     query = commands.add_parser("lookup", help="one quantity at a bias point",

@@ -465,3 +465,24 @@ def operating(table, fingers, l, id, vds, vsb=0.0):
     sized["sth"] = (lookup(table, "STH", l=l, vgs=noise_vgs, vds=noise_vds, freq=frequencies) * width).tolist()
     sized["sfl"] = (lookup(table, "SFL", l=l, vgs=noise_vgs, vds=noise_vds, freq=frequencies) * width).tolist()
     return sized
+
+
+# ----------------------------------------------------------------------------
+# Mismatch
+# ----------------------------------------------------------------------------
+
+def pair_mismatch(device, w, l, folder=None):
+    """sigma(dVth) in V and sigma(dbeta/beta) as a fraction, of a pair of W x L devices in um."""
+    from . import mismatch
+
+    return mismatch.load(device, folder or TABLES).sigmas(w, l)
+
+
+def offset(device, w, l, gm_id, folder=None):
+    """Input-referred offset sigma in V of a pair of W x L devices in um at gm/ID in S/A.
+
+    The coefficients are the kit's mismatch at tt, 27 C, which holds at every corner.
+    """
+    from . import mismatch
+
+    return mismatch.load(device, folder or TABLES).offset(w, l, gm_id)

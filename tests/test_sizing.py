@@ -2,6 +2,7 @@
 # test_sizing.py  preamplifier sizing against hand and simulation
 # ============================================================================
 
+import ast
 import json
 import math
 import re
@@ -14,6 +15,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs/frontend"))
 
+import conditions  # noqa: E402
+import preamp  # noqa: E402
 import sizing  # noqa: E402
 from klover_sizer import bench, headroom, spice  # noqa: E402
 
@@ -105,7 +108,7 @@ def test_charge_gain_agrees_with_hand(record, simulated):
     passives = record["passives"]["corners"]["tt"]
     cf, tau = passives["cf"], passives["rf"] * passives["cf"]
     c_in = 250e-15 + entry["devices"]["in"]["cgg"]
-    decay = tau / sizing.T_PULSE * (1 - math.exp(-sizing.T_PULSE / tau))
+    decay = tau / conditions.T_PULSE * (1 - math.exp(-conditions.T_PULSE / tau))
     hand = 1e-15 / (cf + (cf + c_in) / entry["figures"]["a0"]) * decay * 1e3
     assert simulated["gain_mv_fc"] == pytest.approx(hand, rel=0.15)
     assert simulated["gain_mv_fc"] < 1e-15 / cf * 1e3
@@ -122,19 +125,19 @@ def test_output_level_agrees_with_the_input_operating_point(record, simulated):
 # ----------------------------------------------------------------------------
 
 def test_cf_holds_the_largest_charge_in_the_out_swing():
-    cf = sizing.feedback_capacitor()
+    cf = preamp.feedback_capacitor()
     assert cf == pytest.approx(14e-15)
-    assert sizing.Q_MAX / cf <= sizing.OUT_SWING < sizing.Q_MAX / (cf - 0.5e-15)
+    assert conditions.Q_MAX / cf <= preamp.OUT_SWING < conditions.Q_MAX / (cf - 0.5e-15)
 
 
 def test_rf_sets_the_feedback_decay():
-    assert sizing.feedback_resistor(14e-15) == pytest.approx(200e3)
+    assert preamp.feedback_resistor(14e-15) == pytest.approx(200e3)
 
 
 def test_shaper_weights_by_hand():
     # CR-RC^2 of unit gain: the squared response integrates to 1/(32 tau) for white series
     # noise and 3 tau/32 for white parallel noise, and a step peaks at 2 e^-2
-    series, parallel = sizing.shaper_weights(3e-9)
+    series, parallel = preamp.shaper_weights(3e-9)
     peak = 2 * math.exp(-2)
     assert series == pytest.approx(1 / 32 / peak ** 2, rel=0.005)
     assert parallel == pytest.approx(3 / 32 / peak ** 2, rel=0.005)
@@ -142,19 +145,19 @@ def test_shaper_weights_by_hand():
 
 def test_input_current_needed_by_hand():
     # white series ENC = sqrt(4kT gamma / gm * C^2 * series / tau) / q at 27 C
-    series, _ = sizing.shaper_weights(sizing.TAU_SHAPER)
+    series, _ = preamp.shaper_weights(preamp.TAU_SHAPER)
     ctotal = 320e-15
-    current = sizing.input_current_needed({"gm_id": 20.0}, ctotal)
+    current = preamp.input_current_needed({"gm_id": 20.0}, ctotal)
     gm = 20.0 * current
-    noise = 4 * 1.380649e-23 * 300.15 * sizing.GAMMA / gm * ctotal ** 2 * series / sizing.TAU_SHAPER
-    assert math.sqrt(noise) / 1.602176634e-19 == pytest.approx(sizing.SERIES_SHARE * sizing.ENC_LIMIT, rel=0.01)
+    noise = 4 * 1.380649e-23 * 300.15 * preamp.GAMMA / gm * ctotal ** 2 * series / preamp.TAU_SHAPER
+    assert math.sqrt(noise) / 1.602176634e-19 == pytest.approx(preamp.SERIES_SHARE * preamp.ENC_LIMIT, rel=0.01)
 
 
 def test_rf_temperature_factor_follows_the_older_model_set():
-    assert sizing.rf_temperature_factor(-40) == pytest.approx(1.110)
-    assert sizing.rf_temperature_factor(27) == pytest.approx(1.0)
-    assert sizing.rf_temperature_factor(85) == pytest.approx(0.924)
-    assert 1.0 < sizing.rf_temperature_factor(0) < 1.110
+    assert conditions.rf_temperature_factor(-40) == pytest.approx(1.110)
+    assert conditions.rf_temperature_factor(27) == pytest.approx(1.0)
+    assert conditions.rf_temperature_factor(85) == pytest.approx(0.924)
+    assert 1.0 < conditions.rf_temperature_factor(0) < 1.110
 
 
 # ----------------------------------------------------------------------------
@@ -163,7 +166,7 @@ def test_rf_temperature_factor_follows_the_older_model_set():
 
 def test_follower_current_that_lowers_out_names_the_rule_and_corner(tmp_path, monkeypatch, capsys):
     # 100 uA in the follower sink costs OUT its room over the sink at the hot corners
-    monkeypatch.setattr(sizing, "I_SF", 100e-6)
+    monkeypatch.setattr(preamp, "I_SF", 100e-6)
     with pytest.raises(SystemExit, match="headroom budget does not close"):
         sizing.main(["--out", str(tmp_path / "frontend.json"), "--work", str(tmp_path / "runs")])
     errors = capsys.readouterr().err
@@ -174,7 +177,7 @@ def test_follower_current_that_lowers_out_names_the_rule_and_corner(tmp_path, mo
 
 def test_strong_inversion_load_fails_first_at_fs_cold(tmp_path, monkeypatch, capsys):
     # a long load at gm/ID 8 needs more VSD than fs devices at -40 C and 1.62 V leave it
-    monkeypatch.setitem(sizing.DEVICES, "load", dict(sizing.DEVICES["load"], gm_id=8.0, l=1.0))
+    monkeypatch.setitem(preamp.DEVICES, "load", dict(preamp.DEVICES["load"], gm_id=8.0, l=1.0))
     with pytest.raises(SystemExit, match="headroom budget does not close"):
         sizing.main(["--out", str(tmp_path / "frontend.json"), "--work", str(tmp_path / "runs")])
     errors = capsys.readouterr().err.splitlines()
@@ -219,3 +222,63 @@ def test_rf_from_the_cascode_node_would_leave_out_under_its_rule(tmp_path):
     assert printed["out_built"] - printed["sink_vdsat_built"] >= headroom.OUT_SWING
     assert printed["out_fallback"] - printed["sink_vdsat_fallback"] < headroom.OUT_SWING
     assert printed["out_fallback"] < 0.1
+
+
+# ----------------------------------------------------------------------------
+# Imports of the sizing modules
+# ----------------------------------------------------------------------------
+
+DESIGN = ROOT / "designs/frontend"
+CELLS = ("preamp", "shaper")
+
+
+def imports(folder):
+    """Top-level names imported by each module of a folder, at module level or inside a function."""
+    found = {}
+    for path in sorted(folder.glob("*.py")):
+        names = set()
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            if isinstance(node, ast.Import):
+                names |= {alias.name.split(".")[0] for alias in node.names}
+            elif isinstance(node, ast.ImportFrom) and node.level == 0:
+                names.add(node.module.split(".")[0])
+        found[path.stem] = names
+    return found
+
+
+def import_cycles(folder):
+    """Every cycle of imports among the modules of a folder, each once and from its first name."""
+    found = imports(folder)
+    graph = {name: sorted(names & found.keys()) for name, names in found.items()}
+    cycles = set()
+
+    def walk(path):
+        for following in graph[path[-1]]:
+            if following == path[0]:
+                cycles.add(tuple(path))
+            elif following > path[0] and following not in path:
+                walk([*path, following])
+
+    for name in graph:
+        walk([name])
+    return sorted(cycles)
+
+
+def test_no_sizing_module_imports_one_that_imports_it_back():
+    assert import_cycles(DESIGN) == []
+
+
+def test_a_cell_imports_only_the_conditions_the_tool_and_the_cells_before_it():
+    found = imports(DESIGN)
+    assert set(found) == {"conditions", "sizing", *CELLS}, "every cell module must be placed in CELLS"
+    outside = set(sys.stdlib_module_names) | {"numpy", "klover_sizer"}
+    assert found["conditions"] <= outside
+    for index, cell in enumerate(CELLS):
+        assert found[cell] - outside <= {"conditions", *CELLS[:index]}, cell
+
+
+def test_the_cycle_finder_reports_a_pair_that_imports_each_other(tmp_path):
+    (tmp_path / "first.py").write_text("import math\n\nimport second\n")
+    (tmp_path / "second.py").write_text("def late():\n    from first import value\n    return value\n")
+    (tmp_path / "third.py").write_text("import first\n")
+    assert import_cycles(tmp_path) == [("first", "second")]

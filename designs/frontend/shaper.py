@@ -6,10 +6,11 @@ import math
 
 import numpy
 
+import preamp
+from conditions import (CDETS, NOISE_FREQUENCIES, T_PULSE, TYPICAL_VDD, diode_vgs, drain_current, noise_density,
+                        rf_temperature_factor)
 from klover_sizer import headroom, lookup, network
 from klover_sizer.network import CHARGE, GROUND
-
-import sizing
 
 # ----------------------------------------------------------------------------
 # Circuit
@@ -43,7 +44,7 @@ STAGES = {
 }
 
 # the first stage is a capacitive gain of CC / C_FIRST, held at DC by a pseudo-resistor
-CC = sizing.C_SHAPER
+CC = preamp.C_SHAPER
 C_FIRST = 5e-15
 R_SERIES = 20e3
 
@@ -100,7 +101,7 @@ def capacitor_value(found, side):
 # Sizes at tt
 # ----------------------------------------------------------------------------
 
-def size_stages(tables, vdd=sizing.TYPICAL_VDD):
+def size_stages(tables, vdd=TYPICAL_VDD):
     """Even finger counts of every stage device at its gm/ID, with the stage biased at its own VGS."""
     fingers, sized = {}, {}
     for name, stage in STAGES.items():
@@ -134,7 +135,7 @@ def operating_point(tables, fingers, i_bias, resistors, vdd):
     resistor, so a VGS difference shifts their output by the stage gain.
     """
     first = STAGES["first"]
-    gate = sizing.diode_vgs(tables("p", first["load_finger"]), fingers["first_load"], first["load_l"], i_bias)
+    gate = diode_vgs(tables("p", first["load_finger"]), fingers["first_load"], first["load_l"], i_bias)
     nodes, points = {"vb_sh": vdd - gate}, {}
     previous = None
     for name, stage in STAGES.items():
@@ -142,7 +143,7 @@ def operating_point(tables, fingers, i_bias, resistors, vdd):
         drive = (tables("n", stage["finger"]), fingers[f"{name}_in"], stage["l"])
         output = 0.5
         for _ in range(60):
-            current = sizing.drain_current(*load, gate, vdd - output)
+            current = drain_current(*load, gate, vdd - output)
             vgs = lookup.vgs_for_density(drive[0], current / (drive[1] * drive[0].finger), stage["l"],
                                          min(max(output, 0.1), 1.8))
             if previous is None:
@@ -209,7 +210,7 @@ def add_shaper(net, points, bias, values, noisy=True, temp=27.0, decoupled=False
     def part(name, point):
         point = dict(point)
         if noisy:
-            point["noise"] = sizing.noise_density(point)
+            point["noise"] = noise_density(point)
         return point
 
     net.capacitor("out", "s_series", values["cc"], "cc")
@@ -249,14 +250,14 @@ def resistor(net, a, b, value, name, noisy, temp):
 def channel(preamp_points, preamp_diodes, passives_at, points, bias, values, cdet, noisy=True, temp=27.0,
             decoupled=False, wired=False):
     wiring = {node: WIRING[node] for node in ("x", "y", "out", "in")} if wired else None
-    net = sizing.preamp(preamp_points, preamp_diodes, passives_at, cdet, decoupled=decoupled, noisy=noisy, temp=temp,
-                        shaper_load=False, wiring=wiring)
+    net = preamp.small_signal(preamp_points, preamp_diodes, passives_at, cdet, decoupled=decoupled, noisy=noisy,
+                              temp=temp, shaper_load=False, wiring=wiring)
     out = add_shaper(net, points, bias, values, noisy=noisy, temp=temp, decoupled=decoupled, wired=wired)
     return net, out
 
 
 def pulse(net, output, charge):
-    times, trace = network.pulse(net, "in", output, charge, sizing.T_PULSE, step=10e-12, span=400e-9)
+    times, trace = network.pulse(net, "in", output, charge, T_PULSE, step=10e-12, span=400e-9)
     top = int(numpy.argmax(numpy.abs(trace)))
     return times[top], trace[top], times, trace
 
@@ -264,10 +265,10 @@ def pulse(net, output, charge):
 def figures_of(net_loop, net_noise, output):
     """Peaking time and amplitude at SHOUT for 1 fC, and ENC from the noise at SHOUT over its one-electron peak."""
     peak_time, amplitude, _, _ = pulse(net_loop, output, Q_SMALL)
-    total, shares = net_noise.output_noise(sizing.NOISE_FREQUENCIES, output)
-    rms = math.sqrt(network.integrate_log(sizing.NOISE_FREQUENCIES, total))
+    total, shares = net_noise.output_noise(NOISE_FREQUENCIES, output)
+    rms = math.sqrt(network.integrate_log(NOISE_FREQUENCIES, total))
     per_electron = abs(amplitude) * CHARGE / Q_SMALL
-    parts = {name: math.sqrt(network.integrate_log(sizing.NOISE_FREQUENCIES, share)) / per_electron
+    parts = {name: math.sqrt(network.integrate_log(NOISE_FREQUENCIES, share)) / per_electron
              for name, share in shares.items()}
     return {"peaking_ns": peak_time * 1e9, "gain_mv_fc": abs(amplitude) / Q_SMALL * 1e-12,
             "enc_e": rms / per_electron}, parts
@@ -289,12 +290,12 @@ def swings(net, charge=Q_LARGE):
 
 def passive_sizes(found):
     """Segment lengths and MIM sides at tt for every shaper passive and the calibration capacitor."""
-    resistors = {name: {"segments": SEGMENTS[name], "w": sizing.RF_WIDTH, "r": value,
+    resistors = {name: {"segments": SEGMENTS[name], "w": preamp.RF_WIDTH, "r": value,
                         "l": resistor_length(found, value, SEGMENTS[name])}
                  for name, value in RESISTORS.items()}
     capacitors = {}
     for name, value in CAPACITORS.items():
-        side = sizing.cf_side_for(found, value)
+        side = preamp.cf_side_for(found, value)
         capacitors[name] = {"w": side, "l": side, "c": value}
     return resistors, capacitors
 
@@ -318,27 +319,35 @@ def device_sizes(fingers):
     return sizes
 
 
-def evaluate(tables, fingers, i_bias, found, resistors, capacitors, preamp, vdd, temp, factor):
+def size(tables, found):
+    """Stage fingers, bias current and drawn passives at tt."""
+    fingers, _ = size_stages(tables)
+    resistors, capacitors = passive_sizes(found)
+    return {"fingers": fingers, "i_bias": STAGES["first"]["id"], "resistors": resistors, "capacitors": capacitors}
+
+
+def evaluate(tables, sizes, found, preamp_at, vdd):
     """Shaper operating point, the channel's predicted figures and the stage margins at one corner and supply.
 
-    preamp holds the preamplifier's device points, bias devices and passives at the corner.
+    preamp_at holds the preamplifier's device points, bias devices and passives at the corner.
     """
-    values = values_at(found, resistors, capacitors)
-    nodes, points, bias = operating_point(tables, fingers, i_bias, values, vdd)
+    temp, factor = tables.corner.temp, rf_temperature_factor(tables.corner.temp)
+    values = values_at(found, sizes["resistors"], sizes["capacitors"])
+    nodes, points, bias = operating_point(tables, sizes["fingers"], sizes["i_bias"], values, vdd)
     points["pseudo"] = pseudo_point(tables)
     figures, parts = {}, {}
-    for label, cdet in sizing.CDETS.items():
+    for label, cdet in CDETS.items():
         for variant, scale in (("", 1.0), ("_rf_temp", factor)):
-            passives_at = dict(preamp["passives"], rf=preamp["passives"]["rf"] * scale,
-                               rf_noise=preamp["passives"]["rf"] * scale)
-            loop, out = channel(preamp["devices"], preamp["diodes"], passives_at, points, bias, values, cdet,
+            passives_at = dict(preamp_at["passives"], rf=preamp_at["passives"]["rf"] * scale,
+                               rf_noise=preamp_at["passives"]["rf"] * scale)
+            loop, out = channel(preamp_at["devices"], preamp_at["diodes"], passives_at, points, bias, values, cdet,
                                 noisy=False)
-            noise, _ = channel(preamp["devices"], preamp["diodes"], passives_at, points, bias, values, cdet,
+            noise, _ = channel(preamp_at["devices"], preamp_at["diodes"], passives_at, points, bias, values, cdet,
                                decoupled=True, temp=temp)
             found_figures, found_parts = figures_of(loop, noise, out)
             figures[f"enc_{label}{variant}_e"] = found_figures["enc_e"]
             if variant == "":
-                wired, _ = channel(preamp["devices"], preamp["diodes"], passives_at, points, bias, values, cdet,
+                wired, _ = channel(preamp_at["devices"], preamp_at["diodes"], passives_at, points, bias, values, cdet,
                                    noisy=False, wired=True)
                 figures[f"peaking_{label}_wired_ns"] = pulse(wired, "shout", Q_SMALL)[0] * 1e9
                 figures[f"peaking_{label}_ns"] = found_figures["peaking_ns"]

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "designs/frontend"))
 
-import sizing  # noqa: E402
+import conditions  # noqa: E402
 from klover_sizer import check, record, spice  # noqa: E402
 
 INPUT = re.compile(r"^(XM\d+ X IN GNDA GNDA sky130_fd_pr__nfet_01v8 L=\S+) W=(\S+) nf=(\d+)", re.M)
@@ -43,7 +43,7 @@ def main(argv=None):
     # Rf at its corner temperature by hand, and the leakage's shot noise at that temperature
     def one(job):
         corner, width, cdet = job
-        rf = found["passives"]["corners"][corner.name]["rf"] * sizing.rf_temperature_factor(corner.temp)
+        rf = found["passives"]["corners"][corner.name]["rf"] * conditions.rf_temperature_factor(corner.temp)
         params = check.noise_params(found, corner.name, corner.temp)
         params["rf_noise"] = rf
         values = {"cdet": f"{cdet}f"} | {name: f"{value:.9g}" for name, value in params.items()}

@@ -28,9 +28,11 @@ Lengths are in um, voltages in V, currents in A, gm/ID in S/A and temperatures i
 
 In Python the same calls are `lookup.load`, `lookup.lookup`, `lookup.lookup_vgs` and `lookup.size` of the klover_sizer package, and `lookup.operating` gives every quantity of a device of fixed size at a current.
 
+`klover-sizer mismatch`, which `make` runs after the tables, fits the pair mismatch of both devices to fixed-seed Monte Carlo runs of the kit's mismatch models at tt and 27 C. The kit draws its mismatch the same way at every process corner, so the coefficients serve every corner. A_VT and A_beta, the coefficients of σ(ΔVth) and σ(Δβ/β) against 1/√(WL), are stored in build/tables/mismatch_nfet_01v8.npz and mismatch_pfet_01v8.npz. `lookup.offset(device, w, l, gm_id)` gives the input offset σ of a pair in V, and `lookup.pair_mismatch` gives the two spreads on their own. The NMOS card adds mismatch in 1/L and 1/W on top of 1/√(WL), so an NMOS pair of 1 µm by 0.5 µm has 28 % more offset than the fit predicts.
+
 ## Preamplifier
 
-designs/frontend/sizing.py states the design choices (gm/ID and L of each device, the currents, Cf, Rf, the shaper load) and derives every size from the tables at tt. At every corner and supply it then solves the operating point from the tables and predicts the loop, the pulse at OUT, the supply current and ENC behind an ideal CR-RC² with a nodal model of the circuit (klover_sizer/network.py). `make check-sizing` (`klover-sizer check frontend`) simulates the netlist as built at tt and both supplies and compares each predicted figure at the tolerances of the architecture. doc/preamp_datasheet.rst gives the sizes and figures, and `python designs/frontend/check/half_width.py` prints the ENC of the full and the halved input at every corner.
+designs/frontend/sizing.py runs the sizing of each cell in signal order and writes the record. The preamplifier's module, designs/frontend/preamp.py, states its design choices (gm/ID and L of each device, the currents, Cf, Rf, the shaper load) and derives every size from the tables at tt. At every corner and supply it then solves the operating point from the tables and predicts the loop, the pulse at OUT, the supply current and ENC behind an ideal CR-RC² with a nodal model of the circuit (klover_sizer/network.py). `make check-sizing` (`klover-sizer check frontend`) simulates the netlist as built at tt and both supplies and compares each predicted figure at the tolerances of the architecture. doc/preamp_datasheet.rst gives the sizes and figures, and `python designs/frontend/check/half_width.py` prints the ENC of the full and the halved input at every corner.
 
 ## Shaper and channel
 
@@ -48,7 +50,7 @@ The limits files under signoff/ are copies of the project's locked specification
 |---|---|
 | klover_sizer/ | device tables, lookup and sizing, nodal small-signal model, sizing check, command line, operating-point runs, headroom budget, netlist filling, bench runs |
 | klover_sizer/layout/ | device primitives drawn with klayout.db: MOSFET, taps and guard rings, deep n-well pocket, xhigh_po resistor, MIM capacitor, via stack |
-| designs/frontend/ | sizing scripts, xschem schematics and symbols, layout generators, the sizing check's own decks, studies |
+| designs/frontend/ | sizing script, one sizing module per cell and conditions.py for what they share, xschem schematics and symbols, layout generators, the sizing check's own decks, studies |
 | benches/frontend/ | signoff benches |
 | signoff/ | configuration, limits files and pending list |
 | tests/ | unit tests, own inputs in tests/cases/, fault patches in tests/faults/ |
