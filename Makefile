@@ -10,7 +10,8 @@ LAYOUT   := $(wildcard klover_sizer/layout/*.py)
 
 SIZING   := build/sizing/frontend.json
 PARAMS   := build/sizing/frontend_params.spice
-NETLISTS := build/netlist/preamp.spice build/netlist/shaper.spice build/netlist/channel.spice
+NETLISTS := build/netlist/preamp.spice build/netlist/shaper.spice build/netlist/channel.spice \
+            build/netlist/disc.spice
 GDS      := build/gds/preamp.gds build/gds/shaper.gds build/gds/channel.gds
 EXTRACTED := build/extracted/preamp.spice build/extracted/channel.spice
 
@@ -92,6 +93,9 @@ build/gds/channel.gds: designs/frontend/layout/preamp.py designs/frontend/layout
 # xschem writes the channel with the subcircuits of its instances
 build/netlist/channel.spice: designs/frontend/xschem/preamp.sch designs/frontend/xschem/shaper.sch \
     designs/frontend/xschem/preamp.sym designs/frontend/xschem/shaper.sym
+
+# the symbol's pin order is the port order of the discriminator's .subckt
+build/netlist/disc.spice: designs/frontend/xschem/disc.sym
 
 # ----------------------------------------------------------------------------
 # Extraction for the own noise tests

@@ -218,3 +218,48 @@ The rows below hold the five faults that a reading of the amended plan, with one
      - high
      - fs_cold is a locked corner. The tool-sized load (36/0.25 µm at 30 uA) leaves 26.1 mV to spare at fs_cold and 1.62 V (from make size).
      - tests/test_sizing.py (a load at gm/ID 8 and L = 1 µm fails first at fs_cold@1.62 and never at 1.8 V) and tests/test_headroom.py (a load 1 mV past the limit at fs_cold).
+
+5. Review of the discriminator and bias amendments
+==================================================
+
+The findings below are those of the review of the discriminator and bias amendments. The table gives the project's fix and the test or run that covers each, or the issue in which the cover is still to be built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D0
+     - A comparator held against a global VTH would carry the shaper's baseline spread (8.26 mV rms at SHOUT) and gain spread together with its own offset.
+     - high
+     - The discriminator is AC coupled. Cc (13.25 µm MIM, 359 fF) takes SHOUT to DIN, DIN is held at VBL and compared with VTH. designs/frontend/disc.py sizes the input pair for an offset of 0.1 fC or less at the lowest SHOUT gain of the threshold corners, and predicts 2.62 to 2.70 mV, or 0.037 to 0.044 fC (make size).
+     - The offset line of make check-sizing against 200 fixed-seed pairs in one operating-point run (2.61 mV sampled against 2.64 mV predicted at tt and 1.8 V), tests/test_disc.py (Pelgrom against one sampled size) and tests/test_check.py (a factor of 2 and √2 too low fail). The threshold bench on the extracted channel waits for issue 17.
+   * - D1
+     - A bias filter sized by its corner alone takes the channel's gain through the mirrored device's Cgd.
+     - high
+     - Planned with the bias cell: each filter is modelled with the mirrored device's Cgd and held to 1 % of the gain.
+     - Issue 16, listed under unbuilt:bias.
+   * - D2
+     - The CI budget rested on a wrong cost per transient.
+     - high
+     - The threshold bench bisects seven 40 ns transients inside one run.
+     - Issue 17, listed under frontend:spec:threshold_dispersion.
+   * - D3
+     - The whole noise of the input device cannot show the half-width fault.
+     - medium
+     - The check compares the thermal and flicker parts apart.
+     - frontend:faults:input_half_width on signoff/pending, with the in.gm line as the catcher.
+   * - D4
+     - A 40 % window on a spread from 20 samples passes a factor of 2.
+     - medium
+     - The offset line compares with 200 samples of an operating point at 25 %.
+     - klover_sizer/check.py (disc.offset_mv) and tests/test_check.py, which fail a prediction 2 times high, 2 times low and √2 too low against the same samples, and tests/test_mismatch.py for the coefficients.
+   * - D5
+     - DIN takes seconds to settle, and the default gmin hides it.
+     - medium
+     - DIN is joined to VBL by a reset switch on RST at power-up (finding 22), and held afterwards by a pseudo-resistor biased from a replica diode, predicted at 551 MOhm to 1.38 GOhm, a corner of 293 to 729 Hz (make size).
+     - tests/test_disc.py (the corner against C over the simulated conductance of the pseudo-resistor). The start-up benches of the disc and shaper cells are not built yet (unbuilt:startup).

@@ -26,6 +26,8 @@ LOOP          = ROOT / "benches/frontend/loop.sp"
 CHANNEL_OP    = ROOT / "designs/frontend/check/channel_op.sp"
 CHANNEL_PULSE = ROOT / "benches/frontend/pulse.sp"
 CHANNEL_NOISE = ROOT / "benches/frontend/noise.sp"
+DISC          = ROOT / "build/netlist/disc.spice"
+DISC_OP       = ROOT / "designs/frontend/check/disc_op.sp"
 
 CORNER    = "tt"
 SUPPLIES  = (1.62, 1.8)
@@ -54,6 +56,17 @@ CHANNEL_FIGURES = {
     "channel.enc_250_e":  "enc_250_e",
     "channel.idd_ua":     "idd_ua",
 }
+
+
+# figure of the discriminator, its key among the record's disc figures and the scale to its unit
+DISC_FIGURES = {
+    "disc.offset_mv": ("offset_v", 1e3),
+    "disc.idd_ua":    ("idd_ua", 1.0),
+}
+
+# the offset spread is sampled in one operating-point run of this many pairs, each with its own draw
+OFFSET_SAMPLES = 200
+OFFSET_SEED    = 3301
 
 
 class CheckError(RuntimeError):
@@ -91,6 +104,8 @@ TOLERANCES |= {
     "channel.gain_mv_fc": Tolerance(5.0),
     "channel.enc_250_e":  Tolerance(5.0),
     "channel.idd_ua":     Tolerance(3.0),
+    "disc.offset_mv":     Tolerance(25.0),
+    "disc.idd_ua":        Tolerance(3.0),
 }
 PREDICTED_ONLY = ("gbw_hz",)
 
@@ -128,6 +143,13 @@ def _finite(value, source):
 
 def predicted(record, key, figure):
     """(value, None) for a figure of the record at a corner key, or (None, the reason there is none)."""
+    if figure in DISC_FIGURES:
+        name, scale = DISC_FIGURES[figure]
+        value, reason = _walk(record, ("corners", key, "disc", name))
+        if reason:
+            return None, reason
+        value, reason = _finite(value, "the record holds")
+        return (None, reason) if reason else (value * scale, None)
     if figure in CHANNEL_FIGURES:
         path = ("corners", key, "channel", "figures", CHANNEL_FIGURES[figure])
     elif "." in figure:
@@ -355,6 +377,77 @@ def channel_noise(corner, vdd, folder, params=PARAMS, netlist=CHANNEL, deck=CHAN
 
 
 # ----------------------------------------------------------------------------
+# Discriminator offset
+# ----------------------------------------------------------------------------
+
+def offset_deck(record, corner, vdd, samples=OFFSET_SAMPLES, seed=OFFSET_SEED):
+    """Input pairs of the discriminator, each with its mirror load and tail, as unity-gain buffers.
+
+    Every buffer holds its own mismatch draw, so O1 - VBL of each is one sample of the offset.
+    """
+    sized, reason = _walk(record, ("disc",))
+    if reason:
+        raise CheckError(reason)
+    try:
+        devices, vbl, current = sized["devices"], float(sized["vbl"]), float(sized["i_tail"])
+        pair, load, tail = devices["in"], devices["load"], devices["tail"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise CheckError(f"the record's disc entry lacks {error}") from None
+    lines = [f"* discriminator offset, {samples} pairs", *spice.model_lines(corner, mismatch=True),
+             f".temp {corner.temp}", f".option seed={seed}", f"vdda vdda 0 {vdd}", f"vbl vbl 0 {vbl}",
+             f"ibias vdda vb {current:g}",
+             f"xbias vb vb 0 0 sky130_fd_pr__nfet_01v8 w={tail['w']} l={tail['l']} nf={tail['fingers']}"]
+    for index in range(samples):
+        lines += [
+            f"xin{index} d{index} vbl t{index} 0 sky130_fd_pr__nfet_01v8 w={pair['w']} l={pair['l']} "
+            f"nf={pair['fingers']}",
+            f"xref{index} o{index} o{index} t{index} 0 sky130_fd_pr__nfet_01v8 w={pair['w']} l={pair['l']} "
+            f"nf={pair['fingers']}",
+            f"xdio{index} d{index} d{index} vdda vdda sky130_fd_pr__pfet_01v8 w={load['w']} l={load['l']} "
+            f"nf={load['fingers']}",
+            f"xout{index} o{index} d{index} vdda vdda sky130_fd_pr__pfet_01v8 w={load['w']} l={load['l']} "
+            f"nf={load['fingers']}",
+            f"xtail{index} t{index} vb 0 0 sky130_fd_pr__nfet_01v8 w={tail['w']} l={tail['l']} "
+            f"nf={tail['fingers']}",
+        ]
+    lines += [".control", "op"]
+    lines += [f"echo offset_{index} = \"$&v(o{index})\"" for index in range(samples)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), vbl
+
+
+def spread(values, samples=OFFSET_SAMPLES):
+    """Sample standard deviation of exactly samples finite values, refused otherwise."""
+    if len(values) != samples:
+        raise CheckError(f"{len(values)} offset samples, {samples} expected")
+    if not all(_is_number(value) and math.isfinite(value) for value in values):
+        raise CheckError("an offset sample is not a finite number")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def disc_supply(corner, vdd, folder, params=PARAMS, netlist=DISC, deck=DISC_OP):
+    if not Path(netlist).is_file():
+        raise CheckError(f"{netlist}: missing (run make netlists)")
+    values = _run(_deck(deck, corner, vdd, params, netlist), folder, Path(deck).stem, ("idd_ua",))
+    return {"disc.idd_ua": values["idd_ua"]}
+
+
+def disc_offset(record, corner, vdd, folder, samples=OFFSET_SAMPLES):
+    text, vbl = offset_deck(record, corner, vdd, samples)
+    output = spice.run(text, folder, name="offset")
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^offset_(\d+) = (\S+)\s*$", line)
+        if match:
+            try:
+                found[int(match[1])] = float(match[2]) - vbl
+            except ValueError:
+                raise CheckError(f"offset_{match[1]} = {match[2]} is not a number") from None
+    return {"disc.offset_mv": 1e3 * spread([found[index] for index in sorted(found)], samples)}
+
+
+# ----------------------------------------------------------------------------
 # Runs at both supplies
 # ----------------------------------------------------------------------------
 
@@ -376,6 +469,8 @@ def _tasks(record, corner, vdd, out, params, netlist, loop_deck, channel):
         (["channel.peaking_ns", "channel.gain_mv_fc"],
          lambda: channel_pulse(corner, vdd, folder / "channel_pulse", params, channel)),
         (["channel.enc_250_e"], lambda: channel_noise(corner, vdd, folder / "channel_noise", params, channel)),
+        (["disc.offset_mv"], lambda: disc_offset(record, corner, vdd, folder / "disc_offset")),
+        (["disc.idd_ua"], lambda: disc_supply(corner, vdd, folder / "disc_op", params)),
     ]
     return tasks
 

@@ -24,6 +24,11 @@ CHANNEL = {
 for key, figures in CHANNEL.items():
     RECORD["corners"][key]["channel"] = {"figures": figures}
 
+# discriminator figures of the record, as the sizing writes them
+DISC = {"tt@1.62": {"offset_v": 2.64e-3, "idd_ua": 7.9}, "tt@1.8": {"offset_v": 2.63e-3, "idd_ua": 8.0}}
+for key, figures in DISC.items():
+    RECORD["corners"][key]["disc"] = figures
+
 
 def agreeing(record=RECORD):
     """Simulated figures equal to the record's predictions."""
@@ -61,7 +66,7 @@ EDGES = [("in.id", 2.0, "%"), ("sink.vgs", 2.0, "%"), ("load.gm", 2.0, "%"), ("g
          ("enc_250_e", 5.0, "%"), ("enc_500_e", 5.0, "%"), ("idd_ua", 3.0, "%"), ("rise_ns", 10.0, "%"),
          ("fc_500_hz", 10.0, "%"), ("pm_250_deg", 3.0, "deg"), ("pm_500_deg", 3.0, "deg"),
          ("channel.peaking_ns", 10.0, "%"), ("channel.gain_mv_fc", 5.0, "%"), ("channel.enc_250_e", 5.0, "%"),
-         ("channel.idd_ua", 3.0, "%")]
+         ("channel.idd_ua", 3.0, "%"), ("disc.offset_mv", 25.0, "%"), ("disc.idd_ua", 3.0, "%")]
 
 
 @pytest.mark.parametrize("figure, limit, unit", EDGES)
@@ -370,3 +375,76 @@ def test_channel_supply_counts_the_channel_alone(tmp_path):
     assert printed["bias_ua"] == pytest.approx(1e6 * bias, rel=1e-3)
     assert printed["idd_ua"] == pytest.approx(printed["loads_ua"], rel=2e-3)
     assert 60 < printed["idd_ua"] < 110
+
+
+# ----------------------------------------------------------------------------
+# Discriminator offset spread
+# ----------------------------------------------------------------------------
+
+def gaussian(count, sigma, seed=17):
+    import numpy
+
+    return list(numpy.random.default_rng(seed).normal(1.0, sigma, count))
+
+
+def test_spread_needs_exactly_the_sample_count():
+    assert check.spread(gaussian(200, 2e-3)) == pytest.approx(2e-3, rel=0.15)
+    with pytest.raises(check.CheckError, match="199 offset samples, 200 expected"):
+        check.spread(gaussian(199, 2e-3))
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), "1.0"])
+def test_spread_refuses_a_sample_that_is_not_a_finite_number(bad):
+    values = gaussian(200, 2e-3)
+    values[57] = bad
+    with pytest.raises(check.CheckError, match="not a finite number"):
+        check.spread(values)
+
+
+@pytest.mark.parametrize("scale, verdict", [(2.0, "FAIL"), (0.5, "FAIL"), (1 / math.sqrt(2), "FAIL"), (1.0, "PASS")])
+def test_offset_line_fails_a_factor_of_two_and_root_two_too_low(scale, verdict):
+    # the samples' own spread against a prediction scaled by each factor
+    sampled = 1e3 * check.spread(gaussian(200, 2.6e-3, seed=5))
+    record = copy.deepcopy(RECORD)
+    record["corners"]["tt@1.8"]["disc"]["offset_v"] = scale * sampled * 1e-3
+    simulated = agreeing(record)
+    simulated["tt@1.8"]["disc.offset_mv"] = sampled
+    lines, _ = check.compare(record, simulated)
+    assert line_of(lines, "disc.offset_mv", "tt@1.8").startswith(verdict)
+
+
+def test_offset_deck_without_a_disc_entry_fails():
+    record = copy.deepcopy(RECORD)
+    with pytest.raises(check.CheckError, match="the record has no disc"):
+        check.offset_deck(record, typical(), 1.8)
+    record["disc"] = {"devices": {"in": {}}, "vbl": 1.0}
+    with pytest.raises(check.CheckError, match="lacks"):
+        check.offset_deck(record, typical(), 1.8)
+
+
+def test_offset_deck_draws_every_pair_from_the_mismatch_models():
+    record = copy.deepcopy(RECORD)
+    record["disc"] = {"vbl": 1.0, "i_tail": 4e-6, "devices": {
+        "in": {"w": 6.0, "l": 1.0, "fingers": 2}, "load": {"w": 12.0, "l": 1.5, "fingers": 4},
+        "tail": {"w": 2.0, "l": 2.0, "fingers": 2}}}
+    text, vbl = check.offset_deck(record, typical(), 1.8, samples=3)
+    assert vbl == 1.0
+    assert ".option seed=" in text and text.count("echo offset_") == 3
+    drawn = set(spice.model_lines(typical(), mismatch=True)) - set(spice.model_lines(typical()))
+    assert drawn and all(line in text.splitlines() for line in drawn)
+    assert len([line for line in text.splitlines() if line.startswith("xin")]) == 3
+
+
+def test_missing_disc_netlist_fails_its_supply_line(tmp_path):
+    with pytest.raises(check.CheckError, match="no_disc.spice: missing"):
+        check.disc_supply(typical(), 1.8, tmp_path, netlist=tmp_path / "no_disc.spice")
+
+
+def test_disc_supply_counts_the_cell_alone(tmp_path):
+    built(check.PARAMS, check.DISC, check.RECORD)
+    found = check.disc_supply(typical(), 1.8, tmp_path)["disc.idd_ua"]
+    sizing = json.loads(check.RECORD.read_text())["disc"]
+
+    # the tail and the sink carry the cell's current; the bias diodes hang on their own supply
+    hand = (sizing["i_tail"] + sizing["i_second"]) * 1e6
+    assert found == pytest.approx(hand, rel=0.1)

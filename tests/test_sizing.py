@@ -229,7 +229,7 @@ def test_rf_from_the_cascode_node_would_leave_out_under_its_rule(tmp_path):
 # ----------------------------------------------------------------------------
 
 DESIGN = ROOT / "designs/frontend"
-CELLS = ("preamp", "shaper")
+CELLS = ("preamp", "shaper", "disc")
 
 
 def imports(folder):

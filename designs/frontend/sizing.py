@@ -10,6 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import disc
 import preamp
 import shaper
 from conditions import FINGER, I_LEAK, ROOT, SUPPLIES, Tables, corners
@@ -84,6 +85,15 @@ def record_shaper(record, sizes):
         record["params"].update({f"w_{name}": item["w"], f"l_{name}": item["l"]})
 
 
+def record_disc(record, sizes):
+    record["disc"] = {key: value for key, value in sizes.items()}
+    for name, item in sizes["devices"].items():
+        record["params"].update({f"w_disc_{name}": item["w"], f"l_disc_{name}": item["l"],
+                                 f"nf_disc_{name}": item["fingers"]})
+    cc = sizes["capacitors"]["cc"]
+    record["params"].update({"w_disc_cc": cc["w"], "l_disc_cc": cc["l"]})
+
+
 def record_corner(record, corner, vdd, preamp_at, shaper_at):
     """The entry of one corner and supply, and the headroom shortfalls of every cell there."""
     key = f"{corner.name}@{vdd}"
@@ -124,6 +134,8 @@ def write_bench_params(record, path):
     values["c_shaper"] = record["shaping"]["c_shaper"]
     values["c_disc"] = record["shaper"]["c_disc"]
     values["i_sh"] = record["shaper"]["i_bias"]
+    values.update({"i_disc": record["disc"]["i_tail"], "i_pr": record["disc"]["i_replica"],
+                   "v_bl": record["disc"]["vbl"]})
     lines += [f".param {name:<13s} = {value:.6g}" for name, value in sorted(values.items())]
     path.write_text("\n".join(lines) + "\n")
 
@@ -154,6 +166,16 @@ def report_channel(record):
               f" {figures['peaking_500_wired_ns']:6.2f} {figures['gain_mv_fc']:6.1f}"
               f" {figures['enc_250_e']:7.1f} {figures['enc_250_rf_temp_e']:6.1f} {figures['enc_500_e']:7.1f}"
               f" {figures['idd_ua']:6.1f}")
+
+
+def report_disc(record):
+    print(f"{'disc':17s} {'offset':>7s} {'in fC':>6s} {'coupl':>6s} {'corner':>7s} {'R':>7s} {'idd':>5s}"
+          f" {'total':>6s}")
+    for key, entry in record["corners"].items():
+        found = entry["disc"]
+        total = entry["channel"]["figures"]["idd_with_disc_ua"]
+        print(f"{key:17s} {found['offset_v'] * 1e3:7.2f} {found['offset_fc']:6.3f} {found['coupling']:6.3f}"
+              f" {found['high_pass_hz']:7.0f} {found['pseudo_ohm'] / 1e6:7.0f} {found['idd_ua']:5.1f} {total:6.1f}")
 
 
 # ----------------------------------------------------------------------------
@@ -189,6 +211,19 @@ def main(argv=None):
     for (corner, vdd), (preamp_at, shaper_at) in zip(jobs, results):
         short += record_corner(record, corner, vdd, preamp_at, shaper_at)
 
+    # the discriminator holds its offset at the lowest SHOUT gain of the threshold corners
+    gains = {key: entry["channel"]["figures"]["gain_mv_fc"] for key, entry in record["corners"].items()}
+    lowest = min(gain for key, gain in gains.items() if key.split("@")[0] in disc.THRESHOLD_CORNERS)
+    cells["disc"] = disc.size(Tables(typical, args.tables), lowest, built[typical.name])
+    record_disc(record, cells["disc"])
+    for corner, vdd in jobs:
+        key = f"{corner.name}@{vdd}"
+        found = disc.evaluate(Tables(corner, args.tables), cells["disc"], vdd, gains[key])
+        record["corners"][key]["disc"] = found
+        record["corners"][key]["channel"]["figures"]["idd_with_disc_ua"] = \
+            record["corners"][key]["channel"]["figures"]["idd_ua"] + found["idd_ua"]
+        short += disc.shortfalls(key, corner.name, found)
+
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     if short:
@@ -199,6 +234,7 @@ def main(argv=None):
     write_bench_params(record, out.with_name("frontend_params.spice"))
     report(record)
     report_channel(record)
+    report_disc(record)
     print(f"sizing: wrote {out}")
 
 

@@ -1,0 +1,213 @@
+# ============================================================================
+# disc.py  AC-coupled discriminator sizes and figures from the tables
+# ============================================================================
+
+import math
+
+import preamp
+from conditions import FINGER, diode_vgs, drain_current
+from klover_sizer import lookup
+from klover_sizer.network import BOLTZMANN, CHARGE
+
+# ----------------------------------------------------------------------------
+# Design choices
+# ----------------------------------------------------------------------------
+
+# the corners of the threshold_dispersion row, where the offset is held
+THRESHOLD_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+Q_OFFSET = 0.1e-15
+
+# VBL leaves the tail 0.25 V at ss_cold; the pseudo-resistor and its replica sit in a deep n-well
+# pocket whose p-well is tied to VBL, so they see no body effect and their drains hardly leak
+VBL = 1.0
+
+I_TAIL = 4e-6
+I_SECOND = 4e-6
+
+# analog devices, each sized for its current at gm/ID and L; the load is LOAD_SCALE times the pair's
+# width, which keeps its VSG, and so the pair's VDS, workable at ss_cold and 1.62 V
+LOAD_SCALE = 2
+ANALOG = {
+    #            kind       gm/ID       L          finger
+    "in":   dict(kind="n", gm_id=None, l=1.0, finger=FINGER),
+    "load": dict(kind="p", gm_id=None, l=1.5, finger=FINGER),
+    "tail": dict(kind="n", gm_id=8.0,  l=2.0, finger=1.0),
+    "gain": dict(kind="p", gm_id=12.0, l=0.5, finger=1.0),
+    "sink": dict(kind="n", gm_id=8.0,  l=2.0, finger=1.0),
+}
+
+# devices of fixed size: (kind, W, L, fingers), W and L in um; the pseudo-resistor and its replica
+# have fingers of 1 um, as the tables that predict them
+FIXED = {
+    "outn":  ("n", 1.0,  0.15, 1),
+    "outp":  ("p", 2.0,  0.15, 1),
+    "pr":    ("n", 1.0,  4.0,  1),
+    "rep":   ("n", 2.0,  0.5,  2),
+    "prs":   ("p", 0.42, 4.0,  1),
+    "rstn":  ("n", 0.42, 0.15, 1),
+    "rstp":  ("p", 0.42, 0.15, 1),
+    "rinvn": ("n", 0.42, 0.15, 1),
+    "rinvp": ("p", 0.84, 0.15, 1),
+}
+
+# the coupling capacitor is RATIO times DIN's own capacitance, so the pulse keeps 10/11 of its height
+RATIO = 10.0
+WIRING_DIN = 5e-15
+
+# pair fingers tried, and the share of the offset budget that the pair and load may take
+PAIR_FINGERS = range(2, 21, 2)
+OFFSET_SHARE = 0.9
+
+# current of the replica diode that sets the pseudo-resistor's gate, from VB_PR
+I_REPLICA = 0.1e-9
+
+# O2 below VDDA with DIN under VTH, where the second stage's PMOS is fully on
+O2_DROP = 0.03
+HIGH_PASS_LIMIT = 1e3
+
+
+# ----------------------------------------------------------------------------
+# Sizes at tt
+# ----------------------------------------------------------------------------
+
+def pair_point(tables, fingers, l_in, l_load, vdd):
+    """Operating points of one input device and one load device with DIN at VBL, and the tail node."""
+    tail = VBL - 0.6
+    for _ in range(30):
+        pair = lookup.operating(tables("n"), fingers, l_in, I_TAIL / 2, 0.4, tail)
+        settled = VBL - pair["vgs"]
+        if abs(settled - tail) < 1e-5:
+            break
+        tail = settled
+    mirror = diode_vgs(tables("p"), LOAD_SCALE * fingers, l_load, I_TAIL / 2)
+    load = lookup.operating(tables("p"), LOAD_SCALE * fingers, l_load, I_TAIL / 2, mirror)
+    drain = vdd - mirror
+    pair = lookup.operating(tables("n"), fingers, l_in, I_TAIL / 2, drain - tail, tail)
+    return pair, load, tail, drain
+
+
+def pair_offset(tables, fingers, vdd, l_in=ANALOG["in"]["l"], l_load=ANALOG["load"]["l"]):
+    """Input offset sigma in V of the pair with its mirror load, and the parts of each."""
+    pair, load, _, _ = pair_point(tables, fingers, l_in, l_load, vdd)
+    width = fingers * FINGER
+    sigma_pair = lookup.offset("nfet_01v8", width, l_in, pair["gm_id"])
+    sigma_load = lookup.offset("pfet_01v8", LOAD_SCALE * width, l_load, load["gm_id"]) * load["gm"] / pair["gm"]
+    return math.hypot(sigma_pair, sigma_load), sigma_pair, sigma_load
+
+
+def din_capacitance(tables, fingers, vdd=1.8):
+    """DIN to AC ground: the input device's gate, the pseudo-resistor and switch drains, and wiring."""
+    pair, _, _, _ = pair_point(tables, fingers, ANALOG["in"]["l"], ANALOG["load"]["l"], vdd)
+    drains = 0.0
+    for name in ("pr", "rstn", "rstp"):
+        kind, w, l, _ = FIXED[name]
+        drains += lookup.lookup(tables(kind, 1.0), "CDD", l=l, vgs=0.0, vds=0.1, vsb=0.0) * w
+    return pair["cgg"] + drains + WIRING_DIN
+
+
+def size(tables, lowest_gain_mv_fc, found, vdd=1.8):
+    """Pair fingers for the offset at the lowest SHOUT gain of the threshold corners, and every other size."""
+    chosen = None
+    for fingers in PAIR_FINGERS:
+        c_din = din_capacitance(tables, fingers, vdd)
+        coupling = RATIO / (RATIO + 1)
+        budget = OFFSET_SHARE * Q_OFFSET * lowest_gain_mv_fc * 1e12 * coupling
+        sigma, _, _ = pair_offset(tables, fingers, vdd)
+        chosen = fingers, c_din, sigma, budget
+        if sigma <= budget:
+            break
+    else:
+        raise SystemExit(f"sizing: no pair of up to {PAIR_FINGERS[-1]} fingers holds the offset to "
+                         f"{chosen[3] * 1e3:.2f} mV ({chosen[2] * 1e3:.2f} mV at {chosen[0]} fingers)")
+    fingers, c_din, sigma, budget = chosen
+
+    devices = {"in": {"kind": "n", "w": fingers * FINGER, "l": ANALOG["in"]["l"], "fingers": fingers},
+               "load": {"kind": "p", "w": LOAD_SCALE * fingers * FINGER, "l": ANALOG["load"]["l"],
+                        "fingers": LOAD_SCALE * fingers}}
+    for name, current in (("tail", I_TAIL), ("gain", I_SECOND), ("sink", I_SECOND)):
+        choice = ANALOG[name]
+        table = tables(choice["kind"], choice["finger"])
+        vds = 0.3 if choice["kind"] == "n" else 0.9
+        exact = lookup.fingers_for(table, choice["gm_id"], choice["l"], current, vds)
+        count = max(2, 2 * round(max(1, round(exact)) / 2))
+        devices[name] = {"kind": choice["kind"], "w": count * choice["finger"], "l": choice["l"], "fingers": count}
+
+    # the sink mirrors the tail's bias line, so it takes the tail's size
+    devices["sink"] = dict(devices["tail"])
+    for name, (kind, w, l, count) in FIXED.items():
+        devices[name] = {"kind": kind, "w": w, "l": l, "fingers": count}
+
+    cc = RATIO * c_din
+    side = preamp.cf_side_for(found, cc)
+    c_in_tt = pair_point(tables, fingers, ANALOG["in"]["l"], ANALOG["load"]["l"], vdd)[0]["cgg"]
+    return {"devices": devices, "c_din": c_din, "c_in_tt": c_in_tt, "capacitors": {"cc": {"w": side, "l": side, "c": cc}},
+            "offset_budget_v": budget, "lowest_gain_mv_fc": lowest_gain_mv_fc, "vbl": VBL,
+            "i_tail": I_TAIL, "i_second": I_SECOND, "i_replica": I_REPLICA}
+
+
+# ----------------------------------------------------------------------------
+# Figures at one corner and supply
+# ----------------------------------------------------------------------------
+
+def pseudo_resistance(tables):
+    """Small-signal resistance of the pseudo-resistor at DIN = VBL.
+
+    In weak inversion the channel conducts Isat (1 - exp(-VDS/UT)), so its conductance at
+    VDS = 0 is Isat/UT, with Isat read at 0.1 V, where the exponential has died out.
+    """
+    kind, w, l, _ = FIXED["rep"]
+    gate = lookup.vgs_for_density(tables(kind, 1.0), I_REPLICA / w, l, 0.3, 0.0)
+    kind, w, l, _ = FIXED["pr"]
+    saturated = lookup.lookup(tables(kind, 1.0), "ID", l=l, vgs=gate, vds=0.1, vsb=0.0) * w
+    thermal = BOLTZMANN * (tables.corner.temp + 273.15) / CHARGE
+    return thermal / saturated, gate
+
+
+def evaluate(tables, sizes, vdd, gain_mv_fc):
+    """Offset, coupling, high-pass corner and current of the discriminator at one corner and supply."""
+    devices = sizes["devices"]
+    fingers = devices["in"]["fingers"]
+    pair, load, tail_node, drain = pair_point(tables, fingers, devices["in"]["l"], devices["load"]["l"], vdd)
+    sigma, sigma_pair, sigma_load = pair_offset(tables, fingers, vdd, devices["in"]["l"], devices["load"]["l"])
+
+    c_din = sizes["c_din"] - sizes["c_in_tt"] + pair["cgg"]
+    cc = sizes["capacitors"]["cc"]["c"]
+    coupling = cc / (cc + c_din)
+    resistance, gate = pseudo_resistance(tables)
+    corner_hz = 1 / (2 * math.pi * resistance * (cc + c_din))
+
+    # the tail and sink mirror the bench's diode of their own size
+    bias_table = tables("n", 1.0)
+    vb = diode_vgs(bias_table, devices["tail"]["fingers"], devices["tail"]["l"], I_TAIL)
+    tail = drain_current(bias_table, devices["tail"]["fingers"], devices["tail"]["l"], vb, tail_node)
+    # with DIN under VTH the second stage pulls O2 to VDDA, which is the larger of the two currents
+    second = drain_current(bias_table, devices["sink"]["fingers"], devices["sink"]["l"], vb, vdd - O2_DROP)
+    gain_din = gain_mv_fc * coupling
+    return {"offset_v": sigma, "offset_pair_v": sigma_pair, "offset_load_v": sigma_load,
+            "offset_fc": sigma * 1e3 / gain_din,
+            "coupling": coupling, "c_din_f": c_din, "gain_din_mv_fc": gain_din,
+            "pseudo_ohm": resistance, "pseudo_gate_v": gate, "high_pass_hz": corner_hz,
+            "idd_ua": (tail + second + I_REPLICA) * 1e6, "tail_node_v": tail_node, "d1_v": drain,
+            "pair_gm_id": pair["gm_id"], "load_gm_id": load["gm_id"]}
+
+
+class Shortfall:
+    """A discriminator figure past its rule at one corner and supply."""
+
+    def __init__(self, key, item, value, limit):
+        self.key, self.item, self.margin, self.needed = key, item, -value, -limit
+
+    def __str__(self):
+        return f"disc {self.item} at {self.key}: {-self.margin:.4g}, at most {-self.needed:.4g}"
+
+
+def shortfalls(key, corner, found):
+    """The rules of the coupling node at every corner, and the offset at the threshold corners."""
+    short = []
+    if found["high_pass_hz"] > HIGH_PASS_LIMIT:
+        short.append(Shortfall(key, "high-pass corner (Hz)", found["high_pass_hz"], HIGH_PASS_LIMIT))
+    if found["coupling"] < RATIO / (RATIO + 1) - 0.02:
+        short.append(Shortfall(key, "coupling loss (share lost)", 1 - found["coupling"], 1 / (RATIO + 1) + 0.02))
+    if corner in THRESHOLD_CORNERS and found["offset_fc"] > Q_OFFSET * 1e15:
+        short.append(Shortfall(key, "offset (fC rms)", found["offset_fc"], Q_OFFSET * 1e15))
+    return short

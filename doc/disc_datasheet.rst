@@ -1,0 +1,93 @@
+================================
+Discriminator datasheet
+================================
+
+1. Design
+=========
+
+The discriminator takes the shaper output SHOUT through a coupling capacitor Cc onto DIN, which a pseudo-resistor holds at the global baseline VBL. A differential pair with a mirror load compares DIN with the global threshold VTH, a PMOS common-source stage follows, and an inverter on VDDD and VSS drives OUT high while DIN lies above VTH. The threshold is VTH − VBL, so the shaper's own baseline leaves it (design review D0).
+
+The pseudo-resistor is an NMOS of 1/4 µm whose gate is held one VGS above VBL by a replica diode of 2/0.5 µm carrying 0.1 nA from VB_PR. Both sit in a deep n-well pocket whose p-well is tied to VBL, so they see no body effect and their drains hardly leak. A positive pulse on DIN leaves the pseudo-resistor's source on VBL, so it passes only its saturated current and the pulse does not pump the baseline. At power-up RST joins DIN to VBL through a transmission gate, because no pseudo-resistor of fixed bias can hold the high-pass corner under 1 kHz and settle in 1 ms over temperature (design review finding 22). designs/frontend/disc.py sizes the cell from the device tables and the mismatch coefficients (doc/tables.rst, section 12).
+
+2. Ports
+========
+
+The cell has the ports below.
+
+========  ========  ==============================================================
+Port      Kind      Function
+========  ========  ==============================================================
+IN        analog    shaper output SHOUT, the bottom plate of Cc
+VTH       analog    global threshold voltage
+VBL       analog    global baseline of DIN, 1.0 V
+RST       digital   power-on reset from the periphery, high joins DIN to VBL
+VB_DISC   bias      gate line of the tail and the second-stage sink (4 µA each)
+VB_PR     bias      gate line of the PMOS that feeds the replica diode (0.1 nA)
+OUT       digital   high while DIN lies above VTH
+VDDA      supply    analog supply
+GNDA      supply    analog ground
+VDDD      supply    digital supply of the inverters and the reset PMOS
+VSS       supply    substrate
+========  ========  ==============================================================
+
+3. Devices
+==========
+
+The devices as sized at tt and 1.8 V by make size are listed below. The input pair is the smallest of 3 µm fingers whose offset, with the load's, stays within 90 % of 0.1 fC at the lowest SHOUT gain of the threshold corners (68.3 mV/fC at ss_hot and 1.62 V), which is 5.59 mV at DIN. The load is twice the pair's width, which keeps the pair's VDS at 0.17 V at ss_cold and 1.62 V.
+
+=========  =====  ======  ======  =======  ==========================================
+Device     Kind   W (µm)  L (µm)  Fingers  Function
+=========  =====  ======  ======  =======  ==========================================
+in         nfet   6       1       2        input pair, DIN and VTH
+load       pfet   12      1.5     4        mirror load
+tail       nfet   2       2       2        tail, 4 µA
+gain       pfet   4       0.5     4        second stage
+sink       nfet   2       2       2        second-stage sink, 4 µA
+outn       nfet   1       0.15    1        output inverter
+outp       pfet   2       0.15    1        output inverter
+pr         nfet   1       4       1        pseudo-resistor, in the VBL pocket
+rep        nfet   2       0.5     2        replica diode, in the VBL pocket
+prs        pfet   0.42    4       1        replica current from VB_PR
+rstn       nfet   0.42    0.15    1        reset switch
+rstp       pfet   0.42    0.15    1        reset switch
+rinvn      nfet   0.42    0.15    1        RST inverter
+rinvp      pfet   0.84    0.15    1        RST inverter
+=========  =====  ======  ======  =======  ==========================================
+
+Cc is a 13.25 µm square MIM of 359 fF, ten times the 35.9 fF that DIN has to ground (the pair's gate, the drains of the pseudo-resistor and the switch, and 5 fF of wiring).
+
+4. Predicted figures
+====================
+
+The figures below are predicted by make size at every corner and supply. The offset is the input offset of the pair and its load, σ in mV and in fC at the gain that DIN receives. The coupling is the share of the SHOUT pulse that reaches DIN. The current is the discriminator's own, and the total adds the preamplifier and the shaper.
+
+=================  ===========  ==========  ========  ===========  ========  ========  ========
+Corner             Offset (mV)  Offset      Coupling  High-pass    R of the  Current   Channel
+                                (fC)                  corner (Hz)  pseudo-R  (µA)      total
+                                                                   (MOhm)              (µA)
+=================  ===========  ==========  ========  ===========  ========  ========  ========
+tt@1.62            2.64         0.040       0.908     377          1068      8.05      88.1
+tt@1.8             2.64         0.039       0.909     378          1068      8.09      90.1
+ss_hot@1.62        2.62         0.042       0.911     293          1377      8.04      89.7
+ss_hot@1.8         2.62         0.041       0.911     294          1377      8.07      91.4
+ss_cold@1.62       2.70         0.039       0.903     662          605       8.01      85.0
+ss_cold@1.8        2.69         0.037       0.905     664          605       8.06      87.0
+ff_cold@1.62       2.70         0.041       0.903     583          687       8.06      85.5
+ff_cold@1.8        2.69         0.039       0.905     584          687       8.11      87.8
+fs_cold@1.62       2.70         0.040       0.905     729          551       8.00      84.8
+fs_cold@1.8        2.69         0.038       0.905     729          551       8.05      87.1
+ss_hot_lowrc@1.62  2.62         0.044       0.911     293          1377      8.04      89.7
+ss_hot_lowrc@1.8   2.62         0.043       0.911     294          1377      8.07      91.4
+=================  ===========  ==========  ========  ===========  ========  ========  ========
+
+The largest offset is 0.044 fC at ss_hot_lowrc and 1.62 V, against the 0.1 fC held by the sizing. The highest corner is 729 Hz at fs_cold. The channel's total stays under 91.4 µA, against the 150 µA of supply_current.
+
+5. Predicted against simulated
+==============================
+
+make check-sizing samples the offset of 200 pairs with their loads and tails, each with its own draw of the kit's mismatch models, as unity-gain buffers in one operating-point run with a fixed seed, and compares the spread with the prediction at 25 %. At tt and 1.8 V the run of 2026-12-22 gave 2.61 mV against 2.64 mV predicted. It also runs designs/frontend/check/disc_op.sp on the cell's netlist with DIN under VTH, which gave 8.08 µA from VDDA and VDDD against 8.09 µA predicted (3 % allowed). tests/test_disc.py compares the coupling with the capacitive divider of a hand gate capacitance, the high-pass corner with C over the conductance of the pseudo-resistor from its own operating point in ngspice, and the pair's offset with Pelgrom's law scaled from the spread sampled at 4 × 1 µm.
+
+6. Known limits
+===============
+
+The cell's schematic, layout, sign-off and benches (start-up, coupling loss and delay against the cell's own transient) are the remaining work of issue 15, and the pending list holds them under unbuilt:disc and unbuilt:startup. The high-pass corner and the pseudo-resistor come from the tables at VSB = 0, which the pocket gives, and the replica's current of 0.1 nA lies far down the tables' weak-inversion range.

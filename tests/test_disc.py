@@ -1,0 +1,139 @@
+# ============================================================================
+# test_disc.py  discriminator sizing against hand values and its rules
+# ============================================================================
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "designs/frontend"))
+
+import disc  # noqa: E402
+from klover_sizer import mismatch, spice  # noqa: E402
+
+RECORD = ROOT / "build/sizing/frontend.json"
+LIMITS = ROOT / "signoff/frontend.limits.toml"
+
+# gate oxide of the 1.8 V devices and the overlap per um of gate edge, from the kit's nfet card
+TOX = 4.148e-9
+EPSILON_OX = 3.9 * 8.854e-12
+THERMAL_27 = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+
+@pytest.fixture(scope="module")
+def record():
+    if not RECORD.is_file():
+        pytest.fail(f"{RECORD.relative_to(ROOT)} is missing: run make before the tests")
+    return json.loads(RECORD.read_text())
+
+
+# ----------------------------------------------------------------------------
+# Hand comparisons
+# ----------------------------------------------------------------------------
+
+def test_coupling_loss_agrees_with_the_capacitive_divider(record):
+    sized = record["disc"]
+    pair = sized["devices"]["in"]
+    gate = EPSILON_OX / TOX * pair["w"] * pair["l"] * 1e-12
+    # the channel of a pair device in moderate inversion holds about 2/3 of the oxide capacitance
+    hand_din = 2 / 3 * gate + disc.WIRING_DIN
+    cc = sized["capacitors"]["cc"]["c"]
+    hand_loss = hand_din / (cc + hand_din)
+    predicted_loss = 1 - record["corners"]["tt@1.8"]["disc"]["coupling"]
+    assert predicted_loss == pytest.approx(hand_loss, rel=0.4)
+
+
+def pseudo_resistance_simulated(corner, work):
+    """R of the pseudo-resistor at DIN = VBL from one operating point, its gate from the replica diode."""
+    _, w_rep, l_rep, nf_rep = disc.FIXED["rep"]
+    _, w_pr, l_pr, _ = disc.FIXED["pr"]
+    deck = "\n".join([
+        "* pseudo-resistor at its operating point", spice.header(corner, vdd=1.8),
+        "vdd vdd 0 1.8", f"vbl vbl 0 {disc.VBL}", f"vdin din 0 {disc.VBL + 1e-4}",
+        f"irep vdd gpr {disc.I_REPLICA:g}",
+        f"xrep gpr gpr vbl vbl sky130_fd_pr__nfet_01v8 w={w_rep} l={l_rep} nf={nf_rep}",
+        f"xpr din gpr vbl vbl sky130_fd_pr__nfet_01v8 w={w_pr} l={l_pr}",
+        ".control", "option gmin=1e-18", "op", "let pr_current = -i(vdin)", "print pr_current", ".endc", ".end", ""])
+    printed = spice.printed(spice.run(deck, work, name="pseudo"))
+    return 1e-4 / abs(printed["pr_current"])
+
+
+def test_high_pass_corner_agrees_with_c_over_the_pseudo_resistor_conductance(record, tmp_path):
+    typical = [corner for corner in spice.corners(LIMITS) if corner.name == "tt"][0]
+    resistance = pseudo_resistance_simulated(typical, tmp_path)
+    found = record["corners"]["tt@1.8"]["disc"]
+    total = record["disc"]["capacitors"]["cc"]["c"] + found["c_din_f"]
+    hand = 1 / (2 * math.pi * resistance * total)
+    assert found["high_pass_hz"] == pytest.approx(hand, rel=0.3)
+
+
+def test_pair_offset_agrees_with_pelgrom_from_one_sampled_size(record):
+    # the spread sampled at 4 x 1 um, scaled by Pelgrom's law to the pair's area
+    pair = record["disc"]["devices"]["in"]
+    stored = mismatch.load("nfet_01v8")
+    sizes = list(zip(stored.arrays["width"], stored.arrays["length"]))
+    sampled = float(stored.arrays["sigma_vth"][sizes.index((4.0, 1.0))])
+    hand = sampled * math.sqrt(4.0 * 1.0 / (pair["w"] * pair["l"]))
+    assert record["corners"]["tt@1.8"]["disc"]["offset_pair_v"] == pytest.approx(hand, rel=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Rules of the coupling node and the offset
+# ----------------------------------------------------------------------------
+
+def figures(**changes):
+    found = {"high_pass_hz": 500.0, "coupling": disc.RATIO / (disc.RATIO + 1), "offset_fc": 0.05}
+    found.update(changes)
+    return found
+
+
+def test_rules_pass_a_design_inside_them():
+    assert disc.shortfalls("tt@1.8", "tt", figures()) == []
+
+
+@pytest.mark.parametrize(("change", "item"), [
+    ({"high_pass_hz": disc.HIGH_PASS_LIMIT * 1.001}, "high-pass corner"),
+    ({"offset_fc": disc.Q_OFFSET * 1e15 * 1.001}, "offset"),
+    ({"coupling": disc.RATIO / (disc.RATIO + 1) - 0.0201}, "coupling loss"),
+])
+def test_a_figure_just_past_its_rule_is_a_shortfall(change, item):
+    short = disc.shortfalls("tt@1.8", "tt", figures(**change))
+    assert len(short) == 1 and item in str(short[0]) and "tt@1.8" in str(short[0])
+
+
+@pytest.mark.parametrize("change", [
+    {"high_pass_hz": disc.HIGH_PASS_LIMIT * 0.999},
+    {"offset_fc": disc.Q_OFFSET * 1e15 * 0.999},
+    {"coupling": disc.RATIO / (disc.RATIO + 1) - 0.0199},
+])
+def test_a_figure_just_inside_its_rule_passes(change):
+    assert disc.shortfalls("tt@1.8", "tt", figures(**change)) == []
+
+
+def test_offset_rule_holds_at_the_threshold_corners_only():
+    high = figures(offset_fc=0.2)
+    assert disc.shortfalls("fs_cold@1.8", "fs_cold", high) == []
+    assert len(disc.shortfalls("ss_cold@1.8", "ss_cold", high)) == 1
+
+
+@pytest.mark.parametrize("missing", ["high_pass_hz", "coupling", "offset_fc"])
+def test_a_missing_figure_fails(missing):
+    found = figures()
+    del found[missing]
+    with pytest.raises(KeyError):
+        disc.shortfalls("tt@1.8", "tt", found)
+
+
+def test_every_corner_meets_the_rules_in_the_record(record):
+    for key, entry in record["corners"].items():
+        assert disc.shortfalls(key, entry["corner"], entry["disc"]) == [], key
+
+
+def test_disc_current_fits_the_budget_at_every_corner(record):
+    for key, entry in record["corners"].items():
+        assert entry["disc"]["idd_ua"] <= 45.0, key
+        assert entry["disc"]["idd_ua"] == pytest.approx((disc.I_TAIL + disc.I_SECOND) * 1e6, rel=0.1), key
