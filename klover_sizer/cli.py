@@ -150,6 +150,14 @@ def _table_options(command, default_finger=3.0):
     command.add_argument("--tables", default=str(lookup.TABLES), help="folder of the tables")
 
 
+def _build_options(command, what):
+    command.add_argument("--device", action="append", choices=sorted(tables.DEVICES),
+                         help="a device (repeat for more; default both)")
+    command.add_argument("--jobs", type=count, default=None, help="parallel ngspice runs (default nproc)")
+    command.add_argument("--force", action="store_true", help=f"rebuild {what} that are current")
+    command.add_argument("--out", default=str(lookup.TABLES), help="folder of the tables")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="klover-sizer", description="gm/ID sizing for the SKY130 1.8 V devices")
     top.add_argument("--limits", default=str(lookup.LIMITS), help="limits file (TOML) with the corners")
@@ -157,27 +165,19 @@ def parser():
 
     # tables
     build_tables = commands.add_parser("tables", help="build the device tables")
-    build_tables.add_argument("--device", action="append", choices=sorted(tables.DEVICES),
-                              help="a device (repeat for more; default both)")
+    _build_options(build_tables, "tables")
     build_tables.add_argument("--corner", help="a corner of the limits file")
     build_tables.add_argument("--process", choices=tables.PROCESSES, help="a process corner")
     build_tables.add_argument("--temp", type=finite, help="temperature in degrees C")
     build_tables.add_argument("--finger", type=float, action="append", choices=tables.FINGERS,
                               help="finger width in um (repeat for more; default both)")
-    build_tables.add_argument("--jobs", type=count, default=None, help="parallel ngspice runs (default nproc)")
-    build_tables.add_argument("--force", action="store_true", help="rebuild tables that are current")
-    build_tables.add_argument("--out", default=str(lookup.TABLES), help="folder of the tables")
     build_tables.set_defaults(run=_tables)
 
     # mismatch
     pairs = commands.add_parser("mismatch", help="build the pair mismatch coefficients",
                                 description="Pair mismatch coefficients (A_VT, A_beta) of each device, fitted to "
                                             "fixed-seed Monte Carlo runs of the kit's mismatch models at tt, 27 C.")
-    pairs.add_argument("--device", action="append", choices=sorted(tables.DEVICES),
-                       help="a device (repeat for more; default both)")
-    pairs.add_argument("--jobs", type=count, default=None, help="parallel ngspice runs (default nproc)")
-    pairs.add_argument("--force", action="store_true", help="rebuild coefficients that are current")
-    pairs.add_argument("--out", default=str(lookup.TABLES), help="folder of the tables")
+    _build_options(pairs, "coefficients")
     pairs.set_defaults(run=_mismatch)
 
     # lookup

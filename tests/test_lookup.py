@@ -13,6 +13,7 @@ from typing import NamedTuple
 
 import numpy
 import pytest
+from case_helpers import cases
 
 from klover_sizer import cli, lookup, oppoint, spice, tables
 
@@ -48,22 +49,6 @@ def load(device, finger=3.0, process="tt", temp=27.0):
     if not path.is_file():
         pytest.fail(f"{path.relative_to(ROOT)} is missing: run make tables")
     return lookup.read(path)
-
-
-def listed_miss(reason):
-    # only a failed assertion is the listed miss, so a run that breaks still fails
-    return pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"listed miss: {reason}")
-
-
-def cases(points, quantities, misses):
-    """(point, quantity) parameters, each listed miss marked as a strict xfail."""
-    found = []
-    for point in points:
-        for quantity in quantities:
-            reason = misses.get((point, quantity))
-            marks = [listed_miss(reason)] if reason else []
-            found.append(pytest.param(point, quantity, marks=marks, id=f"{point}-{quantity}"))
-    return found
 
 
 # ----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ from typing import NamedTuple
 
 import numpy
 import pytest
+from case_helpers import cases
 
 from klover_sizer import lookup, rawfile, spice, tables
 
@@ -55,21 +56,6 @@ def read_points():
 
 
 POINTS = read_points()
-
-
-def listed_miss(reason):
-    # only a failed assertion is the listed miss, so a run that breaks still fails
-    return pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"listed miss: {reason}")
-
-
-def cases(points, quantities, misses):
-    found = []
-    for point in points:
-        for quantity in quantities:
-            reason = misses.get((point, quantity))
-            marks = [listed_miss(reason)] if reason else []
-            found.append(pytest.param(point, quantity, marks=marks, id=f"{point}-{quantity}"))
-    return found
 
 
 # ----------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 from pathlib import Path
 
 import pytest
+from netlist_helpers import parameters, subcircuits
 
 from klover_sizer import netlist, record
 
@@ -41,36 +42,6 @@ CAPACITORS = {"cc": ["XC1"], "cfirst": ["XC2"], "csecond": ["XC3"], "cthird": ["
 # ----------------------------------------------------------------------------
 # Netlist reading
 # ----------------------------------------------------------------------------
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
-    """Ports and element lines of every .subckt, by name."""
-    found, current = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = found[words[1]] = {"ports": words[2:], "elements": {}}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            current["elements"][words[0]] = words
-    return found
-
-
-def parameters(words):
-    return {key: value for key, _, value in (word.partition("=") for word in words if "=" in word)}
-
 
 @pytest.fixture(scope="module")
 def sizing():

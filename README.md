@@ -38,6 +38,10 @@ designs/frontend/sizing.py runs the sizing of each cell in signal order and writ
 
 designs/frontend/shaper.py sizes the CR-RC² shaper that follows the preamplifier (a capacitive-gain first stage held by a pseudo-resistor, then two RC stages) and predicts the channel's peaking time, gain, ENC and supply current with the preamplifier in one nodal model. The channel cell places the preamplifier, the shaper and the 20 fF calibration capacitor. benches/frontend/pulse.sp, noise.sp and linearity.sp measure the channel at SHOUT, and `make check-sizing` compares their figures at tt with the sizing. `python designs/frontend/studies/crossings.py` runs the short forms of these benches and the loop bench at two corners outside the locked list. doc/channel_datasheet.rst gives the design and its figures.
 
+## Discriminator
+
+designs/frontend/disc.py sizes the AC-coupled discriminator after the shaper: a coupling capacitor onto DIN, a pseudo-resistor biased from a replica diode and a reset switch on RST that hold DIN at VBL, an NMOS pair with a mirror load against VTH, a second stage and an inverter on VDDD that drives OUT. The input pair is sized from the mismatch coefficients for an offset of 0.1 fC or less at the lowest gain of the threshold corners, and `make check-sizing` compares its offset spread with 200 fixed-seed pairs and its current with the schematic netlist. benches/frontend/startup_disc.sp ramps the supplies from 0 V and measures how DIN settles. doc/disc_datasheet.rst gives the sizes and figures. The layout and the sign-off of the cell are still to come.
+
 ## Sign-off
 
 `signoff` is the sign-off tool that the project needs; it is not part of this repository. It judges DRC, LVS and extraction of every listed cell and the specification rows over the corners of signoff/frontend.limits.toml, on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason.
