@@ -12,7 +12,7 @@ SIZING   := build/sizing/frontend.json
 PARAMS   := build/sizing/frontend_params.spice
 NETLISTS := build/netlist/preamp.spice build/netlist/shaper.spice build/netlist/channel.spice \
             build/netlist/disc.spice
-GDS      := build/gds/preamp.gds build/gds/shaper.gds build/gds/channel.gds
+GDS      := build/gds/preamp.gds build/gds/shaper.gds build/gds/channel.gds build/gds/disc.gds
 EXTRACTED := build/extracted/preamp.spice build/extracted/channel.spice
 
 # the environment is made here only when PYTHON is left to its default

@@ -54,7 +54,7 @@ rinvn      nfet   0.42    0.15    1        RST inverter
 rinvp      pfet   0.84    0.15    1        RST inverter
 =========  =====  ======  ======  =======  ==========================================
 
-Cc is a 13.25 µm square MIM of 359 fF, ten times the 35.9 fF that DIN has to ground (the pair's gate, the drains of the pseudo-resistor and the switch, and 5 fF of wiring).
+Cc is a 14.16 µm square MIM of 409 fF, ten times the 40.9 fF that DIN has to ground (the pair's gate, the drains of the pseudo-resistor and the switch, and 10 fF of wiring, which the extracted layout puts at 9.6 fF).
 
 4. Predicted figures
 ====================
@@ -66,28 +66,38 @@ Corner             Offset (mV)  Offset      Coupling  High-pass    R of the  Cur
                                 (fC)                  corner (Hz)  pseudo-R  (µA)      total
                                                                    (MOhm)              (µA)
 =================  ===========  ==========  ========  ===========  ========  ========  ========
-tt@1.62            2.64         0.040       0.908     377          1068      8.05      88.1
-tt@1.8             2.64         0.039       0.909     378          1068      8.09      90.1
-ss_hot@1.62        2.62         0.042       0.911     293          1377      8.04      89.7
-ss_hot@1.8         2.62         0.041       0.911     294          1377      8.07      91.4
-ss_cold@1.62       2.70         0.039       0.903     662          605       8.01      85.0
-ss_cold@1.8        2.69         0.037       0.905     664          605       8.06      87.0
-ff_cold@1.62       2.70         0.041       0.903     583          687       8.06      85.5
-ff_cold@1.8        2.69         0.039       0.905     584          687       8.11      87.8
-fs_cold@1.62       2.70         0.040       0.905     729          551       8.00      84.8
-fs_cold@1.8        2.69         0.038       0.905     729          551       8.05      87.1
-ss_hot_lowrc@1.62  2.62         0.044       0.911     293          1377      8.04      89.7
-ss_hot_lowrc@1.8   2.62         0.043       0.911     294          1377      8.07      91.4
+tt@1.62            2.64         0.040       0.908     331          1068      8.05      88.1
+tt@1.8             2.64         0.039       0.909     332          1068      8.09      90.1
+ss_hot@1.62        2.62         0.042       0.911     258          1377      8.04      89.7
+ss_hot@1.8         2.62         0.041       0.911     258          1377      8.07      91.4
+ss_cold@1.62       2.70         0.039       0.904     582          605       8.01      85.0
+ss_cold@1.8        2.69         0.037       0.906     583          605       8.06      87.0
+ff_cold@1.62       2.70         0.041       0.904     512          687       8.06      85.5
+ff_cold@1.8        2.69         0.039       0.906     513          687       8.11      87.8
+fs_cold@1.62       2.70         0.040       0.905     640          551       8.00      84.8
+fs_cold@1.8        2.69         0.038       0.906     641          551       8.05      87.1
+ss_hot_lowrc@1.62  2.62         0.044       0.911     258          1377      8.04      89.7
+ss_hot_lowrc@1.8   2.62         0.043       0.911     258          1377      8.07      91.4
 =================  ===========  ==========  ========  ===========  ========  ========  ========
 
-The largest offset is 0.044 fC at ss_hot_lowrc and 1.62 V, against the 0.1 fC held by the sizing. The highest corner is 729 Hz at fs_cold. The channel's total stays under 91.4 µA, against the 150 µA of supply_current.
+The largest offset is 0.044 fC at ss_hot_lowrc and 1.62 V, against the 0.1 fC held by the sizing. The highest corner is 641 Hz at fs_cold. The channel's total stays under 91.4 µA, against the 150 µA of supply_current.
 
 5. Predicted against simulated
 ==============================
 
 make check-sizing samples the offset of 200 pairs with their loads and tails, each with its own draw of the kit's mismatch models, as unity-gain buffers in one operating-point run with a fixed seed, and compares the spread with the prediction at 25 %. At tt and 1.8 V the run of 2026-12-22 gave 2.61 mV against 2.64 mV predicted. It also runs designs/frontend/check/disc_op.sp on the cell's netlist with DIN under VTH, which gave 8.08 µA from VDDA and VDDD against 8.09 µA predicted (3 % allowed). tests/test_disc.py compares the coupling with the capacitive divider of a hand gate capacitance, the high-pass corner with C over the conductance of the pseudo-resistor from its own operating point in ngspice, and the pair's offset with Pelgrom's law scaled from the spread sampled at 4 × 1 µm.
 
-6. Known limits
+6. Layout and sign-off
+======================
+
+designs/frontend/layout/disc.py draws the cell from the project's primitives at 49.1 × 24.0 µm. The input pair and the mirror load are each drawn A B B A in one row with a dummy at each end. The pseudo-resistor and its replica sit in a deep n-well pocket whose p-well ring is on VBL and whose n-well ring is on VDDA. The three digital PMOS share one n-well on VDDD at the bottom edge, with a VSS ring between it and the pair. Cc has IN on its metal-3 plate and DIN on its metal-4 plate, and DIN runs on metal 4 to the pair's gates, the pseudo-resistor and the reset switch. signoff run signoff/frontend.toml --only drc,lvs,pex passes the cell (17 devices and 11 ports match).
+
+7. Start-up
+===========
+
+benches/frontend/startup_disc.sp ramps VDDA, VDDD and VBL from 0 V in 10 µs with IN held, holds RST high for the first 20 µs and runs with gmin of 1e-18 S. It prints the distance of DIN from VBL at 1 ms and the last time DIN is 0.5 mV off. On the extracted cell (signoff sim signoff/frontend.toml startup_disc, every corner and supply) the distance at 1 ms is 0.075 to 0.204 mV, worst at ss_hot and 1.62 V, and DIN settles within 0.45 to 0.58 ms, latest at tt and 1.62 V. The rows disc_startup_offset (0.5 mV) and disc_startup_time (1 ms) hold them in signoff. tests/test_startup_disc.py runs the same bench on the schematic netlist at every corner, and shows that without the reset DIN is still 2.7 mV off at 1 ms at tt.
+
+8. Known limits
 ===============
 
-The cell's schematic, layout, sign-off and benches (start-up, coupling loss and delay against the cell's own transient) are the remaining work of issue 15, and the pending list holds them under unbuilt:disc and unbuilt:startup. The high-pass corner and the pseudo-resistor come from the tables at VSB = 0, which the pocket gives, and the replica's current of 0.1 nA lies far down the tables' weak-inversion range.
+The coupling loss and the delay of 1 fC over a 0.7 fC threshold are not yet compared with the cell's own transient in make check-sizing, and the delay is not yet predicted. A step of 40 mV at IN against a threshold 20 mV above VBL fires OUT after 17 ns on the schematic netlist at tt (tests/test_netlist_disc.py). The high-pass corner and the pseudo-resistor come from the tables at VSB = 0, which the pocket gives, and the replica's current of 0.1 nA lies far down the tables' weak-inversion range. The channel does not yet hold the discriminator (issue 16).

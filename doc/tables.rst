@@ -168,7 +168,7 @@ A table is refused at storing if a quantity is missing, has the wrong shape or h
 8. Lookups and sizing
 =====================
 
-``lookup`` returns a quantity at a bias point, or at a gm/ID given in place of VGS. Arrays broadcast against each other, so one call serves a whole sweep. ``lookup_vgs`` solves VGS for a gm/ID on the falling side of the gm/ID curve. Where a gm/ID is met more than once, the root of highest VGS is taken, because below the peak of gm/ID the current is mostly leakage. A gm/ID above the peak or below its value at VGS = 1.8 V is refused. ``size`` rounds the width to whole fingers of the table's finger width (at least one) and then solves VGS again for the current density of the rounded width, so the sized device carries exactly the asked current and its gm/ID differs slightly from the asked one.
+``lookup`` returns a quantity at a bias point, or at a gm/ID given in place of VGS. Arrays broadcast against each other, so one call serves a whole sweep. ``lookup_vgs`` solves VGS for a gm/ID on the falling side of the gm/ID curve. Where a gm/ID is met more than once, the root of highest VGS is taken, because below the peak of gm/ID the current is mostly leakage. A gm/ID above the peak or below its value at VGS = 1.8 V is refused. ``size`` rounds the width to whole fingers of the table's finger width (at least one) and then solves VGS again for the current density of the rounded width, so the sized device carries exactly the asked current and its gm/ID differs slightly from the asked one. Where whole fingers move gm/ID by more than the tolerance (10 % unless given), the sizing is refused.
 
 8.1 Python
 ----------
@@ -183,11 +183,11 @@ The session below uses the tables in build/tables/.
    >>> table
    Table(nfet_01v8, tt, 27 C, 3 um fingers)
    >>> lookup.lookup(table, "GM_GDS", l=0.5, gm_id=15, vds=0.9)
-   144.31635591355348
+   144.3066410048514
    >>> lookup.lookup(table, "ID_W", l=numpy.array([0.15, 0.5, 2.0]), gm_id=15, vds=0.9)
-   array([7.52556017e-06, 2.87511324e-06, 8.31378959e-07])
+   array([7.52455708e-06, 2.87753553e-06, 8.31174271e-07])
    >>> lookup.lookup_vgs(table, gm_id=15, l=0.5, vds=0.9)
-   0.716584794347612
+   0.716635078160618
    >>> lookup.lookup(table, "STH", l=0.5, vgs=0.7, vds=0.9, freq=1e6)
    1.1211535731881658e-24
    >>> sized = lookup.size(table, gm_id=15, l=0.5, id=100e-6, vds=0.9)
@@ -214,7 +214,7 @@ A lookup prints one value in SI units.
    $ klover-sizer lookup nfet_01v8 GM_ID --l 0.5 --vgs 0.7 --vds 0.9
    16.0917
    $ klover-sizer lookup nfet_01v8 FT --l 0.5 --gm-id 12 --vds 0.9
-   3.35219e+09
+   3.35642e+09
    $ klover-sizer lookup pfet_01v8 SFL --corner ss_cold --l 1 --vgs 0.9 --vds 0.5 --freq 1e4
    1.17956e-29
    $ klover-sizer lookup nfet_01v8 GM_ID --l 0.5 --vgs 0.7 --vds 2.5

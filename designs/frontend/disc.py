@@ -52,7 +52,9 @@ FIXED = {
 
 # the coupling capacitor is RATIO times DIN's own capacitance, so the pulse keeps 10/11 of its height
 RATIO = 10.0
-WIRING_DIN = 5e-15
+
+# wiring of DIN to AC ground, from the extracted layout (9.6 fF to VSS, VBL and TAIL)
+WIRING_DIN = 10e-15
 
 # pair fingers tried, and the share of the offset budget that the pair and load may take
 PAIR_FINGERS = range(2, 21, 2)

@@ -40,7 +40,7 @@ designs/frontend/shaper.py sizes the CR-RC² shaper that follows the preamplifie
 
 ## Discriminator
 
-designs/frontend/disc.py sizes the AC-coupled discriminator after the shaper: a coupling capacitor onto DIN, a pseudo-resistor biased from a replica diode and a reset switch on RST that hold DIN at VBL, an NMOS pair with a mirror load against VTH, a second stage and an inverter on VDDD that drives OUT. The input pair is sized from the mismatch coefficients for an offset of 0.1 fC or less at the lowest gain of the threshold corners, and `make check-sizing` compares its offset spread with 200 fixed-seed pairs and its current with the schematic netlist. benches/frontend/startup_disc.sp ramps the supplies from 0 V and measures how DIN settles. doc/disc_datasheet.rst gives the sizes and figures. The layout and the sign-off of the cell are still to come.
+designs/frontend/disc.py sizes the AC-coupled discriminator after the shaper: a coupling capacitor onto DIN, a pseudo-resistor biased from a replica diode and a reset switch on RST that hold DIN at VBL, an NMOS pair with a mirror load against VTH, a second stage and an inverter on VDDD that drives OUT. The input pair is sized from the mismatch coefficients for an offset of 0.1 fC or less at the lowest gain of the threshold corners, and `make check-sizing` compares its offset spread with 200 fixed-seed pairs and its current with the schematic netlist. benches/frontend/startup_disc.sp ramps the supplies from 0 V and measures how DIN settles. doc/disc_datasheet.rst gives the sizes and figures. The cell is drawn by designs/frontend/layout/disc.py and signed off with its start-up rows.
 
 ## Sign-off
 
