@@ -236,11 +236,15 @@ class Block:
         x = round(self.x + MARGIN, 4)
         for key, device, gap in self.devices:
             x = round(x + gap, 4)
-            self.pins[key] = device.place(drawing.top, x, round(self.y + MARGIN, 4))
-            self.boxes[key] = kdb.DBox(x, round(self.y + MARGIN, 4), round(x + device.size[0], 4),
-                                       round(self.y + MARGIN + device.size[1], 4))
+            y = self.device_y(device)
+            self.pins[key] = device.place(drawing.top, x, y)
+            self.boxes[key] = kdb.DBox(x, y, round(x + device.size[0], 4), round(y + device.size[1], 4))
             x = round(x + device.size[0], 4)
         return self
+
+    def device_y(self, device):
+        """Bottom of a device in the row, which stands on the inner area's floor."""
+        return round(self.y + MARGIN, 4)
 
 
 def tie_to_ring(drawing, block, key, ends):

@@ -98,23 +98,8 @@ def disc_sizes(record):
 class HangingBlock(Block):
     """A block whose devices hang from the top of the inner area, so that a gate-top row keeps its gates level."""
 
-    def place(self, drawing, left, bottom):
-        self.x = round(left - self.outline.left, 4)
-        self.y = round(bottom - self.outline.bottom, 4)
-        self.box = kdb.DBox(left, bottom, round(left + self.width, 4), round(bottom + self.height, 4))
-        self.inner = kdb.DBox(self.x, self.y, round(self.x + self.inner_size[0], 4),
-                              round(self.y + self.inner_size[1], 4))
-        self.ring_pins = self.ring.place(drawing.top, self.x, self.y)
-        self.pins, self.boxes = {}, {}
-        x = round(self.x + MARGIN, 4)
-        ceiling = round(self.inner.top - MARGIN, 4)
-        for key, device, gap in self.devices:
-            x = round(x + gap, 4)
-            y = round(ceiling - device.size[1], 4)
-            self.pins[key] = device.place(drawing.top, x, y)
-            self.boxes[key] = kdb.DBox(x, y, round(x + device.size[0], 4), ceiling)
-            x = round(x + device.size[0], 4)
-        return self
+    def device_y(self, device):
+        return round(self.inner.top - MARGIN - device.size[1], 4)
 
 
 def centroid_row(name, unit, dummy):
