@@ -236,7 +236,7 @@ The findings below are those of the review of the discriminator and bias amendme
    * - D0
      - A comparator held against a global VTH would carry the shaper's baseline spread (8.26 mV rms at SHOUT) and gain spread together with its own offset.
      - high
-     - The discriminator is AC coupled. Cc (14.16 µm MIM, 409 fF) takes SHOUT to DIN, DIN is held at VBL and compared with VTH. designs/frontend/disc.py sizes the input pair for an offset of 0.1 fC or less at the lowest SHOUT gain of the threshold corners, and predicts 2.62 to 2.70 mV, or 0.037 to 0.044 fC (make size).
+     - The discriminator is AC coupled. Cc (14.16 µm MIM, 409 fF) takes SHOUT to DIN, DIN is held at VBL and compared with VTH. designs/frontend/disc.py sizes the input pair for an offset of 0.1 fC or less at the lowest SHOUT gain of the threshold corners, and predicts 2.62 to 2.70 mV, or 0.036 to 0.043 fC (make size).
      - The offset line of make check-sizing against 200 fixed-seed pairs in one operating-point run (2.61 mV sampled against 2.64 mV predicted at tt and 1.8 V), tests/test_disc.py (Pelgrom against one sampled size) and tests/test_check.py (a factor of 2 and √2 too low fail). The threshold bench on the extracted channel waits for issue 17.
    * - D1
      - A bias filter sized by its corner alone takes the channel's gain through the mirrored device's Cgd.
@@ -261,5 +261,5 @@ The findings below are those of the review of the discriminator and bias amendme
    * - D5
      - DIN takes seconds to settle, and the default gmin hides it.
      - medium
-     - DIN is joined to VBL by a reset switch on RST at power-up (finding 22), and held afterwards by a pseudo-resistor biased from a replica diode, predicted at 551 MOhm to 1.38 GOhm, a corner of 258 to 641 Hz (make size).
+     - DIN is joined to VBL by a reset switch on RST at power-up (finding 22), and held afterwards by a pseudo-resistor biased from a replica diode, predicted at 551 MOhm to 1.38 GOhm, a corner of 264 to 660 Hz (make size).
      - tests/test_disc.py (the corner against C over the simulated conductance of the pseudo-resistor). The disc start-up rows hold DIN within 0.204 mV of VBL at 1 ms and settle it within 0.58 ms on the extracted cell at every corner (signoff sim); the shaper start-up bench is not built yet (unbuilt:startup).

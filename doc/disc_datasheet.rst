@@ -59,33 +59,33 @@ Cc is a 14.16 µm square MIM of 409 fF, ten times the 40.9 fF that DIN has to gr
 4. Predicted figures
 ====================
 
-The figures below are predicted by make size at every corner and supply. The offset is the input offset of the pair and its load, σ in mV and in fC at the gain that DIN receives. The coupling is the share of the SHOUT pulse that reaches DIN. The current is the discriminator's own, and the total adds the preamplifier and the shaper.
+The figures below are predicted by make size at every corner and supply. The offset is the input offset of the pair and its load, σ in mV and in fC at the gain that DIN receives. The coupling is the share of the SHOUT pulse that reaches DIN. The tail follows a step on one gate of the pair by half, so half of that gate's Cgs is bootstrapped in the coupling, while Cc is sized on the whole Cgg. The current is the discriminator's own, and the total adds the preamplifier and the shaper.
 
 =================  ===========  ==========  ========  ===========  ========  ========  ========
 Corner             Offset (mV)  Offset      Coupling  High-pass    R of the  Current   Channel
                                 (fC)                  corner (Hz)  pseudo-R  (µA)      total
                                                                    (MOhm)              (µA)
 =================  ===========  ==========  ========  ===========  ========  ========  ========
-tt@1.62            2.64         0.040       0.908     331          1068      8.05      88.1
-tt@1.8             2.64         0.039       0.909     332          1068      8.09      90.1
-ss_hot@1.62        2.62         0.042       0.911     258          1377      8.04      89.7
-ss_hot@1.8         2.62         0.041       0.911     258          1377      8.07      91.4
-ss_cold@1.62       2.70         0.039       0.904     582          605       8.01      85.0
-ss_cold@1.8        2.69         0.037       0.906     583          605       8.06      87.0
-ff_cold@1.62       2.70         0.041       0.904     512          687       8.06      85.5
-ff_cold@1.8        2.69         0.039       0.906     513          687       8.11      87.8
-fs_cold@1.62       2.70         0.040       0.905     640          551       8.00      84.8
-fs_cold@1.8        2.69         0.038       0.906     641          551       8.05      87.1
-ss_hot_lowrc@1.62  2.62         0.044       0.911     258          1377      8.04      89.7
-ss_hot_lowrc@1.8   2.62         0.043       0.911     258          1377      8.07      91.4
+tt@1.62            2.64         0.039       0.934     341          1068      8.05      88.1
+tt@1.8             2.64         0.038       0.934     341          1068      8.09      90.1
+ss_hot@1.62        2.62         0.041       0.935     264          1377      8.04      89.7
+ss_hot@1.8         2.62         0.040       0.936     265          1377      8.07      91.4
+ss_cold@1.62       2.70         0.038       0.931     599          605       8.01      85.0
+ss_cold@1.8        2.69         0.036       0.933     600          605       8.06      87.0
+ff_cold@1.62       2.70         0.039       0.931     527          687       8.06      85.5
+ff_cold@1.8        2.69         0.038       0.933     528          687       8.11      87.8
+fs_cold@1.62       2.70         0.039       0.932     659          551       8.00      84.8
+fs_cold@1.8        2.69         0.037       0.933     660          551       8.05      87.1
+ss_hot_lowrc@1.62  2.62         0.043       0.935     264          1377      8.04      89.7
+ss_hot_lowrc@1.8   2.62         0.041       0.936     265          1377      8.07      91.4
 =================  ===========  ==========  ========  ===========  ========  ========  ========
 
-The largest offset is 0.044 fC at ss_hot_lowrc and 1.62 V, against the 0.1 fC held by the sizing. The highest corner is 641 Hz at fs_cold. The channel's total stays under 91.4 µA, against the 150 µA of supply_current.
+The largest offset is 0.043 fC at ss_hot_lowrc and 1.62 V, against the 0.1 fC held by the sizing. The highest corner is 660 Hz at fs_cold. The channel's total stays under 91.4 µA, against the 150 µA of supply_current.
 
 5. Predicted against simulated
 ==============================
 
-make check-sizing samples the offset of 200 pairs with their loads and tails, each with its own draw of the kit's mismatch models, as unity-gain buffers in one operating-point run with a fixed seed, and compares the spread with the prediction at 25 %. At tt and 1.8 V the run of 2026-12-22 gave 2.61 mV against 2.64 mV predicted. It also runs designs/frontend/check/disc_op.sp on the cell's netlist with DIN under VTH, which gave 8.08 µA from VDDA and VDDD against 8.09 µA predicted (3 % allowed). tests/test_disc.py compares the coupling with the capacitive divider of a hand gate capacitance, the high-pass corner with C over the conductance of the pseudo-resistor from its own operating point in ngspice, and the pair's offset with Pelgrom's law scaled from the spread sampled at 4 × 1 µm.
+make check-sizing samples the offset of 200 pairs with their loads and tails, each with its own draw of the kit's mismatch models, as unity-gain buffers in one operating-point run with a fixed seed, and compares the spread with the prediction at 25 %. At tt and 1.8 V the run of 2026-12-22 gave 2.61 mV against 2.64 mV predicted. It also runs designs/frontend/check/disc_op.sp on the cell's netlist with DIN under VTH, which gave 8.08 µA from VDDA and VDDD against 8.09 µA predicted (3 % allowed), and designs/frontend/check/disc_step.sp, a 40 mV step at IN, which gave a coupling of 0.967 against 0.934 predicted (5 % allowed, as for a charge gain). Most of the difference is the 10 fF of wiring that the prediction holds and the schematic lacks. tests/test_disc.py compares the coupling with the capacitive divider of a hand gate capacitance, the high-pass corner with C over the conductance of the pseudo-resistor from its own operating point in ngspice, and the pair's offset with Pelgrom's law scaled from the spread sampled at 4 × 1 µm.
 
 6. Layout and sign-off
 ======================
@@ -100,4 +100,4 @@ benches/frontend/startup_disc.sp ramps VDDA, VDDD and VBL from 0 V in 10 µs wit
 8. Known limits
 ===============
 
-The coupling loss and the delay of 1 fC over a 0.7 fC threshold are not yet compared with the cell's own transient in make check-sizing, and the delay is not yet predicted. A step of 40 mV at IN against a threshold 20 mV above VBL fires OUT after 17 ns on the schematic netlist at tt (tests/test_netlist_disc.py). The high-pass corner and the pseudo-resistor come from the tables at VSB = 0, which the pocket gives, and the replica's current of 0.1 nA lies far down the tables' weak-inversion range. The channel does not yet hold the discriminator (issue 16).
+The delay of 1 fC over a 0.7 fC threshold is not yet predicted nor compared with the cell's own transient in make check-sizing. A step of 40 mV at IN against a threshold 20 mV above VBL fires OUT after 17 ns on the schematic netlist at tt (tests/test_netlist_disc.py). The high-pass corner and the pseudo-resistor come from the tables at VSB = 0, which the pocket gives, and the replica's current of 0.1 nA lies far down the tables' weak-inversion range. The channel does not yet hold the discriminator (issue 16).

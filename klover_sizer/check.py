@@ -28,6 +28,7 @@ CHANNEL_PULSE = ROOT / "benches/frontend/pulse.sp"
 CHANNEL_NOISE = ROOT / "benches/frontend/noise.sp"
 DISC          = ROOT / "build/netlist/disc.spice"
 DISC_OP       = ROOT / "designs/frontend/check/disc_op.sp"
+DISC_STEP     = ROOT / "designs/frontend/check/disc_step.sp"
 
 CORNER    = "tt"
 SUPPLIES  = (1.62, 1.8)
@@ -62,6 +63,7 @@ CHANNEL_FIGURES = {
 DISC_FIGURES = {
     "disc.offset_mv": ("offset_v", 1e3),
     "disc.idd_ua":    ("idd_ua", 1.0),
+    "disc.coupling":  ("coupling", 1.0),
 }
 
 # the offset spread is sampled in one operating-point run of this many pairs, each with its own draw
@@ -106,6 +108,8 @@ TOLERANCES |= {
     "channel.idd_ua":     Tolerance(3.0),
     "disc.offset_mv":     Tolerance(25.0),
     "disc.idd_ua":        Tolerance(3.0),
+    # the share of the pulse that reaches DIN is a charge gain, so it takes the gain's tolerance
+    "disc.coupling":      Tolerance(5.0),
 }
 PREDICTED_ONLY = ("gbw_hz",)
 
@@ -433,6 +437,13 @@ def disc_supply(corner, vdd, folder, params=PARAMS, netlist=DISC, deck=DISC_OP):
     return {"disc.idd_ua": values["idd_ua"]}
 
 
+def disc_coupling(corner, vdd, folder, params=PARAMS, netlist=DISC, deck=DISC_STEP):
+    if not Path(netlist).is_file():
+        raise CheckError(f"{netlist}: missing (run make netlists)")
+    values = _run(_deck(deck, corner, vdd, params, netlist), folder, Path(deck).stem, ("coupling",))
+    return {"disc.coupling": values["coupling"]}
+
+
 def disc_offset(record, corner, vdd, folder, samples=OFFSET_SAMPLES):
     text, vbl = offset_deck(record, corner, vdd, samples)
     output = spice.run(text, folder, name="offset")
@@ -471,6 +482,7 @@ def _tasks(record, corner, vdd, out, params, netlist, loop_deck, channel):
         (["channel.enc_250_e"], lambda: channel_noise(corner, vdd, folder / "channel_noise", params, channel)),
         (["disc.offset_mv"], lambda: disc_offset(record, corner, vdd, folder / "disc_offset")),
         (["disc.idd_ua"], lambda: disc_supply(corner, vdd, folder / "disc_op", params)),
+        (["disc.coupling"], lambda: disc_coupling(corner, vdd, folder / "disc_step", params)),
     ]
     return tasks
 

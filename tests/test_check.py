@@ -25,7 +25,8 @@ for key, figures in CHANNEL.items():
     RECORD["corners"][key]["channel"] = {"figures": figures}
 
 # discriminator figures of the record, as the sizing writes them
-DISC = {"tt@1.62": {"offset_v": 2.64e-3, "idd_ua": 7.9}, "tt@1.8": {"offset_v": 2.63e-3, "idd_ua": 8.0}}
+DISC = {"tt@1.62": {"offset_v": 2.64e-3, "idd_ua": 7.9, "coupling": 0.908},
+        "tt@1.8":  {"offset_v": 2.63e-3, "idd_ua": 8.0, "coupling": 0.909}}
 for key, figures in DISC.items():
     RECORD["corners"][key]["disc"] = figures
 
@@ -66,7 +67,7 @@ EDGES = [("in.id", 2.0, "%"), ("sink.vgs", 2.0, "%"), ("load.gm", 2.0, "%"), ("g
          ("enc_250_e", 5.0, "%"), ("enc_500_e", 5.0, "%"), ("idd_ua", 3.0, "%"), ("rise_ns", 10.0, "%"),
          ("fc_500_hz", 10.0, "%"), ("pm_250_deg", 3.0, "deg"), ("pm_500_deg", 3.0, "deg"),
          ("channel.peaking_ns", 10.0, "%"), ("channel.gain_mv_fc", 5.0, "%"), ("channel.enc_250_e", 5.0, "%"),
-         ("channel.idd_ua", 3.0, "%"), ("disc.offset_mv", 25.0, "%"), ("disc.idd_ua", 3.0, "%")]
+         ("channel.idd_ua", 3.0, "%"), ("disc.offset_mv", 25.0, "%"), ("disc.idd_ua", 3.0, "%"), ("disc.coupling", 5.0, "%")]
 
 
 @pytest.mark.parametrize("figure, limit, unit", EDGES)
@@ -448,3 +449,20 @@ def test_disc_supply_counts_the_cell_alone(tmp_path):
     # the tail and the sink carry the cell's current; the bias diodes hang on their own supply
     hand = (sizing["i_tail"] + sizing["i_second"]) * 1e6
     assert found == pytest.approx(hand, rel=0.1)
+
+
+def test_missing_disc_netlist_fails_its_coupling_line(tmp_path):
+    with pytest.raises(check.CheckError, match="no_disc.spice: missing"):
+        check.disc_coupling(typical(), 1.8, tmp_path, netlist=tmp_path / "no_disc.spice")
+
+
+def test_disc_coupling_is_the_capacitive_divider_of_the_schematic(tmp_path):
+    built(check.PARAMS, check.DISC, check.RECORD)
+    found = check.disc_coupling(typical(), 1.8, tmp_path)["disc.coupling"]
+    sizing = json.loads(check.RECORD.read_text())["disc"]
+
+    # the schematic has no wiring on DIN, so its divider leaves out the sizing's allowance
+    record = json.loads(check.RECORD.read_text())
+    cc = sizing["capacitors"]["cc"]["c"]
+    c_din = record["corners"]["tt@1.8"]["disc"]["c_din_f"] - 10e-15
+    assert found == pytest.approx(cc / (cc + c_din), rel=0.03)

@@ -39,8 +39,9 @@ def test_coupling_loss_agrees_with_the_capacitive_divider(record):
     sized = record["disc"]
     pair = sized["devices"]["in"]
     gate = EPSILON_OX / TOX * pair["w"] * pair["l"] * 1e-12
-    # the channel of a pair device in moderate inversion holds about 2/3 of the oxide capacitance
-    hand_din = 2 / 3 * gate + disc.WIRING_DIN
+    # the channel of a pair device in moderate inversion holds about 2/3 of the oxide capacitance,
+    # and the tail, which follows the gate by half, takes half of it away
+    hand_din = 1 / 3 * gate + disc.WIRING_DIN
     cc = sized["capacitors"]["cc"]["c"]
     hand_loss = hand_din / (cc + hand_din)
     predicted_loss = 1 - record["corners"]["tt@1.8"]["disc"]["coupling"]

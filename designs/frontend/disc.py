@@ -172,7 +172,9 @@ def evaluate(tables, sizes, vdd, gain_mv_fc):
     pair, load, tail_node, drain = pair_point(tables, fingers, devices["in"]["l"], devices["load"]["l"], vdd)
     sigma, sigma_pair, sigma_load = pair_offset(tables, fingers, vdd, devices["in"]["l"], devices["load"]["l"])
 
-    c_din = sizes["c_din"] - sizes["c_in_tt"] + pair["cgg"]
+    # the tail follows a step on one gate of the pair by half, so half of that gate's Cgs is bootstrapped;
+    # Cc itself is sized on the whole Cgg, which leaves it the larger
+    c_din = sizes["c_din"] - sizes["c_in_tt"] + pair["cgg"] - 0.5 * pair["cgs"]
     cc = sizes["capacitors"]["cc"]["c"]
     coupling = cc / (cc + c_din)
     resistance, gate = pseudo_resistance(tables)
