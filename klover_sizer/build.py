@@ -34,6 +34,24 @@ class Progress:
         self.stream.flush()
 
 
+def sort_stored(items, stored, force=False):
+    """(wanted, kept, unreadable) of items whose stored file and its state stored(item) gives.
+
+    wanted holds the items to build, kept the paths of current files, and unreadable
+    the paths of damaged files, which are built again.
+    """
+    wanted, kept, unreadable = [], [], []
+    for item in items:
+        path, found = stored(item)
+        if found == "unreadable":
+            unreadable.append(path)
+        if found == "current" and not force:
+            kept.append(path)
+        else:
+            wanted.append(item)
+    return wanted, kept, unreadable
+
+
 def build_all(requests, folder, jobs=None, force=False, stream=None):
     """Build every request that is not current in folder, jobs ngspice runs at a time.
 
@@ -47,19 +65,15 @@ def build_all(requests, folder, jobs=None, force=False, stream=None):
         raise tables.TableError(f"--jobs must be at least 1, not {jobs}")
     version = tables.ngspice_version()
     digests = {}
-    wanted, kept, unreadable = [], [], []
-    for request in requests:
+
+    def stored(request):
         key = (request.process, request.temp)
         if key not in digests:
             digests[key] = tables.model_hash(request)
         path = tables.path_for(request, folder)
-        found = tables.state(path, request, version, digests[key])
-        if found == "unreadable":
-            unreadable.append(path)
-        if found == "current" and not force:
-            kept.append(path)
-        else:
-            wanted.append(request)
+        return path, tables.state(path, request, version, digests[key])
+
+    wanted, kept, unreadable = sort_stored(requests, stored, force)
 
     progress = Progress(len(wanted), stream=stream) if wanted else None
     built, failures = [], []

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy
 
 from . import oppoint, rawfile, spice, tables
-from .build import Progress
+from .build import Progress, sort_stored
 from .tables import TableError
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -407,16 +407,12 @@ def build_all(devices, folder, jobs=None, force=False, stream=None):
     devices = [_device(device) for device in dict.fromkeys(devices)]
     version = tables.ngspice_version()
     digest = model_hash()
-    wanted, kept, unreadable = [], [], []
-    for device in devices:
+
+    def stored(device):
         path = path_for(device, folder)
-        found = state(path, device, version, digest)
-        if found == "unreadable":
-            unreadable.append(path)
-        if found == "current" and not force:
-            kept.append(path)
-        else:
-            wanted.append(device)
+        return path, state(path, device, version, digest)
+
+    wanted, kept, unreadable = sort_stored(devices, stored, force)
 
     progress = Progress(len(wanted) * len(SIZES), label="mismatch", stream=stream) if wanted else None
     results, failures, built = {}, [], []

@@ -436,9 +436,10 @@ def test_offset_deck_draws_every_pair_from_the_mismatch_models():
     assert len([line for line in text.splitlines() if line.startswith("xin")]) == 3
 
 
-def test_missing_disc_netlist_fails_its_supply_line(tmp_path):
+@pytest.mark.parametrize("run", [check.disc_supply, check.disc_coupling])
+def test_missing_disc_netlist_fails_its_line(tmp_path, run):
     with pytest.raises(check.CheckError, match="no_disc.spice: missing"):
-        check.disc_supply(typical(), 1.8, tmp_path, netlist=tmp_path / "no_disc.spice")
+        run(typical(), 1.8, tmp_path, netlist=tmp_path / "no_disc.spice")
 
 
 def test_disc_supply_counts_the_cell_alone(tmp_path):
@@ -451,18 +452,12 @@ def test_disc_supply_counts_the_cell_alone(tmp_path):
     assert found == pytest.approx(hand, rel=0.1)
 
 
-def test_missing_disc_netlist_fails_its_coupling_line(tmp_path):
-    with pytest.raises(check.CheckError, match="no_disc.spice: missing"):
-        check.disc_coupling(typical(), 1.8, tmp_path, netlist=tmp_path / "no_disc.spice")
-
-
 def test_disc_coupling_is_the_capacitive_divider_of_the_schematic(tmp_path):
     built(check.PARAMS, check.DISC, check.RECORD)
     found = check.disc_coupling(typical(), 1.8, tmp_path)["disc.coupling"]
-    sizing = json.loads(check.RECORD.read_text())["disc"]
+    record = json.loads(check.RECORD.read_text())
 
     # the schematic has no wiring on DIN, so its divider leaves out the sizing's allowance
-    record = json.loads(check.RECORD.read_text())
-    cc = sizing["capacitors"]["cc"]["c"]
+    cc = record["disc"]["capacitors"]["cc"]["c"]
     c_din = record["corners"]["tt@1.8"]["disc"]["c_din_f"] - 10e-15
     assert found == pytest.approx(cc / (cc + c_din), rel=0.03)

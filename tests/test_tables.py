@@ -248,3 +248,11 @@ def test_missing_ngspice_stops_the_build(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(tables.TableError, match="ngspice is not on PATH"):
         build.build_all([tables.Request("nfet_01v8", "tt", 27.0, 3.0)], tmp_path, jobs=1, stream=io.StringIO())
+
+
+@pytest.mark.parametrize(("force", "wanted", "kept"), [(False, ["b", "c", "d"], ["a.npz"]),
+                                                       (True, ["a", "b", "c", "d"], [])])
+def test_stored_files_are_sorted_by_their_state(force, wanted, kept):
+    states = {"a": "current", "b": "unreadable", "c": "absent", "d": "stale"}
+    found = build.sort_stored(list(states), lambda item: (f"{item}.npz", states[item]), force)
+    assert found == (wanted, kept, ["b.npz"])

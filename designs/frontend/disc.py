@@ -88,18 +88,16 @@ def pair_point(tables, fingers, l_in, l_load, vdd):
     return pair, load, tail, drain
 
 
-def pair_offset(tables, fingers, vdd, l_in=ANALOG["in"]["l"], l_load=ANALOG["load"]["l"]):
-    """Input offset sigma in V of the pair with its mirror load, and the parts of each."""
-    pair, load, _, _ = pair_point(tables, fingers, l_in, l_load, vdd)
+def pair_offset(pair, load, fingers, l_in, l_load):
+    """Input offset sigma in V of the pair with its mirror load, and the parts of each, from their points."""
     width = fingers * FINGER
     sigma_pair = lookup.offset("nfet_01v8", width, l_in, pair["gm_id"])
     sigma_load = lookup.offset("pfet_01v8", LOAD_SCALE * width, l_load, load["gm_id"]) * load["gm"] / pair["gm"]
     return math.hypot(sigma_pair, sigma_load), sigma_pair, sigma_load
 
 
-def din_capacitance(tables, fingers, vdd=1.8):
+def din_capacitance(tables, pair):
     """DIN to AC ground: the input device's gate, the pseudo-resistor and switch drains, and wiring."""
-    pair, _, _, _ = pair_point(tables, fingers, ANALOG["in"]["l"], ANALOG["load"]["l"], vdd)
     drains = 0.0
     for name in ("pr", "rstn", "rstp"):
         kind, w, l, _ = FIXED[name]
@@ -109,19 +107,17 @@ def din_capacitance(tables, fingers, vdd=1.8):
 
 def size(tables, lowest_gain_mv_fc, found, vdd=1.8):
     """Pair fingers for the offset at the lowest SHOUT gain of the threshold corners, and every other size."""
-    chosen = None
+    l_in, l_load = ANALOG["in"]["l"], ANALOG["load"]["l"]
+    budget = OFFSET_SHARE * Q_OFFSET * lowest_gain_mv_fc * 1e12 * RATIO / (RATIO + 1)
     for fingers in PAIR_FINGERS:
-        c_din = din_capacitance(tables, fingers, vdd)
-        coupling = RATIO / (RATIO + 1)
-        budget = OFFSET_SHARE * Q_OFFSET * lowest_gain_mv_fc * 1e12 * coupling
-        sigma, _, _ = pair_offset(tables, fingers, vdd)
-        chosen = fingers, c_din, sigma, budget
+        pair, load, _, _ = pair_point(tables, fingers, l_in, l_load, vdd)
+        sigma, _, _ = pair_offset(pair, load, fingers, l_in, l_load)
         if sigma <= budget:
             break
     else:
         raise SystemExit(f"sizing: no pair of up to {PAIR_FINGERS[-1]} fingers holds the offset to "
-                         f"{chosen[3] * 1e3:.2f} mV ({chosen[2] * 1e3:.2f} mV at {chosen[0]} fingers)")
-    fingers, c_din, sigma, budget = chosen
+                         f"{budget * 1e3:.2f} mV ({sigma * 1e3:.2f} mV at {fingers} fingers)")
+    c_din = din_capacitance(tables, pair)
 
     devices = {"in": {"kind": "n", "w": fingers * FINGER, "l": ANALOG["in"]["l"], "fingers": fingers},
                "load": {"kind": "p", "w": LOAD_SCALE * fingers * FINGER, "l": ANALOG["load"]["l"],
@@ -141,8 +137,7 @@ def size(tables, lowest_gain_mv_fc, found, vdd=1.8):
 
     cc = RATIO * c_din
     side = preamp.cf_side_for(found, cc)
-    c_in_tt = pair_point(tables, fingers, ANALOG["in"]["l"], ANALOG["load"]["l"], vdd)[0]["cgg"]
-    return {"devices": devices, "c_din": c_din, "c_in_tt": c_in_tt, "capacitors": {"cc": {"w": side, "l": side, "c": cc}},
+    return {"devices": devices, "c_din": c_din, "c_in_tt": pair["cgg"], "capacitors": {"cc": {"w": side, "l": side, "c": cc}},
             "offset_budget_v": budget, "lowest_gain_mv_fc": lowest_gain_mv_fc, "vbl": VBL,
             "i_tail": I_TAIL, "i_second": I_SECOND, "i_replica": I_REPLICA}
 
@@ -170,7 +165,7 @@ def evaluate(tables, sizes, vdd, gain_mv_fc):
     devices = sizes["devices"]
     fingers = devices["in"]["fingers"]
     pair, load, tail_node, drain = pair_point(tables, fingers, devices["in"]["l"], devices["load"]["l"], vdd)
-    sigma, sigma_pair, sigma_load = pair_offset(tables, fingers, vdd, devices["in"]["l"], devices["load"]["l"])
+    sigma, sigma_pair, sigma_load = pair_offset(pair, load, fingers, devices["in"]["l"], devices["load"]["l"])
 
     # the tail follows a step on one gate of the pair by half, so half of that gate's Cgs is bootstrapped;
     # Cc itself is sized on the whole Cgg, which leaves it the larger
