@@ -86,15 +86,18 @@ def _table(args):
 
 def _lookup(args):
     table = _table(args)
+    width = args.w if args.fingers is None else args.fingers * table.finger
+    if width is not None and width <= 0:
+        raise tables.TableError(f"--w must be a positive width in um, not {width:g}")
     value = lookup.lookup(table, args.quantity, l=args.l, vgs=args.vgs, vds=args.vds, vsb=args.vsb,
-                          gm_id=args.gm_id, freq=args.freq)
+                          gm_id=args.gm_id, freq=args.freq, w=width)
     print(f"{value:.6g}")
 
 
 def _size(args):
     sized = lookup.size(_table(args), gm_id=args.gm_id, l=args.l, id=args.id, vds=args.vds, vsb=args.vsb,
                         tolerance=args.tolerance / 100)
-    rows = [("w", "um"), ("l", "um"), ("fingers", ""), ("vgs", "V"), ("id", "A"), ("gm_id", "S/A"),
+    rows = [("w", "um"), ("l", "um"), ("fingers", ""), ("vgs", "V"), ("vgs_shift", "V"), ("id", "A"), ("gm_id", "S/A"),
             ("gm_id_asked", "S/A"), ("gm", "S"), ("gmb", "S"), ("gds", "S"), ("gm_gds", ""), ("ft", "Hz"),
             ("vth", "V"), ("vdsat", "V"), ("cgg", "F"), ("cgs", "F"), ("cgd", "F"), ("cdd", "F"), ("cdb", "F")]
     print(f"{sized['device']} at {sized['process']}, {sized['temp']:g} C, {sized['finger_width']:g} um fingers")
@@ -191,12 +194,20 @@ def parser():
     query.add_argument("--vds", type=finite, required=True, help="|VDS| in V")
     query.add_argument("--vsb", type=finite, default=0.0, help="|VSB| in V (default 0)")
     query.add_argument("--freq", type=finite, help="frequency in Hz, for STH and SFL")
+    whole = query.add_mutually_exclusive_group()
+    whole.add_argument("--w", type=finite,
+                       help="whole width of the device in um, whose corner shift of the threshold moves VGS "
+                            "(default: the table's own device, two fingers of --finger)")
+    whole.add_argument("--fingers", type=count, help="finger count of the device, in place of --w")
     query.set_defaults(run=_lookup)
 
     # size
     sizing = commands.add_parser("size", help="size a device for a current at a gm/ID",
                                  description=f"Fingers of a device for a drain current at a gm/ID, with every "
-                                             f"quantity of the sized device. {MAGNITUDES}.")
+                                             f"quantity of the sized device. The finger count is solved again "
+                                             f"with the corner shift of the threshold at its own whole width "
+                                             f"until it settles; vgs_shift is that shift against the table's "
+                                             f"device. {MAGNITUDES}.")
     _table_options(sizing)
     sizing.add_argument("--gm-id", type=finite, required=True, help="gm/ID in S/A")
     sizing.add_argument("--l", type=finite, required=True, help="gate length in um")
@@ -216,7 +227,10 @@ def parser():
 
     # plot
     charts = commands.add_parser("plot", help="gm/ID charts of one device table",
-                                 description=f"gm/ID charts of one table, written as PNG and SVG. {MAGNITUDES}.")
+                                 description=f"gm/ID charts of one table, written as PNG and SVG. The charts are "
+                                             f"drawn against gm/ID and L, which the corner shift of the threshold "
+                                             f"leaves alone, so they hold for a device of any whole width. "
+                                             f"{MAGNITUDES}.")
     _table_options(charts)
     charts.add_argument("--vds", type=finite, default=0.9, help="|VDS| of the charts in V (default 0.9)")
     charts.add_argument("--vsb", type=finite, default=0.0, help="|VSB| of the charts in V (default 0)")

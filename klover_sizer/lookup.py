@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from . import spice, tables
+from . import cards, spice, tables
 from .tables import TableError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,6 +40,9 @@ class Table:
         self.process = header["process"]
         self.temp = header["temperature"]
         self.finger = header["finger_width"]
+        self.width = header["finger_width"] * header["table_fingers"]
+        self.corner_shift = header["corner_shift"]
+        self.sign = 1.0 if self.device.startswith("n") else -1.0
         axes = header["grid"]
         self.axes = {name: numpy.array(values, dtype=float) for name, values in axes.items()}
 
@@ -60,6 +63,23 @@ class Table:
 
     def __repr__(self):
         return f"Table({self.device}, {self.process}, {self.temp:g} C, {self.finger:g} um fingers)"
+
+    def shift(self, w, l):
+        """How much more |VGS| a device of whole width w (um) needs than the table's own device, at L = l.
+
+        The kit moves the threshold by a delvto that depends on the whole width, so
+        a device of another width carries the table's current at a VGS moved by the
+        difference of the two delvto, upwards for the NMOS and downwards for the PMOS
+        when delvto rises. None for w means the table's own device, which needs none.
+        """
+        if w is None:
+            return 0.0
+        w = numpy.asarray(w, dtype=float)
+        if numpy.isnan(w).any() or (w <= 0).any():
+            raise TableError(f"the whole width w must be positive, not {w.flat[0]:g}")
+        moved = cards.shift_of(self.corner_shift, w, l) - cards.shift_of(self.corner_shift, self.width, l)
+        moved = self.sign * moved
+        return float(moved) if numpy.ndim(moved) == 0 else moved
 
 
 def read(path):
@@ -84,9 +104,10 @@ def read(path):
         raise TableError(f"{path}: not a readable table ({type(error).__name__}: {error})") from None
     if not isinstance(header, dict) or header.get("grid") != tables.grid():
         raise TableError(f"{path}: the header names another grid than this klover-sizer's; rebuild the table")
-    for key in ("name", "process", "temperature", "finger_width"):
+    for key in ("name", "process", "temperature", "finger_width", "table_fingers"):
         if key not in header:
             raise TableError(f"{path}: the header has no {key}")
+    _check_shift(path, header)
     for quantity, shape in tables.shapes().items():
         if arrays[quantity].shape != shape:
             raise TableError(f"{path}: {quantity} has shape {arrays[quantity].shape}, {shape} expected")
@@ -95,6 +116,32 @@ def read(path):
         if quantity in LOGARITHMIC and (arrays[quantity] <= 0).any():
             raise TableError(f"{path}: {quantity} holds a value that is not positive")
     return Table(path, header, arrays)
+
+
+def _check_shift(path, header):
+    """Refuse a header whose corner shift is missing, or cannot be evaluated over the L grid."""
+    shift = header.get("corner_shift")
+    if shift is None:
+        raise TableError(f"{path}: the header has no corner_shift, so devices of other widths cannot be "
+                         f"looked up; rebuild the table (klover-sizer tables)")
+    try:
+        if not isinstance(shift, dict) or not isinstance(shift.get("expression"), str) \
+                or not isinstance(shift.get("parameters"), dict):
+            raise cards.CardError("it needs an expression and its parameters")
+        for name, value in shift["parameters"].items():
+            if not (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)):
+                raise cards.CardError(f"the parameter {name} is {value!r}, not a finite number")
+        unknown = cards.names(shift["expression"]) - set(shift["parameters"]) - {"w", "l", "mult"}
+        if unknown:
+            raise cards.CardError(f"the expression names {', '.join(sorted(unknown))} without a value")
+        lengths = numpy.array(header["grid"]["l"], dtype=float)
+        width = float(header["finger_width"]) * float(header["table_fingers"])
+        values = cards.shift_of(shift, numpy.array([width, 1.0, 100.0])[:, None], lengths[None, :])
+        if numpy.shape(values) != (3, len(lengths)) or not numpy.isfinite(values).all():
+            raise cards.CardError("it is not a finite number over the L grid")
+    except (cards.CardError, TypeError, ValueError) as error:
+        raise TableError(f"{path}: the header's corner_shift is garbled ({error}); rebuild the table "
+                         f"(klover-sizer tables)") from None
 
 
 def load(device, corner="tt", finger=3.0, folder=None, limits=None, process=None, temp=None):
@@ -276,18 +323,23 @@ def _evaluate(table, quantity, l, vgs, vds, vsb, freq):
     raise TableError(f"unknown quantity {quantity!r} (a stored one, FT, A_W or a ratio A_B of stored ones)")
 
 
-def lookup(table, quantity, l, vgs=None, vds=None, vsb=0.0, gm_id=None, freq=None):
+def lookup(table, quantity, l, vgs=None, vds=None, vsb=0.0, gm_id=None, freq=None, w=None):
     """A quantity or ratio at a bias point, or at a gm/ID where gm_id is given in place of vgs.
 
-    Width-scaled quantities are per um of width. Arrays broadcast against each other.
+    w is the device's whole width in um, whose corner shift (Table.shift) moves
+    VGS; without it the table's own device is meant. Width-scaled quantities are
+    per um of width. Arrays broadcast against each other.
     """
     if vds is None:
         raise TableError("lookup needs vds")
     if (vgs is None) == (gm_id is None):
         raise TableError("give either vgs or gm_id")
+    shift = table.shift(w, l)
     if gm_id is not None:
-        vgs = lookup_vgs(table, gm_id=gm_id, l=l, vds=vds, vsb=vsb)
-    result = _evaluate(table, quantity, l, vgs, vds, vsb, freq)
+        vgs = lookup_vgs(table, gm_id=gm_id, l=l, vds=vds, vsb=vsb, w=w)
+    result = _evaluate(table, quantity, l, numpy.asarray(vgs, dtype=float) - shift, vds, vsb, freq)
+    if quantity.lower() == "vth":
+        result = result + shift
     return float(result) if numpy.ndim(result) == 0 else result
 
 
@@ -332,8 +384,12 @@ def _roots(curve, target, gates):
     return numpy.where(crosses, roots, numpy.nan)
 
 
-def lookup_vgs(table, gm_id, l, vds, vsb=0.0):
-    """The VGS at which the device has the given gm/ID, on the branch of falling gm/ID."""
+def lookup_vgs(table, gm_id, l, vds, vsb=0.0, w=None):
+    """The VGS at which the device has the given gm/ID, on the branch of falling gm/ID.
+
+    w is the whole width in um (Table.shift); without it the table's own device is meant.
+    """
+    shift = table.shift(w, l)
     shape = numpy.broadcast_shapes(*(numpy.shape(value) for value in (gm_id, l, vds, vsb)))
     gm_id, l, vds, vsb = (numpy.broadcast_to(numpy.asarray(value, dtype=float), shape).ravel()
                           for value in (gm_id, l, vds, vsb))
@@ -358,19 +414,23 @@ def lookup_vgs(table, gm_id, l, vds, vsb=0.0):
             raise TableError(f"gm/ID {wanted[index]:g} is below the smallest, {low[index]:.3g} S/A at vgs = 1.8, "
                              f"at l = {l[part][index]:g}")
         result[part] = choose_root(_roots(numpy.log(curve), numpy.log(wanted), table.fine_vgs))
-    result = result.reshape(shape)
-    return float(result) if result.ndim == 0 else result
+    result = result.reshape(shape) + shift
+    return float(result) if numpy.ndim(result) == 0 else result
 
 
-def vgs_for_density(table, id_w, l, vds, vsb=0.0):
-    """The VGS at which the device carries id_w per um of width."""
+def vgs_for_density(table, id_w, l, vds, vsb=0.0, w=None):
+    """The VGS at which the device carries id_w per um of width.
+
+    w is the whole width in um (Table.shift); without it the table's own device is meant.
+    """
+    shift = table.shift(w, l)
     l, vds, vsb, id_w = (numpy.atleast_1d(numpy.asarray(value, dtype=float)) for value in
                          numpy.broadcast_arrays(l, vds, vsb, id_w))
     curve = numpy.log(_along_vgs(table, "id", l, vds, vsb))
     target = numpy.log(id_w)
     if (target > curve.max(axis=1)).any() or (target < curve.min(axis=1)).any():
         raise TableError(f"a current density of {float(id_w.flat[0]):g} A/um lies outside the table's VGS range")
-    result = choose_root(_roots(curve, target, table.fine_vgs))
+    result = choose_root(_roots(curve, target, table.fine_vgs)) + shift
     return float(result[0]) if result.size == 1 else result
 
 
@@ -393,16 +453,37 @@ def _lengths_reaching(table, gm_id, id_w, vds, vsb, tolerance):
     return found
 
 
-def fingers_for(table, gm_id, l, id, vds, vsb=0.0):
-    """The finger count, not rounded, that carries id at gm_id."""
-    vgs = lookup_vgs(table, gm_id=gm_id, l=l, vds=vds, vsb=vsb)
-    return id / lookup(table, "ID", l=l, vgs=vgs, vds=vds, vsb=vsb) / table.finger
+def fingers_for(table, gm_id, l, id, vds, vsb=0.0, w=None):
+    """The finger count, not rounded, that carries id at gm_id, for a device of whole width w (um).
+
+    Without w the table's own device is meant.
+    """
+    vgs = lookup_vgs(table, gm_id=gm_id, l=l, vds=vds, vsb=vsb, w=w)
+    return id / lookup(table, "ID", l=l, vgs=vgs, vds=vds, vsb=vsb, w=w) / table.finger
+
+
+def whole_fingers(table, gm_id, l, id, vds, vsb=0.0, step=1, least=1, passes=20):
+    """Fingers, in multiples of step and at least least, with the corner shift of their own width.
+
+    The count is solved for the table's own device first, then again with the
+    shift of the width found, until the count no longer changes.
+    """
+    width = None
+    for _ in range(passes):
+        exact = fingers_for(table, gm_id, l, id, vds, vsb, w=width)
+        fingers = max(least, step * round(max(1, round(exact)) / step))
+        if width == fingers * table.finger:
+            return fingers, exact
+        width = fingers * table.finger
+    raise TableError(f"the finger count at gm/ID {gm_id:g} S/A, L = {l:g} um and id = {id:g} A did not settle "
+                     f"in {passes} passes of the corner shift")
 
 
 def size(table, gm_id, l, id, vds, vsb=0.0, tolerance=0.1):
     """Fingers of the table's width for a current at a gm/ID, and every quantity of the sized device.
 
-    The width is rounded to whole fingers, and VGS is then solved again for the
+    The width is rounded to whole fingers with the corner shift of that width
+    (whole_fingers), and VGS is then solved again for the
     current density of the rounded width, so the device carries exactly id. Where
     the rounding moves gm/ID by more than tolerance (a share of the asked value),
     the sizing is refused with the current and the L that would reach it.
@@ -411,9 +492,8 @@ def size(table, gm_id, l, id, vds, vsb=0.0, tolerance=0.1):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             hint = "; voltages are magnitudes for the PMOS too" if name == "vds" else ""
             raise TableError(f"size needs a positive {name}, not {value!r}{hint}")
-    exact = fingers_for(table, gm_id, l, id, vds, vsb)
+    fingers, exact = whole_fingers(table, gm_id, l, id, vds, vsb)
     density = id / (exact * table.finger)
-    fingers = max(1, round(exact))
     sized = operating(table, fingers, l, id, vds, vsb)
     sized["gm_id_asked"] = gm_id
 
@@ -435,21 +515,22 @@ def size(table, gm_id, l, id, vds, vsb=0.0, tolerance=0.1):
 def operating(table, fingers, l, id, vds, vsb=0.0):
     """Every quantity of a device of given fingers and L carrying id at vds and vsb.
 
-    Noise is read at the same current density and VSB = 0, with VDS held to
-    0.2 to 0.9 V, because the noise sub-grid holds VSB = 0 and VDS of 0.2 to
-    0.9 V only.
+    The device's own whole width sets its corner shift (Table.shift), which is
+    kept as vgs_shift. Noise is read at the same current density and VSB = 0,
+    with VDS held to 0.2 to 0.9 V, because the noise sub-grid holds VSB = 0 and
+    VDS of 0.2 to 0.9 V only.
     """
     for name, value in (("fingers", fingers), ("l", l), ("id", id), ("vds", vds)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise TableError(f"operating needs a positive {name}, not {value!r}")
     width = fingers * table.finger
-    vgs = vgs_for_density(table, id / width, l, vds, vsb)
+    vgs = vgs_for_density(table, id / width, l, vds, vsb, w=width)
 
     sized = {"device": table.device, "process": table.process, "temp": table.temp,
              "w": width, "l": l, "fingers": fingers, "finger_width": table.finger,
-             "id": id, "vds": vds, "vsb": vsb, "vgs": vgs}
+             "id": id, "vds": vds, "vsb": vsb, "vgs": vgs, "vgs_shift": table.shift(width, l)}
     for quantity in tables.QUANTITIES:
-        value = lookup(table, quantity, l=l, vgs=vgs, vds=vds, vsb=vsb)
+        value = lookup(table, quantity, l=l, vgs=vgs, vds=vds, vsb=vsb, w=width)
         sized[quantity] = value if quantity in ("vth", "vdsat") else value * width
     sized["id"] = id
     sized["gm_id"] = sized["gm"] / id
@@ -457,13 +538,15 @@ def operating(table, fingers, l, id, vds, vsb=0.0):
     sized["ft"] = sized["gm"] / (2 * math.pi * sized["cgg"])
 
     noise_vds = min(max(vds, table.axes["noise_vds"][0]), table.axes["noise_vds"][-1])
-    noise_vgs = vgs if vsb == 0 else vgs_for_density(table, id / width, l, vds, 0.0)
+    noise_vgs = vgs if vsb == 0 else vgs_for_density(table, id / width, l, vds, 0.0, w=width)
     frequencies = table.axes["frequency"]
     sized["noise_vds"] = noise_vds
     sized["noise_vgs"] = noise_vgs
     sized["frequency"] = frequencies.tolist()
-    sized["sth"] = (lookup(table, "STH", l=l, vgs=noise_vgs, vds=noise_vds, freq=frequencies) * width).tolist()
-    sized["sfl"] = (lookup(table, "SFL", l=l, vgs=noise_vgs, vds=noise_vds, freq=frequencies) * width).tolist()
+    sized["sth"] = (lookup(table, "STH", l=l, vgs=noise_vgs, vds=noise_vds, freq=frequencies, w=width)
+                    * width).tolist()
+    sized["sfl"] = (lookup(table, "SFL", l=l, vgs=noise_vgs, vds=noise_vds, freq=frequencies, w=width)
+                    * width).tolist()
     return sized
 
 

@@ -2,6 +2,8 @@
 # tables.py  gm/ID device tables from ngspice sweeps
 # ============================================================================
 
+import copy
+import functools
 import hashlib
 import json
 import math
@@ -15,7 +17,7 @@ from pathlib import Path
 
 import numpy
 
-from . import oppoint, rawfile, spice
+from . import cards, oppoint, rawfile, spice
 
 # ----------------------------------------------------------------------------
 # Grid
@@ -87,7 +89,11 @@ CONVENTIONS = (
     "sth is the white drain current noise (every generator but flicker), sfl the flicker part, each at its frequency, "
     "and a density under 1e-36 A^2/Hz/um is stored as 1e-36. "
     "ngspice reports id, vth and vdsat of both types as positive magnitudes. "
-    "cgd can fall a little below zero at short L and high VDS, where the model's intrinsic part outweighs the overlap."
+    "cgd can fall a little below zero at short L and high VDS, where the model's intrinsic part outweighs the overlap. "
+    "corner_shift holds the kit's delvto of the device in its whole width w and length l (um), with the corner's "
+    "parameters as numbers. A device of another whole width carries the current of the table's device at a VGS "
+    "moved by the difference of the two delvto, with the sign of the threshold: |VGS| rises by it for the NMOS "
+    "and falls by it for the PMOS."
 )
 
 
@@ -370,7 +376,20 @@ def _noise(request, folder):
 # Building and storing
 # ----------------------------------------------------------------------------
 
-def header_for(request, version=None, digest=None):
+def corner_shift(request):
+    """The kit's delvto expression of the request's device at its process, as stored in the header."""
+    try:
+        return copy.deepcopy(_shift(request.device, request.process))
+    except cards.CardError as error:
+        raise TableError(f"{request.name}: the corner shift cannot be read from the kit's cards ({error})") from None
+
+
+@functools.lru_cache(maxsize=None)
+def _shift(device, process):
+    return cards.threshold_shift(spice.Corner(process, process, 1.8, 27.0), DEVICES[device])
+
+
+def header_for(request, version=None, digest=None, shift=None):
     return {
         "device": DEVICES[request.device], "name": request.device, "process": request.process,
         "corners": list(request.corners) or ["crossing"],
@@ -378,6 +397,7 @@ def header_for(request, version=None, digest=None):
         "grid": grid(), "units": UNITS, "capacitances": CAPACITANCES, "conventions": CONVENTIONS,
         "ngspice": version if version is not None else ngspice_version(),
         "model_hash": digest if digest is not None else model_hash(request),
+        "corner_shift": shift if shift is not None else corner_shift(request),
         "generator": "klover-sizer tables",
     }
 
@@ -446,7 +466,8 @@ def state(path, request, version, digest):
     if not isinstance(header, dict) or not intact(path):
         return "unreadable"
     wanted = header_for(request, version, digest)
-    keys = ("device", "process", "temperature", "finger_width", "table_fingers", "grid", "model_hash", "ngspice")
+    keys = ("device", "process", "temperature", "finger_width", "table_fingers", "grid", "model_hash", "ngspice",
+            "corner_shift")
     return "current" if all(header.get(key) == wanted[key] for key in keys) else "stale"
 
 

@@ -87,11 +87,11 @@ class Tables:
 # ----------------------------------------------------------------------------
 
 def diode_vgs(table, fingers, l, current):
-    """VGS of a diode-connected device carrying current."""
+    """VGS of a diode-connected device carrying current, with the corner shift of its width."""
     width = fingers * table.finger
     vgs = 0.6
     for _ in range(30):
-        settled = lookup.vgs_for_density(table, current / width, l, min(max(vgs, 0.1), 1.8))
+        settled = lookup.vgs_for_density(table, current / width, l, min(max(vgs, 0.1), 1.8), w=width)
         if abs(settled - vgs) < 1e-5:
             break
         vgs = settled
@@ -99,7 +99,8 @@ def diode_vgs(table, fingers, l, current):
 
 
 def drain_current(table, fingers, l, vgs, vds, vsb=0.0):
-    return lookup.lookup(table, "ID", l=l, vgs=vgs, vds=vds, vsb=vsb) * fingers * table.finger
+    width = fingers * table.finger
+    return lookup.lookup(table, "ID", l=l, vgs=vgs, vds=vds, vsb=vsb, w=width) * width
 
 
 def noise_density(point):

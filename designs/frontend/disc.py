@@ -99,6 +99,9 @@ def pair_offset(pair, load, fingers, l_in, l_load):
 def din_capacitance(tables, pair):
     """DIN to AC ground: the input device's gate, the pseudo-resistor and switch drains, and wiring."""
     drains = 0.0
+
+    # read on the tables' own devices: the cut-off drains hardly move with the threshold,
+    # and VGS = 0 less a corner shift would fall off the grid
     for name in ("pr", "rstn", "rstp"):
         kind, w, l, _ = FIXED[name]
         drains += lookup.lookup(tables(kind, 1.0), "CDD", l=l, vgs=0.0, vds=0.1, vsb=0.0) * w
@@ -126,8 +129,7 @@ def size(tables, lowest_gain_mv_fc, found, vdd=1.8):
         choice = ANALOG[name]
         table = tables(choice["kind"], choice["finger"])
         vds = 0.3 if choice["kind"] == "n" else 0.9
-        exact = lookup.fingers_for(table, choice["gm_id"], choice["l"], current, vds)
-        count = max(2, 2 * round(max(1, round(exact)) / 2))
+        count, _ = lookup.whole_fingers(table, choice["gm_id"], choice["l"], current, vds, step=2, least=2)
         devices[name] = {"kind": choice["kind"], "w": count * choice["finger"], "l": choice["l"], "fingers": count}
 
     # the sink mirrors the tail's bias line, so it takes the tail's size
@@ -153,9 +155,9 @@ def pseudo_resistance(tables):
     VDS = 0 is Isat/UT, with Isat read at 0.1 V, where the exponential has died out.
     """
     kind, w, l, _ = FIXED["rep"]
-    gate = lookup.vgs_for_density(tables(kind, 1.0), I_REPLICA / w, l, 0.3, 0.0)
+    gate = lookup.vgs_for_density(tables(kind, 1.0), I_REPLICA / w, l, 0.3, 0.0, w=w)
     kind, w, l, _ = FIXED["pr"]
-    saturated = lookup.lookup(tables(kind, 1.0), "ID", l=l, vgs=gate, vds=0.1, vsb=0.0) * w
+    saturated = lookup.lookup(tables(kind, 1.0), "ID", l=l, vgs=gate, vds=0.1, vsb=0.0, w=w) * w
     thermal = BOLTZMANN * (tables.corner.temp + 273.15) / CHARGE
     return thermal / saturated, gate
 

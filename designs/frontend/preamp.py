@@ -155,9 +155,9 @@ def size_devices(tables, vdd=TYPICAL_VDD):
         for name, choice in DEVICES.items():
             vds, vsb = drains[name]
             table = tables(choice["kind"])
-            exact = lookup.fingers_for(table, choice["gm_id"], choice["l"], currents[name], vds, vsb)
             # an even finger count puts every drain between two gates, as in the tables' devices
-            even = max(2, 2 * round(max(1, round(exact)) / 2))
+            even, _ = lookup.whole_fingers(table, choice["gm_id"], choice["l"], currents[name], vds, vsb, step=2,
+                                           least=2)
             sized[name] = lookup.operating(table, even, choice["l"], currents[name], vds, vsb)
         settled = sized["in"]["vgs"] - I_LEAK * feedback_resistor(feedback_capacitor())
         moved = abs(settled - vout) + abs(settled + sized["sf"]["vgs"] - vy)
@@ -219,12 +219,15 @@ def operating_point(tables, fingers, bias, rf, vdd):
     for _ in range(50):
         i_bleed = drain_current(*device("bleed"), gates["bleed"], vdd - vx)
         i_load = drain_current(*device("load"), gates["load"], vdd - vy)
-        vin = lookup.vgs_for_density(tables("n"), (i_bleed + i_load) / (fingers["in"] * FINGER), DEVICES["in"]["l"], vx)
+        widths = {name: fingers[name] * FINGER for name in ("in", "sf", "casc")}
+        vin = lookup.vgs_for_density(tables("n"), (i_bleed + i_load) / widths["in"], DEVICES["in"]["l"], vx,
+                                     w=widths["in"])
         vout = vin - I_LEAK * rf
         i_sink = drain_current(*device("sink"), gates["sink"], vout)
-        vgs_sf = lookup.vgs_for_density(tables("n"), i_sink / (fingers["sf"] * FINGER), DEVICES["sf"]["l"], vdd - vout)
-        vgs_casc = lookup.vgs_for_density(tables("n"), i_load / (fingers["casc"] * FINGER), DEVICES["casc"]["l"],
-                                          vout + vgs_sf - vx, vx)
+        vgs_sf = lookup.vgs_for_density(tables("n"), i_sink / widths["sf"], DEVICES["sf"]["l"], vdd - vout,
+                                        w=widths["sf"])
+        vgs_casc = lookup.vgs_for_density(tables("n"), i_load / widths["casc"], DEVICES["casc"]["l"],
+                                          vout + vgs_sf - vx, vx, w=widths["casc"])
         settled_x, settled_y = gates["casc"] - vgs_casc, vout + vgs_sf
         moved = abs(settled_x - vx) + abs(settled_y - vy)
         vx, vy = 0.5 * (vx + settled_x), settled_y

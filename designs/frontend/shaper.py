@@ -108,16 +108,15 @@ def size_stages(tables, vdd=TYPICAL_VDD):
         table = tables("n", stage["finger"])
         vds = 0.5
         for _ in range(10):
-            exact = lookup.fingers_for(table, stage["gm_id"], stage["l"], stage["id"], vds)
-            even = max(2, 2 * round(max(1, round(exact)) / 2))
+            even, _ = lookup.whole_fingers(table, stage["gm_id"], stage["l"], stage["id"], vds, step=2, least=2)
             point = lookup.operating(table, even, stage["l"], stage["id"], vds)
             if abs(point["vgs"] - vds) < 1e-4:
                 break
             vds = point["vgs"]
         fingers[f"{name}_in"], sized[f"{name}_in"] = even, point
         load_table = tables("p", stage["load_finger"])
-        exact = lookup.fingers_for(load_table, stage["load_gm_id"], stage["load_l"], stage["id"], vdd - vds)
-        even = max(2, 2 * round(max(1, round(exact)) / 2))
+        even, _ = lookup.whole_fingers(load_table, stage["load_gm_id"], stage["load_l"], stage["id"], vdd - vds,
+                                       step=2, least=2)
         fingers[f"{name}_load"] = even
         sized[f"{name}_load"] = lookup.operating(load_table, even, stage["load_l"], stage["id"], vdd - vds)
     return fingers, sized
@@ -144,8 +143,8 @@ def operating_point(tables, fingers, i_bias, resistors, vdd):
         output = 0.5
         for _ in range(60):
             current = drain_current(*load, gate, vdd - output)
-            vgs = lookup.vgs_for_density(drive[0], current / (drive[1] * drive[0].finger), stage["l"],
-                                         min(max(output, 0.1), 1.8))
+            width = drive[1] * drive[0].finger
+            vgs = lookup.vgs_for_density(drive[0], current / width, stage["l"], min(max(output, 0.1), 1.8), w=width)
             if previous is None:
                 settled = vgs
             else:
@@ -198,6 +197,9 @@ def pseudo_point(tables):
     """
     table = tables("p", 1.0)
     width = PSEUDO["fingers"] * PSEUDO["finger"]
+
+    # read on the table's own device: the cut-off capacitances hardly move with the threshold,
+    # and VGS = 0 less a corner shift would fall off the grid
     point = {quantity: lookup.lookup(table, quantity.upper(), l=PSEUDO["l"], vgs=0.0, vds=0.1) * width
              for quantity in ("cgg", "cgs", "cgd", "cdd")}
     point.update({"gm": 0.0, "gmb": 0.0, "gds": 2 * PSEUDO_CONDUCTANCE, "csb": point["cdd"] - point["cgd"]})
