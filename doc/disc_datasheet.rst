@@ -7,7 +7,7 @@ Discriminator datasheet
 
 The discriminator takes the shaper output SHOUT through a coupling capacitor Cc onto DIN, which a pseudo-resistor holds at the global baseline VBL. A differential pair with a mirror load compares DIN with the global threshold VTH, a PMOS common-source stage follows, and an inverter on VDDD and VSS drives OUT high while DIN lies above VTH. The threshold is VTH − VBL, so the shaper's own baseline leaves it (design review D0).
 
-The pseudo-resistor is an NMOS of 1/4 µm whose gate is held one VGS above VBL by a replica diode of 2/0.5 µm carrying 0.1 nA from VB_PR. Both sit in a deep n-well pocket whose p-well is tied to VBL, so they see no body effect and their drains hardly leak. A positive pulse on DIN leaves the pseudo-resistor's source on VBL, so it passes only its saturated current and the pulse does not pump the baseline. At power-up RST joins DIN to VBL through a transmission gate, because no pseudo-resistor of fixed bias can hold the high-pass corner under 1 kHz and settle in 1 ms over temperature (design review finding 22). designs/frontend/disc.py sizes the cell from the device tables and the mismatch coefficients (doc/tables.rst, section 12).
+The pseudo-resistor is an NMOS of 1/4 µm whose gate is held one VGS above VBL by a replica diode of 2/0.5 µm carrying 0.1 nA from VB_PR. Both sit in a deep n-well pocket whose p-well is tied to VBL, so they see no body effect and their drains hardly leak. A positive pulse on DIN leaves the pseudo-resistor's source on VBL, so it passes only its saturated current and the pulse does not pump the baseline. At power-up RST joins DIN to VBL through a transmission gate, because no pseudo-resistor of fixed bias can hold the high-pass corner under 1 kHz and settle in 1 ms over temperature (design review finding 22). designs/frontend/disc.py sizes the cell from the device tables and the mismatch coefficients (klover-sizer device tables, section 13).
 
 2. Ports
 ========

@@ -27,13 +27,14 @@ class CardError(RuntimeError):
 def statements(path):
     """Each dot statement of a SPICE file with its continuation lines joined, comments dropped."""
     joined = []
-    for raw in Path(path).read_text(errors="replace").splitlines():
+    for number, raw in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
         line = re.split(r"\s;|^;|\s\$\s", raw, maxsplit=1)[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+"):
-            if joined:
-                joined[-1] += " " + line[1:].strip()
+            if not joined:
+                raise CardError(f"{path}, line {number}: a continuation line comes before any statement")
+            joined[-1] += " " + line[1:].strip()
             continue
         joined.append(line.strip())
     return joined
@@ -113,15 +114,18 @@ def evaluate(expression, values):
     """A card expression at the given values; AGAUSS and GAUSS are taken at their mean.
 
     The mean is exact for the corner sections, whose mismatch and process switches are 0.
+    The arithmetic is numpy's, so a division by zero or an overflow gives a value that
+    is not finite, which the callers refuse, rather than an exception.
     """
     def walk(node):
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) \
+                and not isinstance(node.value, bool):
+            return numpy.float64(node.value)
         if isinstance(node, ast.Name):
             name = node.id.lower()
             if name not in values:
                 raise CardError(f"the expression {expression!r} needs {name}, which is not given")
-            return values[name]
+            return numpy.asarray(values[name], dtype=float)
         if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
             value = walk(node.operand)
             return -value if isinstance(node.op, ast.USub) else value
@@ -193,6 +197,9 @@ def threshold_shift(corner, subcircuit):
     for name in sorted(names(expression)):
         if name in ("w", "l", "mult"):
             continue
+        if name in INSTANCE:
+            raise CardError(f"corner {corner.name}: delvto of {subcircuit} depends on {name}, which the tables "
+                            f"do not carry")
         used[name] = _resolve(name, parameters, cache)
     for switch in ("mc_mm_switch", "mc_pr_switch"):
         if switch in used and used[switch] != 0:

@@ -75,8 +75,9 @@ class Table:
         if w is None:
             return 0.0
         w = numpy.asarray(w, dtype=float)
-        if numpy.isnan(w).any() or (w <= 0).any():
-            raise TableError(f"the whole width w must be positive, not {w.flat[0]:g}")
+        bad = numpy.isnan(w) | (w <= 0)
+        if bad.any():
+            raise TableError(f"the whole width w must be positive, not {w[bad].flat[0]:g}")
         moved = cards.shift_of(self.corner_shift, w, l) - cards.shift_of(self.corner_shift, self.width, l)
         moved = self.sign * moved
         return float(moved) if numpy.ndim(moved) == 0 else moved

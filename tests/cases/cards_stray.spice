@@ -1,0 +1,2 @@
++ stray = 1
+.param after = 2
