@@ -21,9 +21,9 @@ vrst rst  0   pwl(0 0 {ramp} {vdd} {reset} {vdd} {reset + 100n} 0)
 * Bias: diodes of the mirrored sizes, fed by ideal currents
 * ----------------------------------------------------------------------------
 idisc 0     vb_disc {i_disc}
-xdisc_bias vb_disc vb_disc gnda vss  sky130_fd_pr__nfet_01v8 l={l_disc_tail} w={w_disc_tail} nf={nf_disc_tail}
+xdisc_bias vb_disc vb_disc gnda vss  bias_disc
 ipr   vb_pr 0       {i_pr}
-xpr_bias   vb_pr   vb_pr   vdda vdda sky130_fd_pr__pfet_01v8 l={l_disc_prs}  w={w_disc_prs}  nf={nf_disc_prs}
+xpr_bias   vb_pr   vb_pr   vdda vdda bias_pr
 
 * ----------------------------------------------------------------------------
 * Input held at the shaper's DC level, and the cell

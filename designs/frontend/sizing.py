@@ -137,7 +137,33 @@ def write_bench_params(record, path):
     values.update({"i_disc": record["disc"]["i_tail"], "i_pr": record["disc"]["i_replica"],
                    "v_bl": record["disc"]["vbl"]})
     lines += [f".param {name:<13s} = {value:.6g}" for name, value in sorted(values.items())]
+    lines += bench_bias_devices(record)
     path.write_text("\n".join(lines) + "\n")
+
+
+def bench_bias_devices(record):
+    """The benches' diode-connected bias devices as subcircuits with their sizes written out.
+
+    ngspice evaluates a size given as an expression ({l_load}) to a hair under the value, and
+    a size on one of the kit's bin edges (L = 0.25 um, fingers of 1 or 3 um) then takes the
+    lower bin, whose current differs by up to 10 % away from tt. Written as numbers, the
+    sizes select the bins of the drawn devices and of the tables.
+    """
+    devices = {
+        "bias_bleed": record["devices"]["bleed"],
+        "bias_load":  record["devices"]["load"],
+        "bias_sink":  record["devices"]["sink"],
+        "bias_casc":  dict(record["bias"]["casc_bias"], kind="n"),
+        "bias_sh":    record["shaper"]["devices"]["first_load"],
+        "bias_disc":  record["disc"]["devices"]["tail"],
+        "bias_pr":    record["disc"]["devices"]["prs"],
+    }
+    lines = ["", "* diode-connected bias devices of the benches, ports d g s b"]
+    for name, device in devices.items():
+        model = "sky130_fd_pr__nfet_01v8" if device["kind"] == "n" else "sky130_fd_pr__pfet_01v8"
+        lines += [f".subckt {name} d g s b",
+                  f"xm d g s b {model} l={device['l']:.6g} w={device['w']:.6g} nf={device['fingers']:d}", ".ends"]
+    return lines
 
 
 # ----------------------------------------------------------------------------

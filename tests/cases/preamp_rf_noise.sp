@@ -13,13 +13,13 @@ vgnd gnda 0 0
 vsub vss  0 0
 
 ibleed vb_bleed 0    {i_bleed}
-xbleed vb_bleed vb_bleed vdda vdda sky130_fd_pr__pfet_01v8 l={l_bleed} w={w_bleed} nf={nf_bleed}
+xbleed vb_bleed vb_bleed vdda vdda bias_bleed
 iload  vb_load  0    {i_load}
-xload  vb_load  vb_load  vdda vdda sky130_fd_pr__pfet_01v8 l={l_load}  w={w_load}  nf={nf_load}
+xload  vb_load  vb_load  vdda vdda bias_load
 isf    vdda     vb_sf   {i_sf}
-xsink  vb_sf    vb_sf    gnda gnda sky130_fd_pr__nfet_01v8 l={l_sink}  w={w_sink}  nf={nf_sink}
+xsink  vb_sf    vb_sf    gnda gnda bias_sink
 icasc  vdda     vb_casc {i_casc_bias}
-xcasc  vb_casc  vb_casc  gnda gnda sky130_fd_pr__nfet_01v8 l={l_casc_bias} w={w_casc_bias} nf={nf_casc_bias}
+xcasc  vb_casc  vb_casc  gnda gnda bias_casc
 
 * ----------------------------------------------------------------------------
 * The extracted cell, and the same cell with Rf made ideal

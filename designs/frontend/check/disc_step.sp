@@ -22,9 +22,9 @@ vrst  rst   0   0
 * Bias
 * ----------------------------------------------------------------------------
 idisc 0     vb_disc {i_disc}
-xdisc_bias vb_disc vb_disc gnda  vss   sky130_fd_pr__nfet_01v8 l={l_disc_tail} w={w_disc_tail} nf={nf_disc_tail}
+xdisc_bias vb_disc vb_disc gnda  vss   bias_disc
 ipr   vb_pr 0       {i_pr}
-xpr_bias   vb_pr   vb_pr   vbias vbias sky130_fd_pr__pfet_01v8 l={l_disc_prs}  w={w_disc_prs}  nf={nf_disc_prs}
+xpr_bias   vb_pr   vb_pr   vbias vbias bias_pr
 
 * ----------------------------------------------------------------------------
 * Step and device under test

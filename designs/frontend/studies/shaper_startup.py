@@ -27,7 +27,7 @@ def circuit(supply):
         f".include {PARAMS}", f".include {NETLIST}",
         f"vdda vdda 0 {supply}", "vgnd gnda 0 0", "vsub vss 0 0",
         "ish vb_sh 0 {i_sh}",
-        "xsh vb_sh vb_sh vdda vdda sky130_fd_pr__pfet_01v8 l={l_first_load} w={w_first_load} nf={nf_first_load}",
+        "xsh vb_sh vb_sh vdda vdda bias_sh",
         f"vin in 0 {V_IN}",
         "xdut in out vb_sh vdda gnda vss shaper",
     ])
