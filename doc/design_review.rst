@@ -39,7 +39,7 @@ The findings below are those of the Design review of the plan (sections 1 to 11)
    * - 5
      - ngspice reports some BSIM capacitances with a negative sign and without overlap and junction parts, and a NaN can pass a check written as abs(p - s) > tol.
      - medium
-     - The first-cut sizing reads the gate and drain capacitances from a small-signal run of each device at its operating point, with the junction areas of the kit's symbols, instead of the operating-point values. The sizing record and every figure are refused when they hold NaN or infinity. The tables store each capacitance as its physical derivative with the overlap and junction parts added to the BSIM4 values (doc/tables.rst, section 5), and refuse a table holding NaN or infinity.
+     - The first-cut sizing reads the gate and drain capacitances from a small-signal run of each device at its operating point, with the junction areas of the kit's symbols, instead of the operating-point values. The sizing record and every figure are refused when they hold NaN or infinity. The tables store each capacitance as its physical derivative with the overlap and junction parts added to the BSIM4 values (klover-sizer device tables, section 5), and refuse a table holding NaN or infinity.
      - tests/test_netlist.py (NaN in the record), tests/test_spice.py (NaN and infinite printed figures), and tests/test_lookup.py (every stored capacitance against an AC run, and tables holding NaN refused). cdb at 0.36 mA misses the AC run by 6.4 % and is listed on signoff/pending.
    * - 6
      - Noise tables mispredict the input device, because the flicker exponent of nfet_01v8 is 0.84 and the thermal noise depends on VDS.
@@ -101,7 +101,7 @@ The table below holds the faults that were found in the plan or the kit while th
      - The drawn layout adds about 20 fF at X (mostly to GNDA), 8 fF at Y, 17 fF at OUT and 6 fF at IN, which took 7 to 9° of phase margin from the schematic's figure.
      - high
      - The sizing predicts the margins once more with this wiring to AC ground, read from the extracted netlist of the same floorplan, and the sizes were chosen on that figure. At ss_hot_lowrc and 1.8 V it predicts 64.3° against 62.9° measured on the extracted cell at 500 fF.
-     - pm_500_wired_deg and pm_250_wired_deg in the sizing record against the phase margin rows (doc/preamp_datasheet.rst, section 6).
+     - pm_500_wired_deg and pm_250_wired_deg in the sizing record against the phase margin rows (klover-sizer charge preamplifier, section 6).
    * - 15
      - A small-signal model that takes the tables' cdb as the drain's capacitance to the body puts 15 to 45 % too much capacitance on each drain, because the model's drain-body and drain-source transcapacitances differ in saturation. It also leaves out the lag of the drain current (the kit's models put 40 % of the channel charge on the drain), which was worth 2 to 3° at 100 MHz in this loop.
      - medium
@@ -136,7 +136,7 @@ The table below holds the faults that were found in the plan or the kit while th
    * - 21
      - The kit models both devices in L bins that start at 0.18, 0.25, 0.5, 1, 2 and 4 µm, and away from tt and 27 °C the bins do not meet. Across 0.18 µm the PMOS current at ff and -40 °C steps by up to 340 % and its gds by 370 %, the NMOS current at ss and 85 °C by 96 %. Twelve L nodes with linear interpolation then blended two bins below every edge, and 360 random off-grid points in moderate and strong inversion missed ngspice by up to 150 % in ID/W, 7.5 % in gm/ID and 155 % in gm/gds.
      - high
-     - Each bin edge carries a second L node 0.1 nm below it and no lookup interpolates across the pair. 41 L nodes crowd at the lower end of each bin, VDS runs in 50 mV steps to 0.4 V, VGS in 50 mV steps, and every axis is interpolated with four-point cubics (doc/tables.rst, section 2). The largest misses at the same points fell to 2.8 %, 0.6 % and 4.0 %.
+     - Each bin edge carries a second L node 0.1 nm below it and no lookup interpolates across the pair. 41 L nodes crowd at the lower end of each bin, VDS runs in 50 mV steps to 0.4 V, VGS in 50 mV steps, and every axis is interpolated with four-point cubics (klover-sizer device tables, section 2). The largest misses at the same points fell to 2.8 %, 0.6 % and 4.0 %.
      - tests/test_lookup_offgrid.py (360 points against one ngspice run, three listed misses on signoff/pending), tests/test_tables.py (a node below every bin edge) and tests/test_interpolation.py (no tap across an edge).
    * - 22
      - The plan holds the high-pass corner of DIN below 1 kHz at every corner and asks DIN to settle within 0.5 mV of VBL in 1 ms. A biased pseudo-resistor pair (an NMOS and a PMOS of 0.42/8 µm, each gate held by a 0.42/1 µm replica diode carrying 0.136 nA from VBL) on 275 fF gives 303, 598 and 844 MOhm at -40, 27 and 85 °C, so a corner of 1907 Hz at -40 °C, and settles from 0.3 V off in 0.48 to 0.50 ms at -40 °C but 1.22 to 1.58 ms at 85 °C (python designs/frontend/studies/pseudo_settle.py, tt, gmin 1e-18 S). Below about 2 UT the settling is the linear tail of the small-signal time constant, so the two rules leave a window of about 1.25 in resistance against a spread of 2.8 over temperature at a fixed bias current.
@@ -167,7 +167,7 @@ The cases below were found by reading the plan and the specification. Each was c
      - The corner-crossing study ran only the shortest bench, which for the channel is the quiescent point. It cannot see the phase margin fall where low R and C move the feedback zero up while slow devices lower the gain-bandwidth.
      - high
      - The study runs the short form of the bench of every binding row at each crossing, at both supplies and at each detector capacitance of the row, with one nominal threshold run in place of the Monte Carlo row. Its decks load the device, R and C parameter files separately and print Rf and Cf.
-     - designs/frontend/studies/crossings.py runs the short forms of the pulse, noise, linearity and loop benches at ff devices with low R and C at 85 °C, and at sf devices at 85 °C, with every xhigh_po segment scaled by 0.924, at both supplies and each detector capacitance (doc/channel_datasheet.rst, section 7). The full study over every crossing stays listed as study:corner_crossings. The worst crossing found so far is locked as ss_hot_lowrc (R2).
+     - designs/frontend/studies/crossings.py runs the short forms of the pulse, noise, linearity and loop benches at ff devices with low R and C at 85 °C, and at sf devices at 85 °C, with every xhigh_po segment scaled by 0.924, at both supplies and each detector capacitance (klover-sizer pixel channel, section 7). The full study over every crossing stays listed as study:corner_crossings. The worst crossing found so far is locked as ss_hot_lowrc (R2).
    * - S2
      - Taking the DC feedback from the cascode node as the headroom fallback puts OUT one follower VGS below the input VGS, near 0 V at ss_cold, so the sink has no voltage and OUT cannot swing down by 0.29 V at 4 fC.
      - high

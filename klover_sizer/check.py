@@ -50,6 +50,25 @@ DEVICES = {
 }
 QUANTITIES = ("id", "gm", "vgs")
 
+# shaper device of the record, and the nets on its gate and drain in the shaper cell
+SHAPER_DEVICES = {
+    "first_in":    ("A1",    "O1"),
+    "first_load":  ("VB_SH", "O1"),
+    "second_in":   ("A2",    "O2"),
+    "second_load": ("VB_SH", "O2"),
+    "third_in":    ("A3",    "OUT"),
+    "third_load":  ("VB_SH", "OUT"),
+}
+
+# discriminator device of the record, and the nets on its gate and drain; the sink is read with
+# DIN under VTH, where the cell's current is taken, and the others with the pair balanced
+DISC_DEVICES = {
+    "in":   ("DIN",     "D1"),
+    "load": ("D1",      "D1"),
+    "tail": ("VB_DISC", "TAIL"),
+    "sink": ("VB_DISC", "O2"),
+}
+
 # figure of the channel, and its key among the record's channel figures
 CHANNEL_FIGURES = {
     "channel.peaking_ns": "peaking_250_ns",
@@ -90,6 +109,8 @@ class Tolerance:
 
 
 TOLERANCES = {f"{device}.{quantity}": Tolerance(2.0) for device in DEVICES for quantity in QUANTITIES}
+TOLERANCES |= {f"shaper.{device}.{quantity}": Tolerance(2.0) for device in SHAPER_DEVICES for quantity in QUANTITIES}
+TOLERANCES |= {f"disc.{device}.{quantity}": Tolerance(2.0) for device in DISC_DEVICES for quantity in QUANTITIES}
 TOLERANCES |= {
     "idd_ua":             Tolerance(3.0),
     "gain_mv_fc":         Tolerance(5.0),
@@ -112,6 +133,12 @@ TOLERANCES |= {
     "disc.coupling":      Tolerance(5.0),
 }
 PREDICTED_ONLY = ("gbw_hz",)
+
+# operating-point lines, compared at every corner of the limits file; the others at tt alone
+OPERATING = (*(f"{device}.{quantity}" for device in DEVICES for quantity in QUANTITIES),
+             *(f"shaper.{device}.{quantity}" for device in SHAPER_DEVICES for quantity in QUANTITIES),
+             *(f"disc.{device}.{quantity}" for device in DISC_DEVICES for quantity in QUANTITIES),
+             "idd_ua", "channel.idd_ua", "disc.idd_ua")
 
 
 # ----------------------------------------------------------------------------
@@ -156,6 +183,9 @@ def predicted(record, key, figure):
         return (None, reason) if reason else (value * scale, None)
     if figure in CHANNEL_FIGURES:
         path = ("corners", key, "channel", "figures", CHANNEL_FIGURES[figure])
+    elif figure.count(".") == 2:
+        cell, device, quantity = figure.split(".")
+        path = ("corners", key, cell, "devices", device, quantity)
     elif "." in figure:
         device, quantity = figure.split(".")
         path = ("corners", key, "devices", device, quantity)
@@ -183,19 +213,22 @@ def _deviation(prediction, simulation, tolerance):
     return 100 * (simulation - prediction) / abs(prediction), None
 
 
-def compare(record, simulated, supplies=SUPPLIES, corner=CORNER):
+def compare(record, simulated, supplies=SUPPLIES, corner=CORNER, corners=None):
     """Report lines and the number of failed lines for a record against simulated figures.
 
     simulated maps a corner key (tt@1.8) to {figure: number}; a string in place
-    of a number is the reason that the figure could not be simulated.
+    of a number is the reason that the figure could not be simulated. The
+    operating-point lines are compared at every corner of corners (default:
+    corner alone), the other lines at corner.
     """
     keys = [f"{corner}@{vdd:g}" for vdd in supplies]
+    everywhere = [f"{name}@{vdd:g}" for name in (corners or [corner]) for vdd in supplies]
     lines, worst_lines, failures = [], [], 0
 
     for figure, tolerance in TOLERANCES.items():
         limit = f"(tolerance {tolerance.limit:g} {tolerance.unit})"
         worst = None
-        for key in keys:
+        for key in (everywhere if figure in OPERATING else keys):
             prediction, reason = predicted(record, key, figure)
             if reason is None:
                 simulation, reason = _simulated(simulated, key, figure)
@@ -212,7 +245,7 @@ def compare(record, simulated, supplies=SUPPLIES, corner=CORNER):
             if worst is None or abs(deviation) > abs(worst[0]):
                 worst = (deviation, key)
         if worst is None:
-            worst_lines.append(f"worst {figure}: not computed at any supply")
+            worst_lines.append(f"worst {figure}: not computed at any corner and supply")
         else:
             worst_lines.append(f"worst {figure}: {worst[0]:+.1f} {tolerance.unit} at {worst[1]} {limit}")
 
@@ -272,15 +305,25 @@ def noise_params(record, corner=CORNER, celsius=27.0):
 # Devices in the netlist
 # ----------------------------------------------------------------------------
 
-def probes(text, cell=CELL, instance="xdut"):
-    """ngspice path of each device of the record, found by the net on its gate."""
-    match = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not match:
-        raise CheckError(f"the netlist has no subcircuit {cell}")
-    body = re.sub(r"\n\+", " ", match[1])
+def subcircuits(text):
+    """Body of every .subckt of a netlist by its lower-case name, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    return {match[1].lower(): match[2]
+            for match in re.finditer(r"^\.subckt\s+(\w+)[^\n]*\n(.*?)^\.ends", text, re.S | re.M | re.I)}
 
-    found = {device: [] for device in DEVICES}
-    gates = {net.lower(): device for device, net in DEVICES.items()}
+
+def probes(text, cell=CELL, instance="xdut", devices=None):
+    """ngspice path of each device of the record, found by the net on its gate, or its gate and drain.
+
+    devices maps a device to its gate net, or to (gate, drain); the default is the preamplifier's.
+    """
+    devices = DEVICES if devices is None else devices
+    body = subcircuits(text).get(cell.lower())
+    if body is None:
+        raise CheckError(f"the netlist has no subcircuit {cell}")
+    wanted = {device: (nets, None) if isinstance(nets, str) else tuple(nets) for device, nets in devices.items()}
+
+    found = {device: [] for device in devices}
     for line in body.splitlines():
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
@@ -289,21 +332,39 @@ def probes(text, cell=CELL, instance="xdut"):
         nodes, model = words[1:first - 1], words[first - 1]
         if len(nodes) != 4 or not re.fullmatch(r"sky130_fd_pr__[np]fet\w*", model, re.I):
             continue
-        device = gates.get(nodes[1].lower())
-        if device:
-            found[device].append((words[0].lower(), model.lower()))
+        for device, (gate, drain) in wanted.items():
+            if nodes[1].lower() == gate.lower() and (drain is None or nodes[0].lower() == drain.lower()):
+                found[device].append((words[0].lower(), model.lower()))
 
     paths = {}
     for device, instances in found.items():
+        gate, drain = wanted[device]
+        where = f"its gate on {gate}" + (f" and its drain on {drain}" if drain else "")
         if not instances:
-            raise CheckError(f"device {device}: no transistor of {cell} has its gate on {DEVICES[device]}")
+            raise CheckError(f"device {device}: no transistor of {cell} has {where}")
         if len(instances) > 1:
             names = ", ".join(name for name, _ in instances)
-            raise CheckError(f"device {device}: {len(instances)} transistors of {cell} have their gate on "
-                             f"{DEVICES[device]} ({names})")
+            raise CheckError(f"device {device}: {len(instances)} transistors of {cell} have {where} ({names})")
         name, model = instances[0]
         paths[device] = f"m.{instance}.{name}.m{model}"
     return paths
+
+
+def instance_of(text, cell, inside):
+    """Name of the one instance of a cell inside another cell of a netlist."""
+    body = subcircuits(text).get(inside.lower())
+    if body is None:
+        raise CheckError(f"the netlist has no subcircuit {inside}")
+    names = [line.split()[0].lower() for line in body.splitlines()
+             if line.split() and line.split()[0].lower().startswith("x") and line.split()[-1].lower() == cell.lower()]
+    if len(names) != 1:
+        raise CheckError(f"{inside} holds {len(names)} instances of {cell}, one expected")
+    return names[0]
+
+
+def device_prelude(paths):
+    """A control block that sets dev_NAME to each device's path, for the decks' @ lookups."""
+    return "\n".join([".control", *(f"set dev_{device} = {path}" for device, path in paths.items()), ".endc", ""])
 
 
 # ----------------------------------------------------------------------------
@@ -333,9 +394,7 @@ def _run(text, folder, name, wanted):
 def operating_point(corner, vdd, folder, params=PARAMS, netlist=NETLIST, deck=OP_DECK):
     if not Path(netlist).is_file():
         raise CheckError(f"{netlist}: missing (run make netlists)")
-    paths = probes(Path(netlist).read_text())
-    prelude = "\n".join([".control", *(f"set dev_{device} = {path}" for device, path in paths.items()),
-                         ".endc", ""])
+    prelude = device_prelude(probes(Path(netlist).read_text()))
     figures = [f"{device}.{quantity}" for device in DEVICES for quantity in QUANTITIES] + ["idd_ua"]
     values = _run(_deck(deck, corner, vdd, params, netlist, prelude=prelude), folder, "op", figures)
     return {figure: values[figure] for figure in figures}
@@ -364,8 +423,15 @@ def noise(corner, vdd, cdet, folder, record, params=PARAMS, netlist=NETLIST, dec
 # ----------------------------------------------------------------------------
 
 def channel_supply(corner, vdd, folder, params=PARAMS, netlist=CHANNEL, deck=CHANNEL_OP):
-    values = _run(_deck(deck, corner, vdd, params, netlist), folder, Path(deck).stem, ("idd_ua",))
-    return {"channel.idd_ua": values["idd_ua"]}
+    """The channel's current and the operating point of every shaper device."""
+    if not Path(netlist).is_file():
+        raise CheckError(f"{netlist}: missing (run make netlists)")
+    text = Path(netlist).read_text()
+    paths = probes(text, "shaper", f"xdut.{instance_of(text, 'shaper', 'channel')}", SHAPER_DEVICES)
+    devices = [f"{device}.{quantity}" for device in SHAPER_DEVICES for quantity in QUANTITIES]
+    values = _run(_deck(deck, corner, vdd, params, netlist, prelude=device_prelude(paths)), folder, Path(deck).stem,
+                  ["idd_ua", *devices])
+    return {"channel.idd_ua": values["idd_ua"], **{f"shaper.{figure}": values[figure] for figure in devices}}
 
 
 def channel_pulse(corner, vdd, folder, params=PARAMS, netlist=CHANNEL, deck=CHANNEL_PULSE):
@@ -431,10 +497,14 @@ def spread(values, samples=OFFSET_SAMPLES):
 
 
 def disc_supply(corner, vdd, folder, params=PARAMS, netlist=DISC, deck=DISC_OP):
+    """The discriminator's current and the operating point of its analog devices."""
     if not Path(netlist).is_file():
         raise CheckError(f"{netlist}: missing (run make netlists)")
-    values = _run(_deck(deck, corner, vdd, params, netlist), folder, Path(deck).stem, ("idd_ua",))
-    return {"disc.idd_ua": values["idd_ua"]}
+    paths = probes(Path(netlist).read_text(), "disc", "xdut", DISC_DEVICES)
+    devices = [f"{device}.{quantity}" for device in DISC_DEVICES for quantity in QUANTITIES]
+    values = _run(_deck(deck, corner, vdd, params, netlist, prelude=device_prelude(paths)), folder, Path(deck).stem,
+                  ["idd_ua", *devices])
+    return {"disc.idd_ua": values["idd_ua"], **{f"disc.{figure}": values[figure] for figure in devices}}
 
 
 def disc_coupling(corner, vdd, folder, params=PARAMS, netlist=DISC, deck=DISC_STEP):
@@ -462,11 +532,21 @@ def disc_offset(record, corner, vdd, folder, samples=OFFSET_SAMPLES):
 # Runs at both supplies
 # ----------------------------------------------------------------------------
 
-def _tasks(record, corner, vdd, out, params, netlist, loop_deck, channel):
-    folder = Path(out) / f"{vdd:g}"
-    devices = [f"{device}.{quantity}" for device in DEVICES for quantity in QUANTITIES]
-    tasks = [(devices + ["idd_ua"], lambda: operating_point(corner, vdd, folder / "op", params, netlist)),
-             (["gain_mv_fc", "rise_ns"], lambda: pulse(corner, vdd, folder / "pulse", params, netlist))]
+def _operating_tasks(corner, vdd, folder, params, netlist, channel):
+    preamp = [f"{device}.{quantity}" for device in DEVICES for quantity in QUANTITIES] + ["idd_ua"]
+    shaper = [f"shaper.{device}.{quantity}" for device in SHAPER_DEVICES for quantity in QUANTITIES]
+    disc = [f"disc.{device}.{quantity}" for device in DISC_DEVICES for quantity in QUANTITIES]
+    return [(preamp, lambda: operating_point(corner, vdd, folder / "op", params, netlist)),
+            (["channel.idd_ua", *shaper], lambda: channel_supply(corner, vdd, folder / "channel_op", params, channel)),
+            (["disc.idd_ua", *disc], lambda: disc_supply(corner, vdd, folder / "disc_op", params))]
+
+
+def _tasks(record, corner, vdd, out, params, netlist, loop_deck, channel, typical=True):
+    folder = Path(out) / corner.name / f"{vdd:g}"
+    tasks = _operating_tasks(corner, vdd, folder, params, netlist, channel)
+    if not typical:
+        return tasks
+    tasks.append((["gain_mv_fc", "rise_ns"], lambda: pulse(corner, vdd, folder / "pulse", params, netlist)))
     for cdet in DETECTORS:
         tasks.append(([f"pm_{cdet}_deg", f"fc_{cdet}_hz"],
                       lambda cdet=cdet: loop(corner, vdd, cdet, folder / f"loop_{cdet}", params, netlist,
@@ -476,22 +556,24 @@ def _tasks(record, corner, vdd, out, params, netlist, loop_deck, channel):
                                               netlist)))
 
     tasks += [
-        (["channel.idd_ua"], lambda: channel_supply(corner, vdd, folder / "channel_op", params, channel)),
         (["channel.peaking_ns", "channel.gain_mv_fc"],
          lambda: channel_pulse(corner, vdd, folder / "channel_pulse", params, channel)),
         (["channel.enc_250_e"], lambda: channel_noise(corner, vdd, folder / "channel_noise", params, channel)),
         (["disc.offset_mv"], lambda: disc_offset(record, corner, vdd, folder / "disc_offset")),
-        (["disc.idd_ua"], lambda: disc_supply(corner, vdd, folder / "disc_op", params)),
         (["disc.coupling"], lambda: disc_coupling(corner, vdd, folder / "disc_step", params)),
     ]
     return tasks
 
 
 def simulate(record, corner, out=OUT, params=PARAMS, netlist=NETLIST, loop_deck=LOOP, supplies=SUPPLIES,
-             jobs=None, channel=CHANNEL):
-    """Every compared figure at each supply, or the reason that a run gave none."""
-    work = [(f"{corner.name}@{vdd:g}", figures, task) for vdd in supplies
-            for figures, task in _tasks(record, corner, vdd, out, params, netlist, loop_deck, channel)]
+             jobs=None, channel=CHANNEL, others=()):
+    """Every compared figure at each supply, or the reason that a run gave none.
+
+    corner gets every line; each corner of others gets the operating-point lines alone.
+    """
+    work = [(f"{entry.name}@{vdd:g}", figures, task) for entry, typical in [(corner, True)] +
+            [(other, False) for other in others] for vdd in supplies
+            for figures, task in _tasks(record, entry, vdd, out, params, netlist, loop_deck, channel, typical)]
     jobs = max(1, min(jobs or len(os.sched_getaffinity(0)), len(work)))
 
     def attempt(task):
@@ -520,11 +602,13 @@ def run(record=RECORD, limits=LIMITS, out=OUT, params=PARAMS, netlist=NETLIST, l
             echo(line)
         return False
 
-    typical = [corner for corner in spice.corners(limits) if corner.name == CORNER]
+    listed = spice.corners(limits)
+    typical = [corner for corner in listed if corner.name == CORNER]
     if not typical:
         raise CheckError(f"{limits}: no corner {CORNER}")
-    simulated = simulate(data, typical[0], out, params, netlist, loop_deck, jobs=jobs, channel=channel)
-    lines, failures = compare(data, simulated)
+    others = [corner for corner in listed if corner.name != CORNER]
+    simulated = simulate(data, typical[0], out, params, netlist, loop_deck, jobs=jobs, channel=channel, others=others)
+    lines, failures = compare(data, simulated, corners=[corner.name for corner in listed])
     for line in lines:
         echo(line)
     return failures == 0

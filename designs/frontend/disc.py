@@ -72,19 +72,19 @@ HIGH_PASS_LIMIT = 1e3
 # Sizes at tt
 # ----------------------------------------------------------------------------
 
-def pair_point(tables, fingers, l_in, l_load, vdd):
+def pair_point(tables, fingers, l_in, l_load, vdd, current=I_TAIL / 2):
     """Operating points of one input device and one load device with DIN at VBL, and the tail node."""
     tail = VBL - 0.6
     for _ in range(30):
-        pair = lookup.operating(tables("n"), fingers, l_in, I_TAIL / 2, 0.4, tail)
+        pair = lookup.operating(tables("n"), fingers, l_in, current, 0.4, tail)
         settled = VBL - pair["vgs"]
         if abs(settled - tail) < 1e-5:
             break
         tail = settled
-    mirror = diode_vgs(tables("p"), LOAD_SCALE * fingers, l_load, I_TAIL / 2)
-    load = lookup.operating(tables("p"), LOAD_SCALE * fingers, l_load, I_TAIL / 2, mirror)
+    mirror = diode_vgs(tables("p"), LOAD_SCALE * fingers, l_load, current)
+    load = lookup.operating(tables("p"), LOAD_SCALE * fingers, l_load, current, mirror)
     drain = vdd - mirror
-    pair = lookup.operating(tables("n"), fingers, l_in, I_TAIL / 2, drain - tail, tail)
+    pair = lookup.operating(tables("n"), fingers, l_in, current, drain - tail, tail)
     return pair, load, tail, drain
 
 
@@ -166,7 +166,15 @@ def evaluate(tables, sizes, vdd, gain_mv_fc):
     """Offset, coupling, high-pass corner and current of the discriminator at one corner and supply."""
     devices = sizes["devices"]
     fingers = devices["in"]["fingers"]
-    pair, load, tail_node, drain = pair_point(tables, fingers, devices["in"]["l"], devices["load"]["l"], vdd)
+
+    # the tail and sink mirror the bench's diode of their own size, and the pair shares what the tail carries
+    bias_table = tables("n", 1.0)
+    vb = diode_vgs(bias_table, devices["tail"]["fingers"], devices["tail"]["l"], I_TAIL)
+    tail = I_TAIL
+    for _ in range(2):
+        pair, load, tail_node, drain = pair_point(tables, fingers, devices["in"]["l"], devices["load"]["l"], vdd,
+                                                  tail / 2)
+        tail = drain_current(bias_table, devices["tail"]["fingers"], devices["tail"]["l"], vb, tail_node)
     sigma, sigma_pair, sigma_load = pair_offset(pair, load, fingers, devices["in"]["l"], devices["load"]["l"])
 
     # the tail follows a step on one gate of the pair by half, so half of that gate's Cgs is bootstrapped;
@@ -177,19 +185,21 @@ def evaluate(tables, sizes, vdd, gain_mv_fc):
     resistance, gate = pseudo_resistance(tables)
     corner_hz = 1 / (2 * math.pi * resistance * (cc + c_din))
 
-    # the tail and sink mirror the bench's diode of their own size
-    bias_table = tables("n", 1.0)
-    vb = diode_vgs(bias_table, devices["tail"]["fingers"], devices["tail"]["l"], I_TAIL)
-    tail = drain_current(bias_table, devices["tail"]["fingers"], devices["tail"]["l"], vb, tail_node)
     # with DIN under VTH the second stage pulls O2 to VDDA, which is the larger of the two currents
     second = drain_current(bias_table, devices["sink"]["fingers"], devices["sink"]["l"], vb, vdd - O2_DROP)
+    points = {"in": pair, "load": load,
+              "tail": lookup.operating(bias_table, devices["tail"]["fingers"], devices["tail"]["l"], tail, tail_node),
+              "sink": lookup.operating(bias_table, devices["sink"]["fingers"], devices["sink"]["l"], second,
+                                       vdd - O2_DROP)}
     gain_din = gain_mv_fc * coupling
     return {"offset_v": sigma, "offset_pair_v": sigma_pair, "offset_load_v": sigma_load,
             "offset_fc": sigma * 1e3 / gain_din,
             "coupling": coupling, "c_din_f": c_din, "gain_din_mv_fc": gain_din,
             "pseudo_ohm": resistance, "pseudo_gate_v": gate, "high_pass_hz": corner_hz,
             "idd_ua": (tail + second + I_REPLICA) * 1e6, "tail_node_v": tail_node, "d1_v": drain,
-            "pair_gm_id": pair["gm_id"], "load_gm_id": load["gm_id"]}
+            "pair_gm_id": pair["gm_id"], "load_gm_id": load["gm_id"],
+            "devices": {name: {key: value for key, value in point.items() if key not in ("sth", "sfl", "frequency")}
+                        for name, point in points.items()}}
 
 
 class Shortfall:

@@ -131,35 +131,50 @@ def operating_point(tables, fingers, i_bias, resistors, vdd):
 
     The first stage sits at its own VGS through the pseudo-resistor. The second and
     third take their input level from the stage before through their input
-    resistor, so a VGS difference shifts their output by the stage gain.
+    resistor, so a VGS difference shifts their output by the stage gain. The
+    current of that resistor pair leaves the stage before and joins the stage's
+    own input device, so the chain is solved again until those currents settle.
     """
     first = STAGES["first"]
     gate = diode_vgs(tables("p", first["load_finger"]), fingers["first_load"], first["load_l"], i_bias)
-    nodes, points = {"vb_sh": vdd - gate}, {}
-    previous = None
-    for name, stage in STAGES.items():
-        load = (tables("p", stage["load_finger"]), fingers[f"{name}_load"], stage["load_l"])
-        drive = (tables("n", stage["finger"]), fingers[f"{name}_in"], stage["l"])
-        output = 0.5
-        for _ in range(60):
-            current = drain_current(*load, gate, vdd - output)
-            width = drive[1] * drive[0].finger
-            vgs = lookup.vgs_for_density(drive[0], current / width, stage["l"], min(max(output, 0.1), 1.8), w=width)
-            if previous is None:
-                settled = vgs
+    leaving = {name: 0.0 for name in STAGES}
+    for _ in range(60):
+        nodes, points, arriving = {"vb_sh": vdd - gate}, {}, {}
+        previous, before = None, None
+        for name, stage in STAGES.items():
+            load = (tables("p", stage["load_finger"]), fingers[f"{name}_load"], stage["load_l"])
+            drive = (tables("n", stage["finger"]), fingers[f"{name}_in"], stage["l"])
+            output, vgs, inflow = 0.5, 0.5, 0.0
+            for _ in range(60):
+                current = drain_current(*load, gate, vdd - output) + inflow - leaving[name]
+                width = drive[1] * drive[0].finger
+                vgs = lookup.vgs_for_density(drive[0], current / width, stage["l"], min(max(output, 0.1), 1.8),
+                                             w=width)
+                if previous is None:
+                    settled = vgs
+                else:
+                    r_in, r_fb = resistors[f"r{name}_in"], resistors[f"r{name}_fb"]
+                    inflow = (previous - vgs) / r_in
+                    settled = vgs - r_fb * inflow
+                moved = abs(settled - output)
+                output = 0.5 * (output + settled)
+                if moved < 1e-6:
+                    break
             else:
-                r_in, r_fb = resistors[f"r{name}_in"], resistors[f"r{name}_fb"]
-                settled = vgs - r_fb / r_in * (previous - vgs)
-            moved = abs(settled - output)
-            output = 0.5 * (output + settled)
-            if moved < 1e-6:
-                break
-        else:
-            raise headroom.HeadroomError(f"{name} stage at {tables.corner.name}@{vdd}: the operating point did not settle")
-        nodes[f"a_{name}"], nodes[f"o_{name}"] = vgs, output
-        points[f"{name}_in"] = lookup.operating(*drive, current, output)
-        points[f"{name}_load"] = lookup.operating(*load, current, vdd - output)
-        previous = output
+                raise headroom.HeadroomError(f"{name} stage at {tables.corner.name}@{vdd}: the operating point did "
+                                             f"not settle")
+            nodes[f"a_{name}"], nodes[f"o_{name}"] = vgs, output
+            points[f"{name}_in"] = lookup.operating(*drive, current, output)
+            points[f"{name}_load"] = lookup.operating(*load, current - inflow + leaving[name], vdd - output)
+            if before is not None:
+                arriving[before] = inflow
+            previous, before = output, name
+        moved = max(abs(arriving.get(name, 0.0) - leaving[name]) for name in STAGES)
+        leaving = {name: arriving.get(name, 0.0) for name in STAGES}
+        if moved < 1e-10:
+            break
+    else:
+        raise headroom.HeadroomError(f"shaper at {tables.corner.name}@{vdd}: the stage currents did not settle")
     bias = lookup.operating(tables("p", first["load_finger"]), fingers["first_load"], first["load_l"], i_bias, gate)
     for point in (*points.values(), bias):
         point["csb"] = 0.0
