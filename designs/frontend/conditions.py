@@ -102,16 +102,25 @@ def drain_current(table, fingers, l, vgs, vds, vsb=0.0):
     return lookup.lookup(table, "ID", l=l, vgs=vgs, vds=vds, vsb=vsb) * fingers * table.finger
 
 
-def noise_density(point):
-    """Drain noise current density of a device over frequency, from its table samples."""
+def noise_parts(point):
+    """Thermal and flicker drain noise current densities of a device over frequency, from its table samples."""
     logs = numpy.log10(point["frequency"])
     thermal = numpy.log(point["sth"])
     flicker = numpy.log(point["sfl"])
+    slope = (flicker[-1] - flicker[-2]) / (logs[-1] - logs[-2])
 
-    def density(frequencies):
+    def thermal_density(frequencies):
+        return numpy.exp(numpy.interp(numpy.log10(frequencies), logs, thermal))
+
+    def flicker_density(frequencies):
         where = numpy.log10(frequencies)
-        slope = (flicker[-1] - flicker[-2]) / (logs[-1] - logs[-2])
         shaped = numpy.interp(where, logs, flicker)
         shaped = numpy.where(where > logs[-1], flicker[-1] + slope * (where - logs[-1]), shaped)
-        return numpy.exp(numpy.interp(where, logs, thermal)) + numpy.exp(shaped)
-    return density
+        return numpy.exp(shaped)
+    return thermal_density, flicker_density
+
+
+def noise_density(point):
+    """Drain noise current density of a device over frequency, thermal and flicker together."""
+    thermal, flicker = noise_parts(point)
+    return lambda frequencies: thermal(frequencies) + flicker(frequencies)

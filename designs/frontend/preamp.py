@@ -7,7 +7,7 @@ import math
 import numpy
 
 from conditions import (CDETS, FINGER, FREQUENCIES, I_LEAK, NOISE_FREQUENCIES, Q_MAX, Q_TEST, T_PULSE,
-                        TYPICAL_VDD, diode_vgs, drain_current, noise_density, rf_temperature_factor)
+                        TYPICAL_VDD, diode_vgs, drain_current, noise_density, noise_parts, rf_temperature_factor)
 from klover_sizer import headroom, lookup, network, spice
 from klover_sizer.network import BOLTZMANN, CHARGE, GROUND
 
@@ -258,10 +258,12 @@ def operating_point(tables, fingers, bias, rf, vdd):
 # ----------------------------------------------------------------------------
 
 def small_signal(points, diodes, passives_at, cdet, decoupled=False, noisy=True, temp=27.0, opened=False,
-                 wiring=None, shaper_load=True):
+                 wiring=None, shaper_load=True, split_input=False):
     """The preamplifier with the benches' bias, detector and shaper load, FB and IN across a probe.
 
-    Opened, FB is grounded and IN driven instead, for the open-loop gain.
+    Opened, FB is grounded and IN driven instead, for the open-loop gain. With
+    split_input, the input device's noise enters as two sources, "in thermal"
+    and "in flicker", in place of one source "in".
     """
     net = network.Network()
     placed = {"in": ("x", "in", GROUND, GROUND), "casc": ("y", "vb_casc", "x", GROUND),
@@ -269,9 +271,14 @@ def small_signal(points, diodes, passives_at, cdet, decoupled=False, noisy=True,
               "sf": (GROUND, "y", "out", "out"), "sink": ("out", "vb_sf", GROUND, GROUND)}
     for name, nodes in placed.items():
         point = dict(points[name])
-        if noisy:
+        if noisy and not (split_input and name == "in"):
             point["noise"] = noise_density(point)
         net.mosfet(name, *nodes, point)
+    if noisy and split_input:
+        drain, _, source, _ = placed["in"]
+        thermal, flicker = noise_parts(points["in"])
+        net.noise_current(drain, source, thermal, "in thermal")
+        net.noise_current(drain, source, flicker, "in flicker")
     for name, gate in (("bleed", "vb_bleed"), ("load", "vb_load"), ("sink", "vb_sf"), ("casc", "vb_casc")):
         net.mosfet(f"{name} diode", gate, gate, GROUND, GROUND, diodes[name])
         if decoupled:
@@ -341,20 +348,26 @@ def enc(net, tau):
 def predicted(nodes, points, diodes, passives_at, temp):
     # the preamplifier's VDDA feeds the bleed, the load and the follower
     figures = {"idd_ua": (points["bleed"]["id"] + points["load"]["id"] + points["sf"]["id"]) * 1e6}
-    noise_parts = {}
+    shares = {}
     for label, cdet in CDETS.items():
         loop_net = small_signal(points, diodes, passives_at, cdet, noisy=False, temp=temp)
         crossing, phase = loop_figures(loop_net)
         figures[f"fc_{label}_hz"], figures[f"pm_{label}_deg"] = crossing, phase
         wired = small_signal(points, diodes, passives_at, cdet, noisy=False, temp=temp, wiring=WIRING)
         figures[f"fc_{label}_wired_hz"], figures[f"pm_{label}_wired_deg"] = loop_figures(wired)
-        noise_net = small_signal(points, diodes, passives_at, cdet, decoupled=True, temp=temp)
-        figures[f"enc_{label}_e"], noise_parts[label] = enc(noise_net, TAU_SHAPER)
+        noise_net = small_signal(points, diodes, passives_at, cdet, decoupled=True, temp=temp, split_input=True)
+        figures[f"enc_{label}_e"], parts = enc(noise_net, TAU_SHAPER)
+
+        # the input's own thermal and flicker parts, and its whole part as before
+        thermal, flicker = parts.pop("in thermal"), parts.pop("in flicker")
+        figures[f"enc_in_thermal_{label}_e"], figures[f"enc_in_flicker_{label}_e"] = thermal, flicker
+        parts["in"] = math.hypot(thermal, flicker)
+        shares[label] = parts
         if label == "250":
             figures["gain_mv_fc"], figures["rise_ns"] = pulse_figures(loop_net)
             figures["a0"], figures["pole_hz"] = open_loop(points, diodes, passives_at, cdet)
             figures["gbw_hz"] = figures["a0"] * figures["pole_hz"]
-    return figures, noise_parts
+    return figures, shares
 
 
 # ----------------------------------------------------------------------------
