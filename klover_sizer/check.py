@@ -102,6 +102,11 @@ TOLERANCES |= {
     "pm_500_deg":         Tolerance(3.0, relative=False),
     "enc_250_e":          Tolerance(5.0),
     "enc_500_e":          Tolerance(5.0),
+    # the input device's own thermal and flicker parts of ENC, each compared alone
+    "enc_in_thermal_250_e": Tolerance(10.0),
+    "enc_in_flicker_250_e": Tolerance(10.0),
+    "enc_in_thermal_500_e": Tolerance(10.0),
+    "enc_in_flicker_500_e": Tolerance(10.0),
     "channel.peaking_ns": Tolerance(10.0),
     "channel.gain_mv_fc": Tolerance(5.0),
     "channel.enc_250_e":  Tolerance(5.0),
@@ -352,11 +357,20 @@ def loop(corner, vdd, cdet, folder, params=PARAMS, netlist=NETLIST, deck=LOOP):
     return {f"pm_{cdet}_deg": values["pm_deg"], f"fc_{cdet}_hz": 1e6 * values["fc_mhz"]}
 
 
+def noise_deck(corner, vdd, cdet, noise_values, params=PARAMS, netlist=NETLIST, deck=ENC_DECK):
+    """The ENC deck at one detector capacitance, told the path of the input device."""
+    if not Path(netlist).is_file():
+        raise CheckError(f"{netlist}: missing (run make netlists)")
+    prelude = f".control\nset dev_in = {probes(Path(netlist).read_text())['in']}\n.endc\n"
+    values = {"cdet": f"{cdet}f"} | {name: f"{value:.9g}" for name, value in noise_values.items()}
+    return _deck(deck, corner, vdd, params, netlist, values, prelude=prelude)
+
+
 def noise(corner, vdd, cdet, folder, record, params=PARAMS, netlist=NETLIST, deck=ENC_DECK):
-    values = {"cdet": f"{cdet}f"}
-    values |= {name: f"{value:.9g}" for name, value in noise_params(record, corner.name).items()}
-    printed = _run(_deck(deck, corner, vdd, params, netlist, values), folder, "enc", ("enc_e",))
-    return {f"enc_{cdet}_e": printed["enc_e"]}
+    text = noise_deck(corner, vdd, cdet, noise_params(record, corner.name), params, netlist, deck)
+    printed = _run(text, folder, "enc", ("enc_e", "in_thermal_e", "in_flicker_e"))
+    return {f"enc_{cdet}_e": printed["enc_e"], f"enc_in_thermal_{cdet}_e": printed["in_thermal_e"],
+            f"enc_in_flicker_{cdet}_e": printed["in_flicker_e"]}
 
 
 # ----------------------------------------------------------------------------
@@ -471,7 +485,7 @@ def _tasks(record, corner, vdd, out, params, netlist, loop_deck, channel):
         tasks.append(([f"pm_{cdet}_deg", f"fc_{cdet}_hz"],
                       lambda cdet=cdet: loop(corner, vdd, cdet, folder / f"loop_{cdet}", params, netlist,
                                              loop_deck)))
-        tasks.append(([f"enc_{cdet}_e"],
+        tasks.append(([f"enc_{cdet}_e", f"enc_in_thermal_{cdet}_e", f"enc_in_flicker_{cdet}_e"],
                       lambda cdet=cdet: noise(corner, vdd, cdet, folder / f"enc_{cdet}", record, params,
                                               netlist)))
 

@@ -65,6 +65,8 @@ def test_agreeing_figures_pass_with_gbw_printed_only():
 
 EDGES = [("in.id", 2.0, "%"), ("sink.vgs", 2.0, "%"), ("load.gm", 2.0, "%"), ("gain_mv_fc", 5.0, "%"),
          ("enc_250_e", 5.0, "%"), ("enc_500_e", 5.0, "%"), ("idd_ua", 3.0, "%"), ("rise_ns", 10.0, "%"),
+         ("enc_in_thermal_250_e", 10.0, "%"), ("enc_in_flicker_250_e", 10.0, "%"),
+         ("enc_in_thermal_500_e", 10.0, "%"), ("enc_in_flicker_500_e", 10.0, "%"),
          ("fc_500_hz", 10.0, "%"), ("pm_250_deg", 3.0, "deg"), ("pm_500_deg", 3.0, "deg"),
          ("channel.peaking_ns", 10.0, "%"), ("channel.gain_mv_fc", 5.0, "%"), ("channel.enc_250_e", 5.0, "%"),
          ("channel.idd_ua", 3.0, "%"), ("disc.offset_mv", 25.0, "%"), ("disc.idd_ua", 3.0, "%"), ("disc.coupling", 5.0, "%")]
@@ -312,8 +314,7 @@ def test_onoise_total_is_in_volts_rms(tmp_path):
     # onoise_total against the deck's own integral of onoise_spectrum squared
     built()
     corner = typical()
-    values = {"cdet": "250f"} | {name: f"{value:.9g}" for name, value in check.noise_params(RECORD).items()}
-    text = check._deck(check.ENC_DECK, corner, 1.8, check.PARAMS, check.NETLIST, values)
+    text = check.noise_deck(corner, 1.8, 250, check.noise_params(RECORD))
     printed = spice.printed(spice.run(text, tmp_path, name="enc"))
     assert printed["rms_v"] == pytest.approx(printed["rms_own_v"], rel=0.01)
     assert printed["enc_e"] == pytest.approx(printed["rms_v"] / printed["peak_v_e"], rel=1e-4)

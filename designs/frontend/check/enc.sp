@@ -83,18 +83,34 @@ crc2  n3 0  {cfilter}
 * ----------------------------------------------------------------------------
 * onoise_total is in V rms. rms_own_v integrates onoise_spectrum squared here
 * as well, so that a test holds ngspice's unit to it.
+*
+* The summary argument of .noise makes ngspice write each generator's
+* integrated output noise into noise2, in V rms, and each device's total as
+* their quadrature sum. The input device's path comes in as dev_in. Its
+* white part is the total less the 1overf generator, as in the tables' sth,
+* and a missing vector stops the run with an error instead of reading zero.
 .control
-noise v(n3) iq dec 50 1k 10g
+noise v(n3) iq dec 50 1k 10g 1
 setplot noise1
 let density = onoise_spectrum * onoise_spectrum
 let area    = integ(density)
 let rms_own = sqrt(area[length(area) - 1])
+setplot noise2
+let in_total   = onoise_total.{$dev_in}
+let in_flicker = onoise_total.{$dev_in}.1overf
+let in_thermal = sqrt(in_total * in_total - in_flicker * in_flicker)
 tran $&tstep_s $&tstop_s 0 $&tstep_s
-let peak_e  = vecmax(v(n3)) * 1.602176634e-19 / qin_c
-let enc_e   = noise2.onoise_total / peak_e
+let peak_e       = vecmax(v(n3)) * 1.602176634e-19 / qin_c
+let enc_e        = noise2.onoise_total / peak_e
+let in_total_e   = noise2.in_total / peak_e
+let in_thermal_e = noise2.in_thermal / peak_e
+let in_flicker_e = noise2.in_flicker / peak_e
 echo rms_v = $&noise2.onoise_total
 echo rms_own_v = $&noise1.rms_own
 echo peak_v_e = $&peak_e
 echo enc_e = $&enc_e
+echo in_total_e = $&in_total_e
+echo in_thermal_e = $&in_thermal_e
+echo in_flicker_e = $&in_flicker_e
 .endc
 .end

@@ -46,8 +46,7 @@ def main(argv=None):
         rf = found["passives"]["corners"][corner.name]["rf"] * conditions.rf_temperature_factor(corner.temp)
         params = check.noise_params(found, corner.name, corner.temp)
         params["rf_noise"] = rf
-        values = {"cdet": f"{cdet}f"} | {name: f"{value:.9g}" for name, value in params.items()}
-        deck = check._deck(check.ENC_DECK, corner, args.vdd, check.PARAMS, netlists[width], values)
+        deck = check.noise_deck(corner, args.vdd, cdet, params, netlist=netlists[width])
         folder = out / f"{corner.name}_{width}_{cdet}"
         return check._run(deck, folder, "enc", ("enc_e",))["enc_e"]
 
