@@ -49,8 +49,8 @@ The findings below are those of the Design review of the plan (sections 1 to 11)
    * - 7
      - Halving the input width raises ENC by only 15 to 19 %, which stays under the 400 e- of enc_250, so that row cannot catch the fault.
      - medium
-     - The sizing check compares the ENC of the built netlist with the sized prediction at 5 %. A tighter project ENC row is not adopted, because it would be tuned to the fault. The sized input (66/0.15 µm at 35 uA) sits near its capacitive match at 6 ns, so halving it moves ENC far less than the plan expected. At the worst corner, ss_hot_lowrc at 1.62 V, ENC behind the ideal CR-RC² goes from 341.9 e- to 327.8 e- at 250 fF (-4.1 %) and from 554.4 e- to 557.0 e- at 500 fF (designs/frontend/check/half_width.py). enc_250 alone could not have caught the fault, because the halved input stays under 400 e- at every corner and is even lower than the full one. The check at tt sees ENC 1.1 % under its prediction at 250 fF and 3.8 % over it at 500 fF, inside the 5 % line, and fails the fault on in.gm (-6.6 %) and in.vgs (+5.3 %).
-     - input_half_width on make check-sizing with says = "FAIL enc_" is not caught and stands on signoff/pending as frontend:faults:input_half_width. The same patch is caught as input_half_width_gm on the check's in.gm line.
+     - The sizing check compares the ENC of the built netlist with the sized prediction at 5 %. A tighter project ENC row is not adopted, because it would be tuned to the fault. The sized input (66/0.15 µm at 35 uA) sits near its capacitive match at 6 ns, so halving it moves ENC far less than the plan expected. At the worst corner, ss_hot_lowrc at 1.62 V, ENC behind the ideal CR-RC² goes from 341.9 e- to 327.8 e- at 250 fF (-4.1 %) and from 554.4 e- to 557.0 e- at 500 fF (designs/frontend/check/half_width.py). enc_250 alone could not have caught the fault, because the halved input stays under 400 e- at every corner and is even lower than the full one. The check at tt sees ENC 1.0 to 1.1 % under its prediction at 250 fF and 3.7 to 3.9 % over it at 500 fF, inside the 5 % line. The check therefore also compares the thermal and the flicker part of the input device's ENC (finding D3), and the halved input moves its flicker part by +31.8 to +38.3 %.
+     - input_half_width on make check-sizing with says = "FAIL enc_" is caught on enc_in_flicker_250_e and enc_in_flicker_500_e at both supplies (signoff run signoff/frontend.toml --only faults). The same patch is also caught as input_half_width_gm on the check's in.gm line (-6.6 %).
    * - 8
      - With the deep n-well removed from a preamplifier whose NMOS all sit in pockets, the GNDA tap becomes the substrate contact and LVS still matches.
      - low
@@ -251,8 +251,8 @@ The findings below are those of the review of the discriminator and bias amendme
    * - D3
      - The whole noise of the input device cannot show the half-width fault.
      - medium
-     - The check compares the thermal and flicker parts apart.
-     - frontend:faults:input_half_width on signoff/pending, with the in.gm line as the catcher.
+     - make check-sizing compares the thermal and the flicker part of the input device's ENC with the sizing at 10 % each, at 250 fF and 500 fF and at tt and both supplies (enc_in_thermal_250_e, enc_in_flicker_250_e, enc_in_thermal_500_e, enc_in_flicker_500_e). The sizing enters the input's sth and sfl from the tables as two noise sources of its nodal model, and the check's ENC deck reads the 1overf generator and the other generators of the device from ngspice's noise summary.
+     - The input_half_width fault, caught on enc_in_flicker_250_e (+31.8 %) and enc_in_flicker_500_e (+38.2 %) at tt and 1.8 V (signoff run signoff/frontend.toml --only faults), with the in.gm line as a second catcher. tests/test_check.py holds each part's line just inside and just past 10 %, and tests/test_enc_parts.py refuses a missing or garbled part in the record and in the simulation, holds the noise summary to V rms and the parts to the model's whole input share, and compares the simulated flicker part with a closed form of the CR²-RC² weighting within 10 %.
    * - D4
      - A 40 % window on a spread from 20 samples passes a factor of 2.
      - medium

@@ -80,7 +80,8 @@ Run                                           Gives
 make size                                     sizes, operating points, headroom and predicted figures at
                                               every corner and supply (designs/frontend/sizing.py, record
                                               in build/sizing/frontend.json)
-make check-sizing                             predicted against simulated on the schematic netlist at tt
+make check-sizing                             predicted against simulated on the schematic netlist at tt,
+                                              also on a copy of the project with the input_half_width fault
 signoff run signoff/frontend.toml             loop and pulse figures of the extracted cell at every corner
 designs/frontend/check/half_width.py          ENC of the schematic netlist at full and half input width
 ============================================  ==============================================================
@@ -177,20 +178,26 @@ The least spare is 26.2 mV of load headroom at fs_cold and 1.62 V.
 
 make check-sizing compares the record with the schematic netlist (build/netlist/preamp.spice) at tt and both supplies, using the operating-point deck, the pulse and loop benches and the ENC deck behind the ideal CR-RC². The id, gm and vgs of all six devices agree within 0.4 % against a tolerance of 2 %, the worst being sf.id and sf.gm at 1.8 V, both 0.4 % low. The figures of the whole preamplifier are compared below, and every line passes. The predicted gain-bandwidth of 3.20 GHz at 1.62 V and 3.48 GHz at 1.8 V has no direct measure in simulation and is not compared.
 
-============  ======  =========  =========  =========  =========  ===========  ===========
-Figure        Unit    1.62 V     1.62 V     1.8 V      1.8 V      Worst off    Tolerance
-                      predicted  simulated  predicted  simulated
-============  ======  =========  =========  =========  =========  ===========  ===========
-gain_mv_fc    mV/fC   38.9       38.9       40.2       40.2       -0.1 %       5 %
-rise_ns       ns      1.09       1.09       1.05       1.05       +0.5 %       10 %
-fc_250_hz     MHz     115.7      115.1      125.7      125.0      -0.5 %       10 %
-fc_500_hz     MHz     66.3       66.1       72.3       72.1       -0.3 %       10 %
-pm_250_deg    °       83.01      82.61      82.05      81.65      -0.4°        3°
-pm_500_deg    °       88.95      88.55      88.45      88.04      -0.4°        3°
-enc_250_e     e-      279.8      286.0      275.3      281.2      +2.2 %       5 %
-enc_500_e     e-      447.5      457.4      440.3      449.7      +2.2 %       5 %
-idd_ua        µA      44.25      44.09      46.02      45.85      -0.4 %       3 %
-============  ======  =========  =========  =========  =========  ===========  ===========
+====================  ======  =========  =========  =========  =========  ===========  ===========
+Figure                Unit    1.62 V     1.62 V     1.8 V      1.8 V      Worst off    Tolerance
+                              predicted  simulated  predicted  simulated
+====================  ======  =========  =========  =========  =========  ===========  ===========
+gain_mv_fc            mV/fC   38.9       38.9       40.2       40.2       -0.1 %       5 %
+rise_ns               ns      1.09       1.09       1.05       1.05       +0.5 %       10 %
+fc_250_hz             MHz     115.7      115.1      125.7      125.0      -0.5 %       10 %
+fc_500_hz             MHz     66.3       66.1       72.3       72.1       -0.3 %       10 %
+pm_250_deg            °       83.01      82.61      82.05      81.65      -0.4°        3°
+pm_500_deg            °       88.95      88.55      88.45      88.04      -0.4°        3°
+enc_250_e             e-      279.8      286.0      275.3      281.1      +2.2 %       5 %
+enc_500_e             e-      447.5      457.4      440.3      449.3      +2.2 %       5 %
+enc_in_thermal_250_e  e-      196.4      200.2      192.5      196.1      +1.9 %       10 %
+enc_in_flicker_250_e  e-      72.9       74.2       73.1       74.5       +1.8 %       10 %
+enc_in_thermal_500_e  e-      328.9      335.3      322.8      328.8      +1.9 %       10 %
+enc_in_flicker_500_e  e-      126.8      129.1      127.1      129.4      +1.8 %       10 %
+idd_ua                µA      44.25      44.09      46.02      45.85      -0.4 %       3 %
+====================  ======  =========  =========  =========  =========  ===========  ===========
+
+The four enc_in lines compare the thermal and the flicker part of the input device's own ENC (section 7.1).
 
 6. Loop and pulse at every corner
 =================================
@@ -299,6 +306,36 @@ sf         13.8          20.6
 
 The input device and the load give most of the noise. The load's share follows from the 30 µA that it carries for the phase margin (section 1.3).
 
+7.1 Thermal and flicker parts of the input
+------------------------------------------
+
+The input device's share is also predicted and simulated as two parts. The sizing enters the sized input's thermal (sth) and flicker (sfl) densities from the tables as two noise sources of the nodal model, and the two parts add in quadrature to the input's share of the table above. The ENC deck of make check-sizing reads the same parts from ngspice's noise summary of the input device. The flicker part is its 1overf generator, and the thermal part is every other generator, as in the tables. Both are divided by the peak that one electron gives, as the whole ENC is. A part that ngspice does not write fails its line.
+
+The parts at tt are listed below, predicted by make size and simulated by make check-sizing on the schematic netlist as built and on a copy of the project with the input_half_width fault applied. The whole input share is listed beside them and is compared with no line of its own. The last column is the deviation of the simulation with the fault from the prediction, which the check holds to 10 % for each part.
+
+=========  ==========  =======  ==========  ==========  ===========  =============
+VDDA (V)   Detector    Part     Predicted   Simulated   Simulated    Off with the
+           (fF)                 (e-)        (e-)        with the     fault
+                                                        fault (e-)
+=========  ==========  =======  ==========  ==========  ===========  =============
+1.62       250         thermal  196.4       200.2       187.3        -4.7 %
+1.62       250         flicker  72.9        74.2        96.2         +31.9 %
+1.62       250         whole    209.5       213.5       210.5        +0.5 %
+1.62       500         thermal  328.9       335.3       327.9        -0.3 %
+1.62       500         flicker  126.8       129.1       175.4        +38.3 %
+1.62       500         whole    352.5       359.3       371.9        +5.5 %
+1.8        250         thermal  192.5       196.1       183.8        -4.5 %
+1.8        250         flicker  73.1        74.5        96.4         +31.8 %
+1.8        250         whole    205.9       209.8       207.5        +0.8 %
+1.8        500         thermal  322.8       328.8       322.5        -0.1 %
+1.8        500         flicker  127.1       129.4       175.8        +38.2 %
+1.8        500         whole    346.9       353.3       367.3        +5.9 %
+=========  ==========  =======  ==========  ==========  ===========  =============
+
+Without the fault, every part lies 1.8 to 1.9 % above its prediction. The halved input keeps about the same current at a lower gm and half the gate capacitance. Against the simulation at full width, its thermal part falls by 1.9 to 6.4 %, while its flicker part rises by 29.5 to 35.8 %, because the flicker density referred to the gate doubles with the halved gate area. The fault therefore fails enc_in_flicker_250_e and enc_in_flicker_500_e at both supplies.
+
+tests/test_enc_parts.py holds the simulated flicker part at 250 fF and 1.8 V to a closed form. The table's flicker density of the input at the shaper's centre frequency 1/(2π τ) = 53.1 MHz, referred to the gate by gm², gives a gate noise of K/f, and the charge at IN is C √K, with C = 335.6 fF of detector, input gate and Cf. Behind CR-RC² alone this gives 62.5 e-. Rf Cf (2.8 ns) places a further CR of about τ ahead of the shaper, which turns the weighting into CR²-RC² and raises the flicker ENC by a factor of 1.197, to 74.7 e-, against 74.5 e- simulated. The test accepts 0.9 to 1.1 times the closed form, which fails a factor of 2 either way.
+
 8. Known limits
 ===============
 
@@ -310,7 +347,7 @@ The charge gain of the preamplifier is 34 to 39 mV/fC on the extracted cell (sig
 8.2 Half-width input fault
 --------------------------
 
-The input_half_width fault (the input at 33 µm in 11 fingers) is not caught on the ENC lines of make check-sizing. The input sits near its capacitive match at 6 ns, where a narrower input loses about as much noise through its smaller capacitance as it gains through its lower gm. Against the full width, designs/frontend/check/half_width.py shows the ENC at 1.62 V moving by -4.1 % at ss_hot_lowrc and 250 fF and by at most +3.2 % at 500 fF (ss_cold). make check-sizing with the fault applied sees -1.1 % at 250 fF and +3.8 % at 500 fF against the prediction at tt, inside its 5 %. The fault is caught instead on in.gm (-6.6 %) and in.vgs (+5.3 %) by the input_half_width_gm fault (both figures as recorded in signoff/pending), and input_half_width stands on signoff/pending.
+The input_half_width fault (the input at 33 µm in 11 fingers) moves the whole ENC too little for the ENC lines of make check-sizing. The input sits near its capacitive match at 6 ns, where a narrower input loses about as much noise through its smaller capacitance as it gains through its lower gm. Against the full width, designs/frontend/check/half_width.py shows the ENC at 1.62 V moving by -4.1 % at ss_hot_lowrc and 250 fF and by at most +3.2 % at 500 fF (ss_cold). make check-sizing with the fault applied sees -1.0 to -1.1 % at 250 fF and +3.7 to +3.9 % at 500 fF against the prediction at tt, inside its 5 %. The input's flicker part moves by +31.8 to +38.3 % (section 7.1), so the fault fails enc_in_flicker_250_e and enc_in_flicker_500_e, and also in.gm (-6.6 %), in.vgs (+5.3 %) and fc_250_hz (+10.4 and +10.9 %). signoff run signoff/frontend.toml --only faults catches it both as input_half_width (FAIL enc_) and as input_half_width_gm (FAIL in.gm).
 
 8.3 Wiring allowance
 --------------------

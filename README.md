@@ -32,7 +32,7 @@ In Python the same calls are `lookup.load`, `lookup.lookup`, `lookup.lookup_vgs`
 
 ## Preamplifier
 
-designs/frontend/sizing.py runs the sizing of each cell in signal order and writes the record. The preamplifier's module, designs/frontend/preamp.py, states its design choices (gm/ID and L of each device, the currents, Cf, Rf, the shaper load) and derives every size from the tables at tt. At every corner and supply it then solves the operating point from the tables and predicts the loop, the pulse at OUT, the supply current and ENC behind an ideal CR-RC² with a nodal model of the circuit (klover_sizer/network.py). `make check-sizing` (`klover-sizer check frontend`) simulates the netlist as built at tt and both supplies and compares each predicted figure at the tolerances of the architecture. doc/preamp_datasheet.rst gives the sizes and figures, and `python designs/frontend/check/half_width.py` prints the ENC of the full and the halved input at every corner.
+designs/frontend/sizing.py runs the sizing of each cell in signal order and writes the record. The preamplifier's module, designs/frontend/preamp.py, states its design choices (gm/ID and L of each device, the currents, Cf, Rf, the shaper load) and derives every size from the tables at tt. At every corner and supply it then solves the operating point from the tables and predicts the loop, the pulse at OUT, the supply current and ENC behind an ideal CR-RC² with a nodal model of the circuit (klover_sizer/network.py). `make check-sizing` (`klover-sizer check frontend`) simulates the netlist as built at tt and both supplies and compares each predicted figure at the tolerances of the architecture. It also compares the thermal and the flicker part of the input device's ENC apart, at 10 % each, because only the flicker part shows an input at half its width. doc/preamp_datasheet.rst gives the sizes and figures, and `python designs/frontend/check/half_width.py` prints the ENC of the full and the halved input at every corner.
 
 ## Shaper and channel
 
