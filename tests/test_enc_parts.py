@@ -105,9 +105,8 @@ def model_networks(record, key, cdet):
     entry = record["corners"][key]
     passives = dict(record["passives"]["corners"][entry["corner"]])
     passives["rf_noise"] = passives["rf"]
-    nets = [preamp.small_signal(entry["devices"], entry["bias_devices"], passives, cdet, decoupled=True,
+    return [preamp.small_signal(entry["devices"], entry["bias_devices"], passives, cdet, decoupled=True,
                                 temp=entry["temp"], split_input=split) for split in (False, True)]
-    return nets
 
 
 @pytest.mark.parametrize("label", ["250", "500"])
@@ -211,10 +210,10 @@ def test_flicker_part_agrees_with_a_closed_form_of_the_weighting(record, tmp_pat
     assert hand / cr_rc2 == pytest.approx(1.197, abs=1e-3)
 
     # The hand form leaves out the 0.84 flicker slope, Rf Cf below tau, the
-    # finite loop gain and 1/(w Rf) beside C_total, which move it by under 1 %
-    # together (numerical integration of the same expressions), and the
-    # simulated bias differs from the table's by 2 % in gm. The 10 % band of
-    # the part's line holds these and fails a factor of 2 either way.
+    # finite loop gain and 1/(w Rf) beside C_total. Integrated numerically they
+    # move it by under 1 % together, and the simulated gm lies within 2 % of the
+    # table's. The band is the part line's 10 %, which fails a factor of 2
+    # either way.
     band = (0.9, 1.1)
     assert band[0] <= simulated / hand <= band[1], (simulated, hand, cr_rc2)
     for wrong in (2 * simulated, simulated / 2):
