@@ -344,7 +344,7 @@ def probes(text, cell=CELL, instance="xdut", devices=None):
     paths = {}
     for device, instances in found.items():
         gate, drain = wanted[device]
-        where = f"its gate on {gate}" + (f" and its drain on {drain}" if drain else "")
+        where = f"the gate on {gate}" + (f" and the drain on {drain}" if drain else "")
         if not instances:
             raise CheckError(f"device {device}: no transistor of {cell} has {where}")
         if len(instances) > 1:

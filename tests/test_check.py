@@ -16,19 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 RECORD = json.loads((CASES / "check_record.json").read_text())
 
-# channel figures of the record, as the sizing writes them
-CHANNEL = {
-    "tt@1.62": {"peaking_250_ns": 6.74, "gain_mv_fc": 70.4, "enc_250_e": 284.0, "idd_ua": 80.1},
-    "tt@1.8":  {"peaking_250_ns": 6.64, "gain_mv_fc": 71.6, "enc_250_e": 280.0, "idd_ua": 82.0},
-}
-for key, figures in CHANNEL.items():
-    RECORD["corners"][key]["channel"] = {"figures": figures}
-
-# discriminator figures of the record, as the sizing writes them
-DISC = {"tt@1.62": {"offset_v": 2.64e-3, "idd_ua": 7.9, "coupling": 0.908},
-        "tt@1.8":  {"offset_v": 2.63e-3, "idd_ua": 8.0, "coupling": 0.909}}
-for key, figures in DISC.items():
-    RECORD["corners"][key]["disc"] = figures
+# the same record at a second corner, whose operating-point lines alone are compared
+SLOW = {f"ss_hot@{vdd}": copy.deepcopy(RECORD["corners"][f"tt@{vdd}"]) for vdd in ("1.62", "1.8")}
+SPREAD = copy.deepcopy(RECORD)
+SPREAD["corners"].update(SLOW)
 
 
 def agreeing(record=RECORD):
@@ -59,11 +50,15 @@ def test_agreeing_figures_pass_with_gbw_printed_only():
     assert lines[-1] == "check-sizing: PASS"
     assert "not compared" in line_of(lines, "gbw_hz", "tt@1.8")
     assert len([line for line in lines if line.startswith("PASS")]) == 2 * len(check.TOLERANCES)
+    assert len([line for line in lines if line.startswith("PASS shaper.")]) == 2 * 3 * len(check.SHAPER_DEVICES)
+    assert len([line for line in lines if re.match(r"PASS disc\.\w+\.\w+ at", line)]) == 2 * 3 * len(check.DISC_DEVICES)
     assert line_of(lines, "channel.peaking_ns", "tt@1.8") == (
         "PASS channel.peaking_ns at tt@1.8: predicted 6.640, simulated 6.640, off +0.0 % (tolerance 10 %)")
 
 
 EDGES = [("in.id", 2.0, "%"), ("sink.vgs", 2.0, "%"), ("load.gm", 2.0, "%"), ("gain_mv_fc", 5.0, "%"),
+         ("shaper.first_in.id", 2.0, "%"), ("shaper.third_load.vgs", 2.0, "%"), ("disc.in.gm", 2.0, "%"),
+         ("disc.sink.id", 2.0, "%"),
          ("enc_250_e", 5.0, "%"), ("enc_500_e", 5.0, "%"), ("idd_ua", 3.0, "%"), ("rise_ns", 10.0, "%"),
          ("enc_in_thermal_250_e", 10.0, "%"), ("enc_in_flicker_250_e", 10.0, "%"),
          ("enc_in_thermal_500_e", 10.0, "%"), ("enc_in_flicker_500_e", 10.0, "%"),
@@ -114,6 +109,60 @@ def test_worst_phase_margin_is_in_degrees(low, high):
     simulated[high]["pm_500_deg"] += 2.5
     lines, _ = check.compare(RECORD, simulated)
     assert f"worst pm_500_deg: +2.5 deg at {high} (tolerance 3 deg)" in lines
+
+
+# ----------------------------------------------------------------------------
+# Operating-point lines at every corner
+# ----------------------------------------------------------------------------
+
+def test_operating_lines_run_at_every_corner_and_the_others_at_tt_alone():
+    lines, failures = check.compare(SPREAD, agreeing(SPREAD), corners=["tt", "ss_hot"])
+    assert failures == 0
+    for figure in check.OPERATING:
+        assert line_of(lines, figure, "ss_hot@1.62").startswith("PASS")
+    for figure in ("gain_mv_fc", "enc_250_e", "pm_500_deg", "channel.peaking_ns", "disc.offset_mv"):
+        assert not [line for line in lines if line.startswith(("PASS", "FAIL")) and f"{figure} at ss_hot" in line]
+    compared = [line for line in lines if line.startswith(("PASS", "FAIL"))]
+    assert len(compared) == 2 * len(check.TOLERANCES) + 2 * len(check.OPERATING)
+
+
+@pytest.mark.parametrize("figure", ["in.vgs", "shaper.second_in.id", "disc.tail.gm", "channel.idd_ua", "disc.idd_ua"])
+@pytest.mark.parametrize("margin, verdict", [(0.1, "FAIL"), (-0.1, "PASS")])
+def test_operating_line_just_past_and_just_inside_at_another_corner(figure, margin, verdict):
+    simulated = agreeing(SPREAD)
+    limit = check.TOLERANCES[figure].limit
+    simulated["ss_hot@1.62"][figure] *= 1 - (limit + margin) / 100
+    lines, failures = check.compare(SPREAD, simulated, corners=["tt", "ss_hot"])
+    assert line_of(lines, figure, "ss_hot@1.62").startswith(verdict)
+    assert failures == (verdict == "FAIL")
+
+
+@pytest.mark.parametrize("small, large", [("tt@1.8", "ss_hot@1.62"), ("ss_hot@1.62", "tt@1.8")])
+def test_worst_operating_deviation_is_the_largest_over_every_corner(small, large):
+    simulated = agreeing(SPREAD)
+    simulated[small]["shaper.first_load.gm"] *= 1.008
+    simulated[large]["shaper.first_load.gm"] *= 0.985
+    lines, _ = check.compare(SPREAD, simulated, corners=["tt", "ss_hot"])
+    assert f"worst shaper.first_load.gm: -1.5 % at {large} (tolerance 2 %)" in lines
+
+
+def test_operating_line_missing_at_another_corner_fails():
+    simulated = agreeing(SPREAD)
+    del simulated["ss_hot@1.8"]["disc.load.vgs"]
+    simulated["ss_hot@1.62"]["shaper.first_in.gm"] = "ngspice printed no first_in.gm"
+    record = copy.deepcopy(SPREAD)
+    del record["corners"]["ss_hot@1.62"]["shaper"]["devices"]["third_in"]["id"]
+    lines, failures = check.compare(record, simulated, corners=["tt", "ss_hot"])
+    assert "not simulated" in line_of(lines, "disc.load.vgs", "ss_hot@1.8")
+    assert "ngspice printed no first_in.gm" in line_of(lines, "shaper.first_in.gm", "ss_hot@1.62")
+    assert "no corners.ss_hot@1.62.shaper.devices.third_in.id" in line_of(lines, "shaper.third_in.id", "ss_hot@1.62")
+    assert failures == 3
+
+
+def test_a_corner_missing_from_the_record_fails_its_operating_lines():
+    lines, failures = check.compare(RECORD, agreeing(SPREAD), corners=["tt", "ss_hot"])
+    assert failures == 2 * len(check.OPERATING)
+    assert "the record has no corners.ss_hot@1.8" in line_of(lines, "idd_ua", "ss_hot@1.8")
 
 
 # ----------------------------------------------------------------------------
@@ -264,6 +313,46 @@ def test_missing_and_doubled_devices_are_refused():
         check.probes(CELL.replace(".ends", "XM7 X IN GNDA GNDA sky130_fd_pr__nfet_01v8 L=0.3 W=3 nf=1\n.ends"))
 
 
+SHAPER_CELL = """.subckt shaper IN OUT VB_SH VDDA GNDA VSS
+XM1 O1 A1 GNDA VSS sky130_fd_pr__nfet_01v8 L=0.35 W=12 nf=4
+XM2 O1 VB_SH VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=10 nf=10
+XM5 O2 A2 GNDA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=8
+XM6 O2 VB_SH VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=4 nf=4
+XM7 OUT A3 GNDA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=8
+XM8 OUT VB_SH VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=4 nf=4
+.ends
+.subckt channel IN CAL SHOUT VDDA GNDA VSS
+xpreamp IN IN POUT VDDA GNDA VSS preamp
+xshaper POUT SHOUT VB_SH VDDA GNDA VSS shaper
+.ends
+"""
+
+
+def test_devices_sharing_a_gate_are_told_apart_by_their_drain():
+    paths = check.probes(SHAPER_CELL, "shaper", "xdut.xshaper", check.SHAPER_DEVICES)
+    assert paths["first_load"] == "m.xdut.xshaper.xm2.msky130_fd_pr__pfet_01v8"
+    assert paths["second_load"] == "m.xdut.xshaper.xm6.msky130_fd_pr__pfet_01v8"
+    assert paths["third_in"] == "m.xdut.xshaper.xm7.msky130_fd_pr__nfet_01v8"
+    assert check.instance_of(SHAPER_CELL, "shaper", "channel") == "xshaper"
+
+
+def test_missing_and_doubled_devices_by_gate_and_drain_are_refused():
+    with pytest.raises(check.CheckError, match="device third_load: no transistor of shaper has the gate on VB_SH "
+                                               "and the drain on OUT"):
+        check.probes(SHAPER_CELL.replace("XM8 OUT VB_SH", "XM8 OUT VB_SF"), "shaper", "xdut", check.SHAPER_DEVICES)
+    doubled = SHAPER_CELL.replace(".ends", "XM9 O1 VB_SH VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1\n.ends", 1)
+    with pytest.raises(check.CheckError, match=r"device first_load: 2 transistors .* \(xm2, xm9\)"):
+        check.probes(doubled, "shaper", "xdut", check.SHAPER_DEVICES)
+
+
+def test_shaper_instance_must_be_one():
+    with pytest.raises(check.CheckError, match="channel holds 0 instances of shaper"):
+        check.instance_of(SHAPER_CELL.replace("xshaper POUT", "xshaper POUT SHOUT VB_SH VDDA GNDA VSS other\n*"),
+                          "shaper", "channel")
+    with pytest.raises(check.CheckError, match="the netlist has no subcircuit channel"):
+        check.instance_of(SHAPER_CELL.split(".subckt channel")[0], "shaper", "channel")
+
+
 # ----------------------------------------------------------------------------
 # Decks against ngspice
 # ----------------------------------------------------------------------------
@@ -366,7 +455,11 @@ def test_channel_supply_counts_the_channel_alone(tmp_path):
     assert len(paths) == 6, paths
 
     # the loads' own currents, read after the deck's operating point
-    text = check._deck(check.CHANNEL_OP, typical(), 1.8, check.PARAMS, check.CHANNEL)
+    netlist = check.CHANNEL.read_text()
+    shaper = check.probes(netlist, "shaper", f"xdut.{check.instance_of(netlist, 'shaper', 'channel')}",
+                          check.SHAPER_DEVICES)
+    text = check._deck(check.CHANNEL_OP, typical(), 1.8, check.PARAMS, check.CHANNEL,
+                       prelude=check.device_prelude(shaper))
     loads = " + ".join(f"abs(@{path}[id])" for path in paths)
     extra = f".control\nlet loads_ua = 1e6 * ({loads})\necho loads_ua = $&loads_ua\n.endc\n.end\n"
     text = re.sub(r"^\.end\s*\Z", extra, text, flags=re.M)

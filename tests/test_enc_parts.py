@@ -41,8 +41,8 @@ def line_of(lines, figure, key):
 
 
 def failed(lines):
-    """Figures of the failed lines; the case record has no channel or disc figures, so those are left out."""
-    return [line.split()[1] for line in lines if line.startswith("FAIL ") and not line.startswith(("FAIL channel.", "FAIL disc."))]
+    """Figures of the failed lines."""
+    return [line.split()[1] for line in lines if line.startswith("FAIL ")]
 
 
 # ----------------------------------------------------------------------------
