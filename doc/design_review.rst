@@ -263,3 +263,33 @@ The findings below are those of the review of the discriminator and bias amendme
      - medium
      - DIN is joined to VBL by a reset switch on RST at power-up (finding 22), and held afterwards by a pseudo-resistor biased from a replica diode, predicted at 551 MOhm to 1.38 GOhm, a corner of 264 to 660 Hz (make size).
      - tests/test_disc.py (the corner against C over the simulated conductance of the pseudo-resistor). The disc start-up rows hold DIN within 0.204 mV of VBL at 1 ms and settle it within 0.58 ms on the extracted cell at every corner (signoff sim); the shaper start-up bench is not built yet (unbuilt:startup).
+
+6. Device tables against held-out points
+========================================
+
+The findings below are those of the review of the device tables against held-out points (H1), and two that the operating-point lines of the sizing check found when they were first run at every locked corner (H2 and H3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The kit's corner cards shift each device's threshold by sw_vth0 times factors in 1/l, 1/w and 1/(w·l) of the instance's whole width, and the tables hold one instance of two fingers. A 1 µm single-finger NMOS at ss and 85 °C missed its table by +10.0 % in ID/W, and nothing in CI could see it, because the off-grid test drew the table's own instance and the sizing check ran at tt alone.
+     - high
+     - Each table header holds the delvto expression of the kit's subcircuit and the corner's parameters, read from the cards at table build (klover-sizer device tables, section 10). Every lookup, inverse lookup and sizing call takes the device's whole width and moves VGS by the difference of delvto between the device and the table's instance. The sizing applies the shift of each device's own width at every corner. The predicted figures moved by at most 1.8 % (fc_500_hz at fs_cold and 1.62 V), and the discriminator's pseudo-resistor, whose replica is twice its width, by 12.8 % at fs_cold (make size).
+     - tests/test_lookup_width.py (288 points on 1 µm × 1 and × 8 and 3 µm × 1 and × 22 devices at ss_hot, ff_cold and fs_cold, a hand value of the card's expression, and exactly zero at tt) and tests/test_cards.py (garbled and missing headers refused). The largest ID/W miss fell from 21.6 % to 1.62 % (fs_cold). make check-sizing compares id, gm and vgs of every preamplifier and shaper device and of the discriminator's pair, load, tail and sink at every locked corner and both supplies, within 0.7 % of the sizing.
+   * - H2
+     - The benches' bias diodes took their sizes as expressions ({l_load}), which ngspice evaluates to a hair under the value. A size on one of the kit's bin edges (L = 0.25 µm, fingers of 1 or 3 µm) then selects the lower bin, and away from tt the bins do not meet (finding 21). The 36/0.25 µm load diode sat 5.7 mV low at ss_cold, and the preamplifier's load current 10.4 % under the sizing, in every bench and in the sign-off runs at ss and ff.
+     - high
+     - The sizing writes each bench bias device as a subcircuit with its sizes as numbers into build/sizing/frontend_params.spice (bias_bleed, bias_load, bias_sink, bias_casc, bias_sh, bias_disc, bias_pr), and every bench and check deck uses them. The drawn cells, their schematic netlists and the tables already give their sizes as numbers.
+     - The load, in, casc and bleed lines of make check-sizing at ss_hot, ss_cold and ff_cold, which missed by 4 to 10.7 % before and pass within 0.4 % now.
+   * - H3
+     - The extracted cells hold one instance per finger, so the kit shifts each finger as a device of the finger's width, where the schematic and the sizing shift the whole width. The threshold of the extracted input (22 fingers of 3 µm at 0.15 µm) lies 4.3 mV above the schematic's at ss and 7.8 mV at fs, and that of the shaper's second and third stages (8 fingers of 1 µm at 0.5 µm) 10.2 mV above at fs. The mirrors of the benches, whose diodes are drawn whole, then carry other currents on the extracted cells than on the schematic. On the preamplifier at fs_cold and 1.62 V the extracted cell draws 43.27 µA against 40.98 µA (+5.6 %) and IN sits 11.8 mV higher, at ss_cold 40.31 µA against 41.10 µA and 3.3 mV higher, while at tt the two agree within 0.3 % and 0.1 mV (the operating-point deck of make check-sizing run once on each netlist).
+     - medium
+     - Not mended. The sizing and make check-sizing describe the schematic. The sign-off rows are measured on the extracted cells and met with these shifts included.
+     - No test compares the sizing with the extracted cells away from tt yet. The differences above are evaluated from the cards (Table.shift at the finger width and at the whole width).

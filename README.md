@@ -20,11 +20,14 @@ The device tables hold gm/ID data of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr
 ```
 klover-sizer tables [--device D] [--corner NAME | --process P --temp T] [--jobs N]
 klover-sizer lookup nfet_01v8 GM_ID --corner tt --l 0.42 --vgs 0.63 --vds 0.55 --vsb 0.3
+klover-sizer lookup nfet_01v8 ID_W --corner ss_hot --l 0.15 --vgs 0.6 --vds 0.3 --fingers 22
 klover-sizer size nfet_01v8 --corner tt --gm-id 15 --l 0.3 --id 40e-6 --vds 0.3 --vsb 0
 klover-sizer plot nfet_01v8 --process ff --temp 85
 ```
 
 Lengths are in um, voltages in V, currents in A, gm/ID in S/A and temperatures in degrees C. PMOS voltages and currents are given as magnitudes, as for the NMOS. `lookup`, `size` and `plot` take a table either by a corner of the limits file or by `--process` and `--temp`, which also reach the crossing tables. `size` refuses a gm/ID that whole fingers miss by more than 10 % (`--tolerance`) and names the current and the L that would reach it. A damaged table is refused with its file named, and `klover-sizer tables` rebuilds it.
+
+Away from tt the kit moves each device's threshold by an amount that depends on the instance's whole width and length, and each table holds one instance of two fingers. `lookup` therefore takes the device's whole width as `--w` (in um) or `--fingers`, and moves VGS by the difference of the kit's shift between that device and the table's own, which is meant where neither is given. The shift is read from the kit's cards when a table is built and kept in its header. `size` and the sizing scripts apply it for the width that they choose, and the charts of `plot`, drawn against gm/ID, hold for every width.
 
 In Python the same calls are `lookup.load`, `lookup.lookup`, `lookup.lookup_vgs` and `lookup.size` of the klover_sizer package, and `lookup.operating` gives every quantity of a device of fixed size at a current.
 
@@ -32,7 +35,7 @@ In Python the same calls are `lookup.load`, `lookup.lookup`, `lookup.lookup_vgs`
 
 ## Preamplifier
 
-designs/frontend/sizing.py runs the sizing of each cell in signal order and writes the record. The preamplifier's module, designs/frontend/preamp.py, states its design choices (gm/ID and L of each device, the currents, Cf, Rf, the shaper load) and derives every size from the tables at tt. At every corner and supply it then solves the operating point from the tables and predicts the loop, the pulse at OUT, the supply current and ENC behind an ideal CR-RC² with a nodal model of the circuit (klover_sizer/network.py). `make check-sizing` (`klover-sizer check frontend`) simulates the netlist as built at tt and both supplies and compares each predicted figure at the tolerances of the architecture. It also compares the thermal and the flicker part of the input device's ENC apart, at 10 % each, because only the flicker part shows an input at half its width. doc/preamp_datasheet.rst gives the sizes and figures, and `python designs/frontend/check/half_width.py` prints the ENC of the full and the halved input at every corner.
+designs/frontend/sizing.py runs the sizing of each cell in signal order and writes the record. The preamplifier's module, designs/frontend/preamp.py, states its design choices (gm/ID and L of each device, the currents, Cf, Rf, the shaper load) and derives every size from the tables at tt. At every corner and supply it then solves the operating point from the tables and predicts the loop, the pulse at OUT, the supply current and ENC behind an ideal CR-RC² with a nodal model of the circuit (klover_sizer/network.py). `make check-sizing` (`klover-sizer check frontend`) simulates the netlist as built at tt and both supplies and compares each predicted figure at the tolerances of the architecture. Its operating-point lines (id, gm and vgs of every preamplifier and shaper device and of the discriminator's pair, load, tail and sink, and the current of the preamplifier, the channel and the discriminator) run at every corner of the limits file and both supplies. It also compares the thermal and the flicker part of the input device's ENC apart, at 10 % each, because only the flicker part shows an input at half its width. doc/preamp_datasheet.rst gives the sizes and figures, and `python designs/frontend/check/half_width.py` prints the ENC of the full and the halved input at every corner.
 
 ## Shaper and channel
 
