@@ -76,3 +76,11 @@ def _plot(path, data, position):
         table = values[:, :, 0]
     plot = {name: numpy.array(table[:, index]) for index, name in enumerate(names)}
     return plot, position + size
+
+
+def device_vector(plot, name):
+    """A saved device quantity of a plot by its @ name, which ngspice may wrap in i() or v()."""
+    for key in (name, f"i({name})", f"v({name})"):
+        if key in plot:
+            return plot[key]
+    raise RawError(f"the plot holds no {name}")

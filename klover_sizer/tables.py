@@ -319,12 +319,11 @@ def _sweep(request, folder):
                     continue
                 for quantity in READ:
                     name = f"@m.xm{index}.{probe}[{quantity}]"
-                    # ngspice wraps currents and voltages of a device in i() and v()
-                    found = [plot[key] for key in (name, f"i({name})", f"v({name})") if key in plot]
-                    if not found:
-                        raise TableError(f"{request.name}: ngspice saved no {name}")
-                    read[quantity][li, :, column:column + len(drains), vi] = \
-                        found[0].reshape(len(drains), len(VGS)).T
+                    try:
+                        found = rawfile.device_vector(plot, name)
+                    except rawfile.RawError:
+                        raise TableError(f"{request.name}: ngspice saved no {name}") from None
+                    read[quantity][li, :, column:column + len(drains), vi] = found.reshape(len(drains), len(VGS)).T
         column += len(drains)
 
     width = TABLE_FINGERS * request.finger

@@ -120,13 +120,7 @@ def simulate(folder):
             point = POINTS[name]
             read = {}
             for part in READ:
-                wanted = vector(index, point, part)
-
-                # ngspice wraps currents and voltages of a device in i() and v()
-                hits = [plot[key] for key in (wanted, f"i({wanted})", f"v({wanted})") if key in plot]
-                if not hits:
-                    pytest.fail(f"{path.name} holds no {wanted}")
-                read[part] = float(hits[0][0])
+                read[part] = float(rawfile.device_vector(plot, vector(index, point, part))[0])
             width = tables.TABLE_FINGERS * point.finger
             found[name] = {"id_w":   abs(read["id"]) / width,
                            "gm_id":  read["gm"] / abs(read["id"]),

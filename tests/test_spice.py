@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from klover_sizer import spice
+from klover_sizer import rawfile, spice
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff/frontend.limits.toml"
 
@@ -73,3 +73,19 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
         spice.run("* nothing\n.end\n", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Device vectors of a plot
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key", ["@m.xm1.msky130_fd_pr__nfet_01v8[gm]", "i(@m.xm1.msky130_fd_pr__nfet_01v8[gm])",
+                                 "v(@m.xm1.msky130_fd_pr__nfet_01v8[gm])"])
+def test_device_vector_is_found_bare_or_wrapped(key):
+    plot = {key: [1.5e-4], "v(g)": [0.7]}
+    assert rawfile.device_vector(plot, "@m.xm1.msky130_fd_pr__nfet_01v8[gm]") == [1.5e-4]
+
+
+def test_missing_device_vector_is_refused():
+    with pytest.raises(rawfile.RawError, match=r"holds no @m.xm2.msky130_fd_pr__nfet_01v8\[gm\]"):
+        rawfile.device_vector({"@m.xm1.msky130_fd_pr__nfet_01v8[gm]": [1.0]}, "@m.xm2.msky130_fd_pr__nfet_01v8[gm]")
