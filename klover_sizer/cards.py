@@ -3,8 +3,10 @@
 # ============================================================================
 
 import ast
+import functools
 import math
 import re
+import threading
 from pathlib import Path
 
 import numpy
@@ -96,11 +98,18 @@ def corner_cards(corner, subcircuit):
 # Expressions
 # ----------------------------------------------------------------------------
 
+# CPython 3.11 can fail ast.parse with a SystemError when threads parse at once, so parsing
+# takes a lock, and each expression is parsed once
+PARSING = threading.Lock()
+
+
+@functools.lru_cache(maxsize=256)
 def _tree(expression):
-    try:
-        return ast.parse(expression.replace("^", "**"), mode="eval").body
-    except SyntaxError:
-        raise CardError(f"the expression {expression!r} cannot be parsed") from None
+    with PARSING:
+        try:
+            return ast.parse(expression.replace("^", "**"), mode="eval").body
+        except SyntaxError:
+            raise CardError(f"the expression {expression!r} cannot be parsed") from None
 
 
 def names(expression):
