@@ -39,7 +39,9 @@ make size                                     shaper sizes, operating points, sw
                                               figures at every corner and supply (designs/frontend/sizing.py
                                               and designs/frontend/shaper.py, record in
                                               build/sizing/frontend.json)
-make check-sizing                             predicted against simulated on the schematic netlists at tt
+make check-sizing                             predicted against simulated on the schematic netlists, the
+                                              operating points and supply currents at every corner and
+                                              supply and the pulse and noise figures at tt
 make layout                                   the drawn cells and their sizes
 signoff run signoff/frontend.toml             DRC, LVS, extraction and the channel benches on the extracted
                                               cells at every corner and supply
@@ -97,9 +99,9 @@ The resistor sizes give the number of segments and the length of each. The metal
 2.3 Shaping time constant
 -------------------------
 
-The RC² time constant of 0.7 ns is set by the peaking_time row, at most 10 ns after layout. A first design at 1.2 ns peaked at 11.06 ns on the extracted channel at ss_hot, 500 fF and 1.62 V. The drawn channel slowed the pulse by about 1.4 ns against the schematic, because POUT carries 22 fF of wiring, A1 to A3 carry 4 to 7 fF each and more wiring lies across each feedback capacitor (finding 17). At 0.7 ns, with the feedback capacitors drawn smaller, the same corner peaks at 9.36 ns (signoff run signoff/frontend.toml), which leaves 0.64 ns to the limit at the slowest corner.
+The RC² time constant of 0.7 ns is set by the peaking_time row, at most 10 ns after layout. A first design at 1.2 ns peaked at 11.06 ns on the extracted channel at ss_hot, 500 fF and 1.62 V. The drawn channel slowed the pulse by about 1.4 ns against the schematic, because POUT carries 22 fF of wiring, A1 to A3 carry 4 to 7 fF each and more wiring lies across each feedback capacitor (finding 17). At 0.7 ns, with the feedback capacitors drawn smaller, the same corner peaks at 9.285 ns (signoff run signoff/frontend.toml), which leaves 0.715 ns to the limit at the slowest corner.
 
-The shorter constant costs noise, because the series noise grows as the shaping shortens, and the shaper's own sources add to it (section 6.3). With 0.7 ns enc_250 keeps 17 e- to its limit at the worst corner, so the constant is no shorter than the peaking row needs.
+The shorter constant costs noise, because the series noise grows as the shaping shortens, and the shaper's own sources add to it (section 6.3). With 0.7 ns enc_250 keeps 20 e- to its limit at the worst corner, so the constant is no shorter than the peaking row needs.
 
 2.4 First stage
 ---------------
@@ -109,14 +111,14 @@ The first stage takes its gain from CC over CFIRST and not from a resistor ratio
 2.5 Gain and swing
 ------------------
 
-The channel gain is chosen near 70 mV/fC at the discriminator input, recomputed for this design from the preamplifier's charge gain of about 40 mV/fC at POUT and the stage gains of 3, 1.71 and 1.43, less what the shaping takes from the peak. At 70 mV/fC the 0.7 fC threshold sits about 49 mV above the baseline, and 4 fC stays within the swing of every stage. The sizing predicts 65.6 to 79.8 mV/fC at 250 fF over the corners and supplies (make size), which places the 0.7 fC threshold 46 to 56 mV above the baseline. The extracted channel gives less (section 6.2).
+The channel gain is chosen near 70 mV/fC at the discriminator input, recomputed for this design from the preamplifier's charge gain of about 40 mV/fC at POUT and the stage gains of 3, 1.71 and 1.43, less what the shaping takes from the peak. At 70 mV/fC the 0.7 fC threshold sits about 49 mV above the baseline, and 4 fC stays within the swing of every stage. The sizing predicts 66.0 to 80.1 mV/fC at 250 fF over the corners and supplies (make size), which places the 0.7 fC threshold 46 to 56 mV above the baseline. The extracted channel gives less (section 6.2).
 
-For 4 fC on 250 fF the sizing predicts O1 to rise by 0.24 to 0.26 V, O2 to fall by 0.25 to 0.28 V and SHOUT to rise by 0.26 to 0.32 V over the corners and supplies (make size). It keeps VDS - VDS,sat of every stage device at 50 mV or more at the far end of these swings, and A1 at least 50 mV above the VDS,sat of first_in, and it stops and names the device and the corner where one of them fails. tests/test_shaper.py shows a second stage gain of 5.7 (rsecond_fb of 400 kΩ) stopping the sizing on second_in at ss_hot_lowrc and 1.8 V.
+For 4 fC on 250 fF the sizing predicts O1 to rise by 0.24 to 0.26 V, O2 to fall by 0.25 to 0.29 V and SHOUT to rise by 0.26 to 0.32 V over the corners and supplies (make size). It keeps VDS - VDS,sat of every stage device at 50 mV or more at the far end of these swings, and A1 at least 50 mV above the VDS,sat of first_in, and it stops and names the device and the corner where one of them fails. tests/test_shaper.py shows a second stage gain of 5.7 (rsecond_fb of 400 kΩ) stopping the sizing on second_in at ss_hot_lowrc and 1.8 V.
 
 2.6 Supply current
 ------------------
 
-The shaper draws 20 µA in its first stage and 8 µA in each of the other two, 36.0 µA at tt and 1.8 V and 35.8 to 36.0 µA over the corners (make size). With the preamplifier the channel is predicted at 82.0 µA at tt and 1.8 V and at 76.8 to 83.3 µA over the corners, without the bias diodes of the benches. In the benches the diode that sets VB_SH carries a further 20 µA.
+The shaper draws 20 µA in its first stage and 8 µA in each of the other two, 36.0 µA at tt and 1.8 V and 35.7 to 36.1 µA over the corners (make size). With the preamplifier the channel is predicted at 82.0 µA at tt and 1.8 V and at 77.0 to 83.3 µA over the corners, without the bias diodes of the benches. In the benches the diode that sets VB_SH carries a further 20 µA.
 
 2.7 Prediction
 --------------
@@ -195,12 +197,12 @@ The operating point of every shaper device at tt and 1.8 V is listed below (make
 Device       id (µA)   vgs (V)  vds (V)  vdsat    gm/ID    gm (µS)    gds (µS)
                                          (V)      (S/A)
 ===========  ========  =======  =======  =======  =======  =========  =========
-first_in     19.98     0.679    0.679    0.077    18.5     370.3      4.03
+first_in     19.81     0.679    0.679    0.076    18.6     367.7      4.01
 first_load   19.98     1.174    1.121    0.233    7.9      157.8      0.356
-second_in    8.00      0.664    0.638    0.075    18.3     146.7      1.42
-second_load  8.00      1.174    1.162    0.233    7.9      63.2       0.137
-third_in     7.99      0.663    0.699    0.075    18.3     146.6      1.36
-third_load   7.99      1.174    1.101    0.233    7.9      63.1       0.145
+second_in    8.39      0.667    0.646    0.076    18.2     152.7      1.47
+second_load  8.00      1.174    1.154    0.233    7.9      63.2       0.138
+third_in     7.77      0.662    0.685    0.074    18.4     143.1      1.34
+third_load   7.99      1.174    1.115    0.233    7.9      63.1       0.143
 ===========  ========  =======  =======  =======  =======  =========  =========
 
 The node voltages at tt and 1.8 V are listed below (make size).
@@ -211,14 +213,14 @@ Node        Level (V)
 POUT        0.620
 A1          0.679
 O1          0.679
-A2          0.664
-O2          0.638
-A3          0.663
-SHOUT       0.699
+A2          0.667
+O2          0.646
+A3          0.662
+SHOUT       0.685
 VB_SH       0.626
 ==========  ===========
 
-A1 and O1 sit together at the VGS of first_in, because the pseudo-resistor carries no DC current. A2 and A3 sit at the VGS of their own input devices, and O2 and SHOUT move from that level by the stage gain times the difference to the stage before. Over every corner and supply SHOUT rests at 0.684 to 0.767 V and VB_SH at 0.342 to 0.686 V, and the stage devices carry 19.86 to 20.01 µA and 7.94 to 8.01 µA (make size).
+A1 and O1 sit together at the VGS of first_in, because the pseudo-resistor carries no DC current. A2 and A3 sit at the VGS of their own input devices, and O2 and SHOUT move from that level by the stage gain times the difference to the stage before. The resistor pairs carry DC current between the stage levels, and the input devices carry it too. At tt and 1.8 V, 0.17 µA of the first load's current leaves O1 through rsecond_in and rsecond_fb, and 0.23 µA of the third load's leaves SHOUT through rthird_fb and rthird_in. Both reach O2, so second_in carries 8.39 µA against the 8.00 µA of its load. Over every corner and supply SHOUT rests at 0.668 to 0.758 V and VB_SH at 0.343 to 0.687 V (make size). The loads carry 19.86 to 20.01 µA in the first stage and 7.92 to 8.09 µA in the other two, and the input devices 19.69 to 19.86, 8.24 to 8.44 and 7.72 to 7.89 µA.
 
 5. Benches
 ==========
@@ -269,21 +271,21 @@ Corner         VDDA (V)  250 fF     250 fF     250 fF     500 fF     500 fF     
                          model      wired      extracted  model      wired      extracted
                          (ns)       (ns)       (ns)       (ns)       (ns)       (ns)
 =============  ========  =========  =========  =========  =========  =========  =========
-tt             1.62      5.54       6.50       7.27       6.17       7.25       7.91
-tt             1.8       5.44       6.39       7.18       6.05       7.12       7.80
-ss_hot         1.62      6.61       7.64       8.55       7.35       8.53       9.36
-ss_hot         1.8       6.52       7.53       8.45       7.22       8.39       9.24
-ss_cold        1.62      6.19       7.08       7.92       6.84       7.87       8.64
-ss_cold        1.8       6.06       6.94       7.81       6.68       7.70       8.50
-ff_cold        1.62      4.58       5.44       6.06       5.09       6.06       6.52
-ff_cold        1.8       4.49       5.33       5.99       4.98       5.93       6.43
-fs_cold        1.62      6.18       7.06       7.51       6.81       7.83       8.14
-fs_cold        1.8       6.04       6.90       7.41       6.63       7.64       8.01
-ss_hot_lowrc   1.62      5.18       6.19       7.06       5.80       6.92       7.71
-ss_hot_lowrc   1.8       5.10       6.09       6.98       5.70       6.81       7.61
+tt             1.62      5.55       6.51       7.27       6.17       7.26       7.91
+tt             1.8       5.45       6.40       7.18       6.06       7.13       7.80
+ss_hot         1.62      6.62       7.65       8.49       7.35       8.53       9.29
+ss_hot         1.8       6.52       7.54       8.39       7.23       8.40       9.17
+ss_cold        1.62      6.19       7.09       7.85       6.84       7.87       8.53
+ss_cold        1.8       6.06       6.94       7.74       6.68       7.70       8.40
+ff_cold        1.62      4.59       5.45       6.13       5.10       6.07       6.61
+ff_cold        1.8       4.49       5.34       6.05       4.99       5.94       6.51
+fs_cold        1.62      6.17       7.05       7.51       6.79       7.81       8.14
+fs_cold        1.8       6.03       6.90       7.41       6.62       7.63       8.01
+ss_hot_lowrc   1.62      5.19       6.19       7.01       5.81       6.93       7.64
+ss_hot_lowrc   1.8       5.10       6.10       6.92       5.70       6.82       7.55
 =============  ========  =========  =========  =========  =========  =========  =========
 
-The wiring allowance adds 0.84 to 1.18 ns to the schematic prediction, and the extracted channel peaks 0.31 to 0.92 ns after the wired prediction. Part of that difference is the 4 fC pulse, which peaks 0.19 to 0.31 ns after the 1 fC pulse at the crossings of section 7. The spread over the corners follows Rf Cf, which runs from 2.0 ns at low R and C to 3.9 ns at high R and C (klover-sizer charge preamplifier, section 1.2), so the high R and C corners peak latest.
+The wiring allowance adds 0.85 to 1.18 ns to the schematic prediction, and the extracted channel peaks 0.33 to 0.85 ns after the wired prediction. Part of that difference is the 4 fC pulse, which peaks 0.19 to 0.31 ns after the 1 fC pulse at the crossings of section 7. The spread over the corners follows Rf Cf, which runs from 2.0 ns at low R and C to 3.9 ns at high R and C (klover-sizer charge preamplifier, section 1.2), so the high R and C corners peak latest.
 
 6.2 Gain, linearity and calibration
 -----------------------------------
@@ -295,23 +297,23 @@ Corner         VDDA (V)  Gain        Gain        Nonlinearity  Calibration
                          predicted   extracted   (%)           ratio
                          (mV/fC)     (mV/fC)
 =============  ========  ==========  ==========  ============  ============
-tt             1.62      72.3        61.5        0.44          1.055
-tt             1.8       74.0        63.0        0.49          1.055
-ss_hot         1.62      68.3        59.0        0.22          1.239
-ss_hot         1.8       69.6        60.2        0.24          1.239
-ss_cold        1.62      77.1        67.9        0.20          1.240
-ss_cold        1.8       79.8        70.0        0.24          1.239
-ff_cold        1.62      73.6        61.8        0.79          0.892
-ff_cold        1.8       75.8        63.5        0.90          0.893
-fs_cold        1.62      74.3        66.4        0.13          1.241
-fs_cold        1.8       77.5        69.5        0.13          1.239
-ss_hot_lowrc   1.62      65.6        53.2        0.63          0.892
-ss_hot_lowrc   1.8       67.5        54.8        0.71          0.892
+tt             1.62      72.7        61.5        0.44          1.055
+tt             1.8       74.4        63.0        0.49          1.055
+ss_hot         1.62      68.6        58.8        0.22          1.239
+ss_hot         1.8       69.9        60.1        0.25          1.239
+ss_cold        1.62      77.4        66.9        0.20          1.240
+ss_cold        1.8       80.1        69.2        0.26          1.239
+ff_cold        1.62      74.2        62.3        0.75          0.892
+ff_cold        1.8       76.4        64.1        0.85          0.893
+fs_cold        1.62      75.3        66.4        0.13          1.241
+fs_cold        1.8       78.2        69.5        0.13          1.239
+ss_hot_lowrc   1.62      66.0        53.2        0.65          0.892
+ss_hot_lowrc   1.8       67.9        54.8        0.73          0.892
 =============  ========  ==========  ==========  ============  ============
 
-The extracted channel gives 10 to 19 % less charge gain than the prediction, most at the low R and C corners. The prediction has no wiring allowance for the gain, and the schematic lies only 1.3 % under it at tt (section 8.1), so the loss comes from the layout. At 53.2 to 70.0 mV/fC the 0.7 fC threshold lies 37 to 49 mV above the baseline.
+The extracted channel gives 11 to 19 % less charge gain than the prediction, most at the low R and C corners. The prediction has no wiring allowance for the gain, and the schematic lies only 1.9 % under it at tt (section 8.1), so the loss comes from the layout. At 53.2 to 69.5 mV/fC the 0.7 fC threshold lies 37 to 49 mV above the baseline.
 
-The nonlinearity from 0.5 fC to 4 fC is 0.90 % at most.
+The nonlinearity from 0.5 fC to 4 fC is 0.85 % at most.
 
 The calibration ratio is the amplitude of the 50 mV CAL step, 1 fC on the nominal 20 fF, over that of the exact 1 fC. It follows the MIM corner, so a CAL step misstates the charge by -11 to +24 %. The kit gives cal 19.98, 23.64 and 16.72 fF at typical, high and low C (make size), and the extracted ratios correspond to about 1.1 fF more at each of them, which points at extracted capacitance between CAL and IN beside the MIM. The schematic gives a ratio of 1.001 at tt and 1.8 V (benches/frontend/pulse.sp as tests/test_channel.py runs it).
 
@@ -325,23 +327,23 @@ Corner         VDDA (V)  250 fF     250 fF,     250 fF      500 fF     500 fF,  
                          model Rf   Rf at       extracted   model Rf   Rf at       extracted
                          (e-)       temp (e-)   (e-)        (e-)       temp (e-)   (e-)
 =============  ========  =========  ==========  ==========  =========  ==========  ==========
-tt             1.62      300.8      300.8       311.8       443.5      443.5       439.1
-tt             1.8       295.9      295.9       306.9       436.3      436.3       432.1
-ss_hot         1.62      319.4      324.3       340.4       464.8      471.1       473.9
-ss_hot         1.8       315.0      319.9       335.7       458.3      464.5       467.1
-ss_cold        1.62      245.1      240.7       258.0       354.8      349.4       361.5
-ss_cold        1.8       240.4      236.1       254.3       348.2      342.8       356.7
-ff_cold        1.62      277.0      271.4       277.0       410.8      403.5       392.1
-ff_cold        1.8       271.2      265.7       271.8       402.4      395.2       384.4
-fs_cold        1.62      247.0      242.7       251.1       356.4      351.2       347.3
-fs_cold        1.8       241.4      237.1       247.0       348.2      343.0       342.5
-ss_hot_lowrc   1.62      365.1      371.9       383.1       543.5      552.7       543.9
-ss_hot_lowrc   1.8       359.9      366.6       377.5       536.7      545.9       536.1
+tt             1.62      300.2      300.2       311.8       442.8      442.8       439.2
+tt             1.8       295.3      295.3       306.9       435.6      435.6       432.1
+ss_hot         1.62      318.7      323.6       337.7       463.9      470.2       469.1
+ss_hot         1.8       314.3      319.2       333.3       457.4      463.6       462.7
+ss_cold        1.62      244.5      240.2       254.9       354.2      348.8       355.3
+ss_cold        1.8       240.0      235.7       251.1       347.6      342.3       350.6
+ff_cold        1.62      276.5      270.9       280.9       410.3      403.0       399.1
+ff_cold        1.8       270.8      265.3       275.6       402.0      394.8       391.2
+fs_cold        1.62      246.2      241.8       251.1       355.4      350.2       347.3
+fs_cold        1.8       240.8      236.5       247.0       347.5      342.3       342.5
+ss_hot_lowrc   1.62      363.9      370.7       379.7       542.1      551.3       538.2
+ss_hot_lowrc   1.8       358.8      365.5       374.4       535.4      544.5       531.1
 =============  ========  =========  ==========  ==========  =========  ==========  ==========
 
-The noise bench takes the noise of Rf and of the shaper's resistors at the corner temperature, so it is compared with the prediction at temperature. The extracted enc_250 lies 2.1 to 7.7 % above it, most at ss_cold, and enc_500 lies between 2.8 % below and 4.1 % above it.
+The noise bench takes the noise of Rf and of the shaper's resistors at the corner temperature, so it is compared with the prediction at temperature. The extracted enc_250 lies 2.4 to 6.6 % above it, most at ss_cold, and enc_500 lies between 2.5 % below and 2.4 % above it.
 
-At tt and 1.8 V the sizing gives 249 e- of the 296 e- at 250 fF to the preamplifier's own sources and 160 e- to the shaper's, added in quadrature (make size). The largest shaper sources are the inputs of the first and third stages with 76 and 72 e-, and each of the five resistor chains gives 41 to 49 e-.
+At tt and 1.8 V the sizing gives 249 e- of the 295 e- at 250 fF to the preamplifier's own sources and 159 e- to the shaper's, added in quadrature (make size). The largest shaper sources are the inputs of the first and third stages with 76 and 71 e-, and each of the five resistor chains gives 40 to 49 e-.
 
 6.4 Rows
 --------
@@ -351,12 +353,12 @@ The binding rows that the channel benches measure are listed below with their wo
 =============  ==============  ===========  ===========================  ==========
 Row            Limit           Worst        Where                        Spare
 =============  ==============  ===========  ===========================  ==========
-peaking_time   at most 10 ns   9.36 ns      ss_hot, 500 fF, 1.62 V       0.64 ns
-enc_250        at most 400 e-  383.1 e-     ss_hot_lowrc, 1.62 V         16.9 e-
-nonlinearity   at most 5 %     0.90 %       ff_cold, 1.8 V               4.10 %
+peaking_time   at most 10 ns   9.285 ns     ss_hot, 500 fF, 1.62 V       0.715 ns
+enc_250        at most 400 e-  379.7 e-     ss_hot_lowrc, 1.62 V         20.3 e-
+nonlinearity   at most 5 %     0.85 %       ff_cold, 1.8 V               4.15 %
 =============  ==============  ===========  ===========================  ==========
 
-The preamplifier's phase_margin_500 is met with 62.9° at worst (klover-sizer charge preamplifier, section 6). The rows charge_gain, calibration_ratio and enc_500 are reported without a limit. The rows supply_current and threshold_dispersion wait for the discriminator and stand on signoff/pending, so the spec stage of the run ends OPEN.
+The preamplifier's phase_margin_500 is met with 63.9° at worst (klover-sizer charge preamplifier, section 6). The rows charge_gain, calibration_ratio and enc_500 are reported without a limit. The rows supply_current and threshold_dispersion wait for the discriminator and stand on signoff/pending, so the spec stage of the run ends OPEN.
 
 7. Corner crossings
 ===================
@@ -372,7 +374,7 @@ sf_hot          sf       typ     85           184.7      14.04
 
 The study runs on copies of the extracted netlists in which every xhigh_po segment (Rf and the shaper's resistors) is shortened by 0.924 for 85 °C, because the combined models leave the resistor's temperature coefficient out, and the probe's Rf above is drawn at that length. The noise bench reads its replicas at the drawn length and scales them for 85 °C itself, so its Rf element is 157.1 kΩ at ff_hot_lowrc and 184.8 kΩ at sf_hot, the same as the scaled circuit.
 
-The figures at the crossings are listed below (designs/frontend/studies/crossings.py). The peaking time is the later of 1 fC and 4 fC.
+The figures at the crossings are listed below (designs/frontend/studies/crossings.py). The peaking time is the later of 1 fC and 4 fC. The study has not been run since the benches' bias diodes took literal sizes (klover-sizer design review findings, finding H2), so these figures still hold the earlier bias.
 
 ==============  ========  =========  =========  =========  ===========  =========  ============
 Crossing        VDDA (V)  Peaking    Peaking    Gain       Calibration  ENC at     Nonlinearity
@@ -393,16 +395,16 @@ The preamplifier loop keeps 72.8 to 74.4° of phase margin at 500 fF and 69.4 to
 8.1 Sizing check
 ----------------
 
-make check-sizing compares the channel figures of the record with the schematic netlist (build/netlist/channel.spice) at tt and both supplies. It runs the pulse and noise benches of section 5 at 250 fF and an operating-point deck that counts the channel's own current at VDDA, with the bias diodes on a supply of their own. The peaking-time line compares the 1 fC peak. The channel lines are listed below, and every line passes. The preamplifier lines are given in its datasheet (klover-sizer charge preamplifier, section 5).
+make check-sizing compares the channel figures of the record with the schematic netlist (build/netlist/channel.spice). It runs the pulse and noise benches of section 5 at 250 fF at tt and both supplies. An operating-point deck, with the bias diodes on a supply of their own, runs at every locked corner and both supplies. It compares id, gm and vgs of the six shaper devices and the channel's own current at VDDA. The peaking-time line compares the 1 fC peak. The channel lines at tt are listed below, and every line passes. The worst operating-point line of each cell over every corner, and the preamplifier lines, are given in the preamplifier's datasheet (klover-sizer charge preamplifier, section 5).
 
 ====================  ======  =========  =========  =========  =========  ===========  ===========
 Figure                Unit    1.62 V     1.62 V     1.8 V      1.8 V      Worst off    Tolerance
                               predicted  simulated  predicted  simulated
 ====================  ======  =========  =========  =========  =========  ===========  ===========
-channel.peaking_ns    ns      5.54       5.69       5.44       5.60       +3.0 %       10 %
-channel.gain_mv_fc    mV/fC   72.3       71.3       74.0       73.0       -1.3 %       5 %
-channel.enc_250_e     e-      300.8      310.6      295.9      306.1      +3.4 %       5 %
-channel.idd_ua        µA      80.09      79.74      81.99      81.63      -0.4 %       3 %
+channel.peaking_ns    ns      5.55       5.69       5.45       5.60       +2.8 %       10 %
+channel.gain_mv_fc    mV/fC   72.7       71.3       74.4       73.0       -1.9 %       5 %
+channel.enc_250_e     e-      300.2      310.7      295.3      305.9      +3.6 %       5 %
+channel.idd_ua        µA      80.10      79.74      81.99      81.63      -0.4 %       3 %
 ====================  ======  =========  =========  =========  =========  ===========  ===========
 
 8.2 Hand values
@@ -438,14 +440,14 @@ The supply_current row, at most 150 µA over every supply pin, is measured by a 
 9.4 Noise margin
 ----------------
 
-The enc_250 row keeps 16.9 e- to its 400 e- at ss_hot_lowrc and 1.62 V on the extracted channel, and 7.6 e- at the ff_hot_lowrc crossing. At ss_cold and 1.8 V the extracted ENC at 250 fF lies 7.7 % above the prediction at temperature, which is more than the 5 % that make check-sizing allows at tt. The margin also depends on the bias cell's filter (section 9.2) and on the discriminator load (section 9.1).
+The enc_250 row keeps 20.3 e- to its 400 e- at ss_hot_lowrc and 1.62 V on the extracted channel, and 7.6 e- at the ff_hot_lowrc crossing. At ss_cold and 1.8 V the extracted ENC at 250 fF lies 6.6 % above the prediction at temperature, which is more than the 5 % that make check-sizing allows at tt. The margin also depends on the bias cell's filter (section 9.2) and on the discriminator load (section 9.1).
 
 9.5 Resistors in the combined models
 ------------------------------------
 
-The combined models give sky130_fd_pr__res_xhigh_po no temperature coefficient and no thermal noise (findings 12, 19 and R1). The noise bench adds the noise of Rf and of the shaper's resistors by hand at the corner temperature. The pulse and linearity benches and the predicted peaking times use the room-temperature values. At -40 °C the real resistors are about 11 % higher, which lengthens Rf Cf and the RC stages, so the peaking times of ss_cold and fs_cold (8.64 and 8.14 ns at worst) are measured short of the real circuit. At 85 °C they are about 7.6 % lower, so the 9.36 ns of ss_hot is measured long. With every xhigh_po segment of the extracted netlists scaled by hand (designs/frontend/studies/crossings.py --locked ss_cold fs_cold ss_hot), the worst peaking times at 500 fF and 1.62 V are 9.11 ns at ss_cold, 8.62 ns at fs_cold and 9.01 ns at ss_hot, all under the 10 ns of peaking_time. The corner crossings of section 7 carry the same scaling.
+The combined models give sky130_fd_pr__res_xhigh_po no temperature coefficient and no thermal noise (findings 12, 19 and R1). The noise bench adds the noise of Rf and of the shaper's resistors by hand at the corner temperature. The pulse and linearity benches and the predicted peaking times use the room-temperature values. At -40 °C the real resistors are about 11 % higher, which lengthens Rf Cf and the RC stages, so the peaking times of ss_cold and fs_cold (8.53 and 8.14 ns at worst) are measured short of the real circuit. At 85 °C they are about 7.6 % lower, so the 9.285 ns of ss_hot is measured long. With every xhigh_po segment of the extracted netlists scaled by hand (designs/frontend/studies/crossings.py --locked ss_cold fs_cold ss_hot), the worst peaking times at 500 fF and 1.62 V are 9.11 ns at ss_cold, 8.62 ns at fs_cold and 9.01 ns at ss_hot, all under the 10 ns of peaking_time. That run predates the benches' literal bias sizes. The corner crossings of section 7 carry the same scaling and the same earlier bias.
 
 9.6 Charge gain after layout
 ----------------------------
 
-The extracted channel gives 53.2 to 70.0 mV/fC at the locked corners and 45.9 mV/fC at the ff_hot_lowrc crossing, against the 65.6 to 79.8 mV/fC of the prediction, which has no wiring allowance for the gain. The 0.7 fC threshold therefore sits 32 to 49 mV above the baseline, and the threshold of the discriminator must be set against the extracted gain.
+The extracted channel gives 53.2 to 69.5 mV/fC at the locked corners and 45.9 mV/fC at the ff_hot_lowrc crossing, against the 66.0 to 80.1 mV/fC of the prediction, which has no wiring allowance for the gain. The 0.7 fC threshold therefore sits 32 to 49 mV above the baseline, and the threshold of the discriminator must be set against the extracted gain.

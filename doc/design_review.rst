@@ -19,12 +19,12 @@ The findings below are those of the Design review of the plan (sections 1 to 11)
    * - 1
      - Preamplifier headroom at 1.62 V. Rf holds OUT at the input VGS, so the PMOS load keeps only VDDA minus two VGS, which falls to 0.05 to 0.10 V at ss and -40 °C with the reference sizes and pushes the load into triode.
      - high
-     - The follower has its own pocket with its body on its source, and the load is a short PMOS near weak inversion (36/0.25 µm at gm/ID 14.5). designs/frontend/sizing.py sizes every device from the gm/ID tables and holds VDDA - VGS(in) - VGS(sf) >= VSD,sat(load) + 0.1 V and 50 mV of saturation margin for every device at every corner of the limits file and at both supplies, and stops naming the device and corner where it cannot. The budget closes with the DC feedback from OUT at all six corners, with 26.1 mV to spare on the load headroom at fs_cold and 1.62 V (from make size). The bleed no longer carries most of the input current (finding 13).
+     - The follower has its own pocket with its body on its source, and the load is a short PMOS near weak inversion (36/0.25 µm at gm/ID 14.5). designs/frontend/sizing.py sizes every device from the gm/ID tables and holds VDDA - VGS(in) - VGS(sf) >= VSD,sat(load) + 0.1 V and 50 mV of saturation margin for every device at every corner of the limits file and at both supplies, and stops naming the device and corner where it cannot. The budget closes with the DC feedback from OUT at all six corners, with 33.1 mV to spare on the load headroom at fs_cold and 1.62 V (from make size). The bleed no longer carries most of the input current (finding 13).
      - tests/test_headroom.py and tests/test_sizing.py (a follower at 100 uA fails on the OUT level at ss_hot@1.62, and a load at gm/ID 8 and L = 1 µm fails first on the load headroom at fs_cold@1.62). The quiescent and pulse benches of the channel at ss_cold and 1.62 V come with the shaper (step 4).
    * - 2
      - Phase margin at 500 fF with Rf inside the loop. The feedback factor lags between its pole near 1.4 MHz and zero near 57 MHz, which costs about 15° with the reference's gain-bandwidth.
      - high
-     - The sizing predicts the loop with Rf in the feedback factor at every corner and both detector capacitances, by a nodal model of the preamplifier built from the tables (klover_sizer/network.py), with the stated 15 fF shaper load at OUT and once more with the wiring of the drawn layout (finding 14). The cascode carries most of the input current so that the pole at X stays near 1.7 GHz (finding 13). On the extracted cell the worst phase margin is 62.9° at 500 fF and 60.6° at 250 fF, both at ss_hot_lowrc and 1.8 V (signoff run signoff/frontend.toml).
+     - The sizing predicts the loop with Rf in the feedback factor at every corner and both detector capacitances, by a nodal model of the preamplifier built from the tables (klover_sizer/network.py), with the stated 15 fF shaper load at OUT and once more with the wiring of the drawn layout (finding 14). The cascode carries most of the input current so that the pole at X stays near 1.7 GHz (finding 13). On the extracted cell the worst phase margin is 63.9° at 500 fF and 61.5° at 250 fF, both at ss_hot_lowrc and 1.8 V (signoff run signoff/frontend.toml).
      - benches/frontend/loop.sp (Tian probe between FB and IN) with phase_margin_500 and phase_margin_250 at every corner and supply, the phase margin lines of make check-sizing (within 0.4° of the sizing at tt), and tests/test_sizing.py (the loop against a hand model of two nodes, the follower and beta(s), within 15 % in crossover and 5° in margin).
    * - 3
      - The loop cannot be broken in the flat extracted netlist, because Cf and Rf sit inside the cell and IN is one net.
@@ -49,8 +49,8 @@ The findings below are those of the Design review of the plan (sections 1 to 11)
    * - 7
      - Halving the input width raises ENC by only 15 to 19 %, which stays under the 400 e- of enc_250, so that row cannot catch the fault.
      - medium
-     - The sizing check compares the ENC of the built netlist with the sized prediction at 5 %. A tighter project ENC row is not adopted, because it would be tuned to the fault. The sized input (66/0.15 µm at 35 uA) sits near its capacitive match at 6 ns, so halving it moves ENC far less than the plan expected. At the worst corner, ss_hot_lowrc at 1.62 V, ENC behind the ideal CR-RC² goes from 341.9 e- to 327.8 e- at 250 fF (-4.1 %) and from 554.4 e- to 557.0 e- at 500 fF (designs/frontend/check/half_width.py). enc_250 alone could not have caught the fault, because the halved input stays under 400 e- at every corner and is even lower than the full one. The check at tt sees ENC 1.0 to 1.1 % under its prediction at 250 fF and 3.7 to 3.9 % over it at 500 fF, inside the 5 % line. The check therefore also compares the thermal and the flicker part of the input device's ENC (finding D3), and the halved input moves its flicker part by +31.8 to +38.3 %.
-     - input_half_width on make check-sizing with says = "FAIL enc_" is caught on enc_in_flicker_250_e and enc_in_flicker_500_e at both supplies (signoff run signoff/frontend.toml --only faults). The same patch is also caught as input_half_width_gm on the check's in.gm line (-6.6 %).
+     - The sizing check compares the ENC of the built netlist with the sized prediction at 5 %. A tighter project ENC row is not adopted, because it would be tuned to the fault. The sized input (66/0.15 µm at 35 uA) sits near its capacitive match at 6 ns, so halving it moves ENC far less than the plan expected. At the worst corner, ss_hot_lowrc at 1.62 V, ENC behind the ideal CR-RC² goes from 341.9 e- to 327.8 e- at 250 fF (-4.1 %) and from 554.4 e- to 557.0 e- at 500 fF (designs/frontend/check/half_width.py, run with the benches' earlier bias diodes of finding H2). enc_250 alone could not have caught the fault, because the halved input stays under 400 e- at every corner and is even lower than the full one. The check at tt sees ENC 1.0 to 1.1 % under its prediction at 250 fF and 3.7 to 3.9 % over it at 500 fF, inside the 5 % line. The check therefore also compares the thermal and the flicker part of the input device's ENC (finding D3), and the halved input moves its flicker part by +31.8 to +38.3 %.
+     - input_half_width on make check-sizing with says = "FAIL enc_" is caught on enc_in_flicker_250_e and enc_in_flicker_500_e at both supplies (signoff run signoff/frontend.toml --only faults). The same patch is also caught as input_half_width_gm on the check's in.gm line (-6.6 % at tt and -6.1 to -8.5 % over the locked corners).
    * - 8
      - With the deep n-well removed from a preamplifier whose NMOS all sit in pockets, the GNDA tap becomes the substrate contact and LVS still matches.
      - low
@@ -236,7 +236,7 @@ The findings below are those of the review of the discriminator and bias amendme
    * - D0
      - A comparator held against a global VTH would carry the shaper's baseline spread (8.26 mV rms at SHOUT) and gain spread together with its own offset.
      - high
-     - The discriminator is AC coupled. Cc (14.16 µm MIM, 409 fF) takes SHOUT to DIN, DIN is held at VBL and compared with VTH. designs/frontend/disc.py sizes the input pair for an offset of 0.1 fC or less at the lowest SHOUT gain of the threshold corners, and predicts 2.62 to 2.70 mV, or 0.036 to 0.043 fC (make size).
+     - The discriminator is AC coupled. Cc (14.16 µm MIM, 409 fF) takes SHOUT to DIN, DIN is held at VBL and compared with VTH. designs/frontend/disc.py sizes the input pair for an offset of 0.1 fC or less at the lowest SHOUT gain of the threshold corners, and predicts 2.62 to 2.70 mV, or 0.036 to 0.042 fC (make size).
      - The offset line of make check-sizing against 200 fixed-seed pairs in one operating-point run (2.61 mV sampled against 2.64 mV predicted at tt and 1.8 V), tests/test_disc.py (Pelgrom against one sampled size) and tests/test_check.py (a factor of 2 and √2 too low fail). The threshold bench on the extracted channel waits for issue 17.
    * - D1
      - A bias filter sized by its corner alone takes the channel's gain through the mirrored device's Cgd.
@@ -261,8 +261,8 @@ The findings below are those of the review of the discriminator and bias amendme
    * - D5
      - DIN takes seconds to settle, and the default gmin hides it.
      - medium
-     - DIN is joined to VBL by a reset switch on RST at power-up (finding 22), and held afterwards by a pseudo-resistor biased from a replica diode, predicted at 551 MOhm to 1.38 GOhm, a corner of 264 to 660 Hz (make size).
-     - tests/test_disc.py (the corner against C over the simulated conductance of the pseudo-resistor). The disc start-up rows hold DIN within 0.204 mV of VBL at 1 ms and settle it within 0.58 ms on the extracted cell at every corner (signoff sim); the shaper start-up bench is not built yet (unbuilt:startup).
+     - DIN is joined to VBL by a reset switch on RST at power-up (finding 22), and held afterwards by a pseudo-resistor biased from a replica diode, predicted at 621 MOhm to 1.44 GOhm, a corner of 253 to 585 Hz (make size).
+     - tests/test_disc.py (the corner against C over the simulated conductance of the pseudo-resistor). The disc start-up rows hold DIN within 0.203 mV of VBL at 1 ms and settle it within 0.58 ms on the extracted cell at every corner (signoff run signoff/frontend.toml); the shaper start-up bench is not built yet (unbuilt:startup).
 
 6. Device tables against held-out points
 ========================================

@@ -33,7 +33,7 @@ VSS       supply    substrate
 3. Devices
 ==========
 
-The devices as sized at tt and 1.8 V by make size are listed below. The input pair is the smallest of 3 µm fingers whose offset, with the load's, stays within 90 % of 0.1 fC at the lowest SHOUT gain of the threshold corners (68.3 mV/fC at ss_hot and 1.62 V), which is 5.59 mV at DIN. The load is twice the pair's width, which keeps the pair's VDS at 0.17 V at ss_cold and 1.62 V.
+The devices as sized at tt and 1.8 V by make size are listed below. The input pair is the smallest of 3 µm fingers whose offset, with the load's, stays within 90 % of 0.1 fC at the lowest SHOUT gain of the threshold corners (68.6 mV/fC at ss_hot and 1.62 V), which is 5.61 mV at DIN. The load is twice the pair's width, which keeps the pair's VDS at 0.17 V at ss_cold and 1.62 V.
 
 =========  =====  ======  ======  =======  ==========================================
 Device     Kind   W (µm)  L (µm)  Fingers  Function
@@ -67,25 +67,25 @@ Corner             Offset (mV)  Offset      Coupling  High-pass    R of the  Cur
                                                                    (MOhm)              (µA)
 =================  ===========  ==========  ========  ===========  ========  ========  ========
 tt@1.62            2.64         0.039       0.934     341          1068      8.05      88.1
-tt@1.8             2.64         0.038       0.934     341          1068      8.09      90.1
-ss_hot@1.62        2.62         0.041       0.935     264          1377      8.04      89.7
-ss_hot@1.8         2.62         0.040       0.936     265          1377      8.07      91.4
-ss_cold@1.62       2.70         0.038       0.931     599          605       8.01      85.0
-ss_cold@1.8        2.69         0.036       0.933     600          605       8.06      87.0
-ff_cold@1.62       2.70         0.039       0.931     527          687       8.06      85.5
-ff_cold@1.8        2.69         0.038       0.933     528          687       8.11      87.8
-fs_cold@1.62       2.70         0.039       0.932     659          551       8.00      84.8
-fs_cold@1.8        2.69         0.037       0.933     660          551       8.05      87.1
-ss_hot_lowrc@1.62  2.62         0.043       0.935     264          1377      8.04      89.7
-ss_hot_lowrc@1.8   2.62         0.041       0.936     265          1377      8.07      91.4
+tt@1.8             2.64         0.038       0.935     341          1068      8.09      90.1
+ss_hot@1.62        2.62         0.041       0.935     253          1438      8.04      89.7
+ss_hot@1.8         2.62         0.040       0.936     253          1438      8.08      91.4
+ss_cold@1.62       2.70         0.037       0.931     560          647       8.01      85.0
+ss_cold@1.8        2.70         0.036       0.933     561          647       8.06      87.0
+ff_cold@1.62       2.70         0.039       0.931     564          643       8.06      85.5
+ff_cold@1.8        2.70         0.038       0.933     565          643       8.11      87.8
+fs_cold@1.62       2.70         0.038       0.932     584          621       8.00      85.1
+fs_cold@1.8        2.70         0.037       0.933     585          621       8.05      87.3
+ss_hot_lowrc@1.62  2.62         0.042       0.935     253          1438      8.04      89.7
+ss_hot_lowrc@1.8   2.62         0.041       0.936     253          1438      8.08      91.4
 =================  ===========  ==========  ========  ===========  ========  ========  ========
 
-The largest offset is 0.043 fC at ss_hot_lowrc and 1.62 V, against the 0.1 fC held by the sizing. The highest corner is 660 Hz at fs_cold. The channel's total stays under 91.4 µA, against the 150 µA of supply_current.
+The largest offset is 0.042 fC at ss_hot_lowrc and 1.62 V, against the 0.1 fC held by the sizing. The highest corner is 585 Hz at fs_cold and 1.8 V. The channel's total stays at 91.4 µA or less, against the 150 µA of supply_current.
 
 5. Predicted against simulated
 ==============================
 
-make check-sizing samples the offset of 200 pairs with their loads and tails, each with its own draw of the kit's mismatch models, as unity-gain buffers in one operating-point run with a fixed seed, and compares the spread with the prediction at 25 %. At tt and 1.8 V the run of 2026-12-22 gave 2.61 mV against 2.64 mV predicted. It also runs designs/frontend/check/disc_op.sp on the cell's netlist with DIN under VTH, which gave 8.08 µA from VDDA and VDDD against 8.09 µA predicted (3 % allowed), and designs/frontend/check/disc_step.sp, a 40 mV step at IN, which gave a coupling of 0.967 against 0.934 predicted (5 % allowed, as for a charge gain). Most of the difference is the 10 fF of wiring that the prediction holds and the schematic lacks. tests/test_disc.py compares the coupling with the capacitive divider of a hand gate capacitance, the high-pass corner with C over the conductance of the pseudo-resistor from its own operating point in ngspice, and the pair's offset with Pelgrom's law scaled from the spread sampled at 4 × 1 µm.
+make check-sizing samples the offset of 200 pairs with their loads and tails, each with its own draw of the kit's mismatch models, as unity-gain buffers in one operating-point run with a fixed seed, and compares the spread with the prediction at 25 %. At tt and 1.8 V the run of 2026-12-22 gave 2.61 mV against 2.64 mV predicted. It also runs designs/frontend/check/disc_op.sp on the cell's netlist with DIN under VTH at every locked corner and both supplies. That deck compares id, gm and vgs of the pair, the load, the tail and the sink within 2 %, and the current from VDDA and VDDD within 3 %. At tt and 1.8 V it gave 8.08 µA against 8.09 µA predicted, and over every corner the current lies at most 0.3 % low (ss_cold, 1.62 V). The worst device line is given with those of the other cells in the preamplifier's datasheet (klover-sizer charge preamplifier, section 5). designs/frontend/check/disc_step.sp, a 40 mV step at IN, runs at tt and gave a coupling of 0.967 against 0.935 predicted at 1.8 V (5 % allowed, as for a charge gain). Most of the difference is the 10 fF of wiring that the prediction holds and the schematic lacks. tests/test_disc.py compares the coupling with the capacitive divider of a hand gate capacitance, the high-pass corner with C over the conductance of the pseudo-resistor from its own operating point in ngspice, and the pair's offset with Pelgrom's law scaled from the spread sampled at 4 × 1 µm.
 
 6. Layout and sign-off
 ======================
@@ -95,7 +95,7 @@ designs/frontend/layout/disc.py draws the cell from the project's primitives at 
 7. Start-up
 ===========
 
-benches/frontend/startup_disc.sp ramps VDDA, VDDD and VBL from 0 V in 10 µs with IN held, holds RST high for the first 20 µs and runs with gmin of 1e-18 S. It prints the distance of DIN from VBL at 1 ms and the last time DIN is 0.5 mV off. On the extracted cell (signoff sim signoff/frontend.toml startup_disc, every corner and supply) the distance at 1 ms is 0.075 to 0.204 mV, worst at ss_hot and 1.62 V, and DIN settles within 0.45 to 0.58 ms, latest at tt and 1.62 V. The rows disc_startup_offset (0.5 mV) and disc_startup_time (1 ms) hold them in signoff. tests/test_startup_disc.py runs the same bench on the schematic netlist at every corner, and shows that without the reset DIN is still 2.7 mV off at 1 ms at tt.
+benches/frontend/startup_disc.sp ramps VDDA, VDDD and VBL from 0 V in 10 µs with IN held, holds RST high for the first 20 µs and runs with gmin of 1e-18 S. It prints the distance of DIN from VBL at 1 ms and the last time DIN is 0.5 mV off. On the extracted cell (signoff run signoff/frontend.toml, every corner and supply) the distance at 1 ms is 0.075 to 0.203 mV, worst at ss_hot and 1.62 V, and DIN settles within 0.45 to 0.58 ms, latest at tt and 1.62 V. The rows disc_startup_offset (0.5 mV) and disc_startup_time (1 ms) hold them in signoff. tests/test_startup_disc.py runs the same bench on the schematic netlist at every corner, and shows that without the reset DIN is still 2.7 mV off at 1 ms at tt.
 
 8. Known limits
 ===============

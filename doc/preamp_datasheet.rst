@@ -27,7 +27,7 @@ sink     nfet_01v8  8.0            13.0          1.0     2 × 3             14
 1.2 Feedback and shaper load
 ----------------------------
 
-Cf is a square cap_mim_m3_1 of 2.5 × 2.5 µm, drawn for 14.0 fF. Rf is four sky130_fd_pr__res_xhigh_po_0p35 segments of 0.35 × 6.81 µm in series, drawn for 200 kΩ, with their bodies on VSS. The shaper that follows is stated as a load of 15 fF at OUT (C_SHAPER), which is its coupling capacitor. The preamplifier's own ENC is predicted and checked behind an ideal CR-RC² with a time constant of 3 ns, which peaks at 6 ns. The built shaper (klover-sizer pixel channel, section 2) takes Rf Cf as its CR and two RC stages of 0.7 ns, and peaks at 6.0 to 9.4 ns over the corners on the extracted channel (signoff run signoff/frontend.toml). The values of Rf and Cf that the kit gives at each corner of signoff/frontend.limits.toml are listed below (make size). The last column is the ratio by which the sizing scales Rf to its corner temperature (section 8.4).
+Cf is a square cap_mim_m3_1 of 2.5 × 2.5 µm, drawn for 14.0 fF. Rf is four sky130_fd_pr__res_xhigh_po_0p35 segments of 0.35 × 6.81 µm in series, drawn for 200 kΩ, with their bodies on VSS. The shaper that follows is stated as a load of 15 fF at OUT (C_SHAPER), which is its coupling capacitor. The preamplifier's own ENC is predicted and checked behind an ideal CR-RC² with a time constant of 3 ns, which peaks at 6 ns. The built shaper (klover-sizer pixel channel, section 2) takes Rf Cf as its CR and two RC stages of 0.7 ns, and peaks at 6.0 to 9.3 ns over the corners on the extracted channel (signoff run signoff/frontend.toml). The values of Rf and Cf that the kit gives at each corner of signoff/frontend.limits.toml are listed below (make size). The last column is the ratio by which the sizing scales Rf to its corner temperature (section 8.4).
 
 =============  =======  ===========  ======  =========  =========  ===============
 Corner         Process  Temp (°C)    R, C    Rf (kΩ)    Cf (fF)    Rf at temp
@@ -51,7 +51,7 @@ Rf is set by the 2.8 ns decay of the preamplifier pulse, which gives 2.8 ns / 14
 
 The input current is checked against the white series noise of the input device. Held to 60 % of the 400 e- of enc_250 behind the planned CR-RC², with γ = 0.8 and 250 fF of detector together with Cf and the input gate at IN, the input needs 6.85 µA at gm/ID 21 (reference.i_in_needed in the record). 35 µA are chosen, about five times that, and the input still gives the largest share of the noise (section 7).
 
-The cascode carries 30 of the 35 µA and the bleed only 5 µA. This departs from the bleed-heavy split of the architecture (klover-sizer design review findings, finding 13), because the pole at X, set by the cascode's gm against the capacitance of the input drain, limits the phase margin. With 30 µA the cascode reaches a gm of 461 µS at tt and 1.8 V, and the extracted cell keeps 62.9° of phase margin at 500 fF in the worst corner, ss_hot_lowrc at 1.8 V (section 6). The cost is the load's output conductance of 9.4 µS at that current, which holds the open-loop gain a0 to 44 to 57 over the corners and with it the charge gain (section 8.1).
+The cascode carries 30 of the 35 µA and the bleed only 5 µA. This departs from the bleed-heavy split of the architecture (klover-sizer design review findings, finding 13), because the pole at X, set by the cascode's gm against the capacitance of the input drain, limits the phase margin. With 30 µA the cascode reaches a gm of 461 µS at tt and 1.8 V, and the extracted cell keeps 63.9° of phase margin at 500 fF in the worst corner, ss_hot_lowrc at 1.8 V (section 6). The cost is the load's output conductance of 9.4 µS at that current, which holds the open-loop gain a0 to 44 to 57 over the corners and with it the charge gain (section 8.1).
 
 1.4 Prediction
 --------------
@@ -80,8 +80,10 @@ Run                                           Gives
 make size                                     sizes, operating points, headroom and predicted figures at
                                               every corner and supply (designs/frontend/sizing.py, record
                                               in build/sizing/frontend.json)
-make check-sizing                             predicted against simulated on the schematic netlist at tt,
-                                              also on a copy of the project with the input_half_width fault
+make check-sizing                             predicted against simulated on the schematic netlist, the
+                                              operating points and supply currents at every corner and
+                                              supply and the other figures at tt, also on a copy of the
+                                              project with the input_half_width fault
 signoff run signoff/frontend.toml             loop and pulse figures of the extracted cell at every corner
 designs/frontend/check/half_width.py          ENC of the schematic netlist at full and half input width
 ============================================  ==============================================================
@@ -126,7 +128,7 @@ sf       13.87      0.589    1.180    0.045    21.5     298        9.79
 sink     13.87      0.714    0.620    0.130    13.1     181        1.52
 =======  =========  =======  =======  =======  =======  =========  =========
 
-The load delivers 27.1 µA and not the 30 µA of its diode copy, because its VSD is 0.59 V where the diode copy sits at 0.91 V, and at L = 0.25 µm its current depends noticeably on VSD. The input therefore carries 32.2 µA. Over every corner and supply the input carries 27.2 to 33.5 µA and the cascode 22.1 to 28.4 µA (make size).
+The load delivers 27.1 µA and not the 30 µA of its diode copy, because its VSD is 0.59 V where the diode copy sits at 0.91 V, and at L = 0.25 µm its current depends noticeably on VSD. The input therefore carries 32.2 µA. Over every corner and supply the input carries 27.2 to 33.5 µA and the cascode 22.2 to 28.5 µA (make size).
 
 The node voltages at tt and 1.8 V are listed below (make size).
 
@@ -159,24 +161,37 @@ Corner         VDDA (V)  Worst item       Margin (mV)  Needed (mV)  Spare (mV)
 =============  ========  ===============  ===========  ===========  ==========
 tt             1.62      OUT level        486.3        350          136.3
 tt             1.8       OUT level        489.2        350          139.2
-ss_hot         1.62      OUT level        443.5        350          93.5
-ss_hot         1.8       OUT level        446.2        350          96.2
-ss_cold        1.62      load headroom    150.0        100          50.0
-ss_cold        1.8       in               216.9        50           166.9
-ff_cold        1.62      load headroom    274.0        100          174.0
-ff_cold        1.8       in               229.8        50           179.8
-fs_cold        1.62      load headroom    126.2        100          26.2
-fs_cold        1.8       in               217.0        50           167.0
-ss_hot_lowrc   1.62      OUT level        444.6        350          94.6
-ss_hot_lowrc   1.8       OUT level        447.4        350          97.4
+ss_hot         1.62      OUT level        441.4        350          91.4
+ss_hot         1.8       OUT level        444.2        350          94.2
+ss_cold        1.62      load headroom    153.8        100          53.8
+ss_cold        1.8       in               218.5        50           168.5
+ff_cold        1.62      load headroom    270.2        100          170.2
+ff_cold        1.8       in               228.1        50           178.1
+fs_cold        1.62      load headroom    133.1        100          33.1
+fs_cold        1.8       in               220.0        50           170.0
+ss_hot_lowrc   1.62      OUT level        442.6        350          92.6
+ss_hot_lowrc   1.8       OUT level        445.3        350          95.3
 =============  ========  ===============  ===========  ===========  ==========
 
-The least spare is 26.2 mV of load headroom at fs_cold and 1.62 V.
+The least spare is 33.1 mV of load headroom at fs_cold and 1.62 V.
 
 5. Predicted against simulated
 ==============================
 
-make check-sizing compares the record with the schematic netlist (build/netlist/preamp.spice) at tt and both supplies, using the operating-point deck, the pulse and loop benches and the ENC deck behind the ideal CR-RC². The id, gm and vgs of all six devices agree within 0.4 % against a tolerance of 2 %, the worst being sf.id and sf.gm at 1.8 V, both 0.4 % low. The figures of the whole preamplifier are compared below, and every line passes. The predicted gain-bandwidth of 3.20 GHz at 1.62 V and 3.48 GHz at 1.8 V has no direct measure in simulation and is not compared.
+make check-sizing compares the record with the schematic netlists (build/netlist/preamp.spice for the preamplifier). The operating-point decks of the preamplifier, the channel and the discriminator run at every locked corner and at both supplies. They compare id, gm and vgs of every preamplifier and shaper device and of the discriminator's pair, load, tail and sink, and the supply current of each cell. The pulse and loop benches and the ENC deck behind the ideal CR-RC² run at tt and both supplies. Every line passes.
+
+The worst operating-point line of each group over every corner and supply is listed below (make check-sizing). Every vgs line lies within 0.1 %.
+
+=====================  =====  ==================  ================  ========  ===========
+Group                  Lines  Worst line          Where             Off       Tolerance
+=====================  =====  ==================  ================  ========  ===========
+preamplifier devices   216    sf.id               fs_cold, 1.62 V   -0.5 %    2 %
+shaper devices         216    shaper.third_in.id  ff_cold, 1.8 V    -0.7 %    2 %
+discriminator devices  144    disc.tail.id        ss_cold, 1.62 V   -0.3 %    2 %
+supply currents        36     channel.idd_ua      ff_cold, 1.8 V    -0.5 %    3 %
+=====================  =====  ==================  ================  ========  ===========
+
+The figures of the whole preamplifier at tt are compared below. The idd_ua line is the preamplifier's own supply current, which lies at most 0.4 % low over every corner (ff_cold, 1.8 V). The predicted gain-bandwidth of 3.20 GHz at 1.62 V and 3.48 GHz at 1.8 V has no direct measure in simulation and is not compared.
 
 ====================  ======  =========  =========  =========  =========  ===========  ===========
 Figure                Unit    1.62 V     1.62 V     1.8 V      1.8 V      Worst off    Tolerance
@@ -212,16 +227,16 @@ Corner         VDDA (V)  Model (°)  Wired (°)  Wired, Rf at  Extracted
 =============  ========  =========  =========  ============  =========
 tt             1.62      88.9       80.4       80.4          80.2
 tt             1.8       88.5       79.8       79.8          79.6
-ss_hot         1.62      90.3       82.7       80.3          80.9
-ss_hot         1.8       89.1       81.7       79.3          80.0
-ss_cold        1.62      96.8       89.6       92.6          86.1
-ss_cold        1.8       93.4       86.6       89.5          83.6
-ff_cold        1.62      86.1       77.4       80.7          80.4
-ff_cold        1.8       86.2       77.2       80.5          80.0
-fs_cold        1.62      101.3      93.8       96.9          96.6
-fs_cold        1.8       97.2       90.1       93.1          91.5
-ss_hot_lowrc   1.62      73.5       65.1       62.6          63.6
-ss_hot_lowrc   1.8       72.9       64.3       61.8          62.9
+ss_hot         1.62      90.3       82.7       80.3          81.9
+ss_hot         1.8       89.1       81.7       79.3          80.9
+ss_cold        1.62      96.6       89.5       92.5          88.6
+ss_cold        1.8       93.4       86.6       89.4          85.6
+ff_cold        1.62      86.1       77.4       80.7          78.0
+ff_cold        1.8       86.2       77.2       80.5          77.7
+fs_cold        1.62      100.9      93.4       96.5          96.6
+fs_cold        1.8       97.1       90.1       93.0          91.5
+ss_hot_lowrc   1.62      73.5       65.0       62.5          64.7
+ss_hot_lowrc   1.8       72.9       64.3       61.8          63.9
 =============  ========  =========  =========  ============  =========
 
 The phase margin at 250 fF, the stretch row phase_margin_250 of at least 60°, is listed below.
@@ -232,16 +247,16 @@ Corner         VDDA (V)  Model (°)  Wired (°)  Wired, Rf at  Extracted
 =============  ========  =========  =========  ============  =========
 tt             1.62      83.0       75.9       75.9          75.9
 tt             1.8       82.1       75.1       75.1          75.1
-ss_hot         1.62      80.9       75.8       74.0          74.9
-ss_hot         1.8       79.4       74.5       72.8          73.8
-ss_cold        1.62      86.0       81.4       83.5          79.3
-ss_cold        1.8       82.4       78.4       80.2          76.8
-ff_cold        1.62      82.6       74.0       77.2          76.9
-ff_cold        1.8       82.3       73.7       76.9          76.5
-fs_cold        1.62      89.2       84.7       86.8          86.8
-fs_cold        1.8       84.5       80.7       82.5          81.5
-ss_hot_lowrc   1.62      70.3       62.0       59.6          61.1
-ss_hot_lowrc   1.8       69.8       61.5       59.0          60.6
+ss_hot         1.62      80.9       75.7       73.9          75.5
+ss_hot         1.8       79.4       74.5       72.8          74.3
+ss_cold        1.62      85.8       81.3       83.4          81.0
+ss_cold        1.8       82.3       78.3       80.2          78.0
+ff_cold        1.62      82.6       74.0       77.2          74.7
+ff_cold        1.8       82.3       73.7       76.9          74.5
+fs_cold        1.62      88.8       84.3       86.4          86.8
+fs_cold        1.8       84.4       80.6       82.4          81.5
+ss_hot_lowrc   1.62      70.3       62.0       59.6          62.0
+ss_hot_lowrc   1.8       69.8       61.5       59.0          61.5
 =============  ========  =========  =========  ============  =========
 
 The model puts the crossover at 65 to 89 MHz with 500 fF and at 101 to 162 MHz with 250 fF, and the wiring allowance lowers it to 57 to 72 MHz and 85 to 124 MHz (make size).
@@ -255,24 +270,24 @@ Corner         VDDA (V)  a0    GBW (GHz)  Gain        Gain        Rise        Ri
 =============  ========  ====  =========  ==========  ==========  ==========  ==========
 tt             1.62      48    3.20       38.9        36.1        1.09        1.40
 tt             1.8       52    3.48       40.2        37.3        1.05        1.36
-ss_hot         1.62      51    2.91       37.2        34.5        1.16        1.55
-ss_hot         1.8       56    3.14       38.4        35.5        1.12        1.51
-ss_cold        1.62      49    3.35       36.9        34.6        1.00        1.36
-ss_cold        1.8       57    3.77       39.0        36.2        0.95        1.30
-ff_cold        1.62      44    3.63       40.4        37.7        1.00        1.20
-ff_cold        1.8       48    3.99       42.0        39.1        0.95        1.15
-fs_cold        1.62      44    3.43       36.0        33.9        0.98        1.20
-fs_cold        1.8       52    3.93       38.5        36.2        0.93        1.15
-ss_hot_lowrc   1.62      51    2.87       41.4        37.7        1.23        1.61
-ss_hot_lowrc   1.8       55    3.10       42.9        39.0        1.19        1.57
+ss_hot         1.62      51    2.91       37.2        34.6        1.16        1.52
+ss_hot         1.8       56    3.15       38.4        35.7        1.12        1.48
+ss_cold        1.62      49    3.37       36.9        34.7        1.00        1.30
+ss_cold        1.8       57    3.78       39.0        36.4        0.95        1.24
+ff_cold        1.62      44    3.62       40.4        37.4        1.00        1.25
+ff_cold        1.8       48    3.99       42.0        38.8        0.95        1.20
+fs_cold        1.62      44    3.46       36.2        33.9        0.97        1.20
+fs_cold        1.8       52    3.94       38.5        36.2        0.92        1.15
+ss_hot_lowrc   1.62      51    2.88       41.4        37.9        1.23        1.58
+ss_hot_lowrc   1.8       55    3.11       42.9        39.2        1.19        1.54
 =============  ========  ====  =========  ==========  ==========  ==========  ==========
 
-The pulse is predicted without the wiring allowance. The extracted cell gives 2.1 to 3.9 mV/fC less charge gain and rises 0.20 to 0.39 ns slower than the prediction.
+The pulse is predicted without the wiring allowance. The extracted cell gives 2.3 to 3.7 mV/fC less charge gain and rises 0.23 to 0.36 ns slower than the prediction.
 
 7. Noise
 ========
 
-The ENC behind the ideal CR-RC² of 3 ns at 1.62 V is listed below. The predicted figures of make size are given with the model's Rf and with Rf at its corner temperature. The simulated figures of designs/frontend/check/half_width.py come from the schematic netlist at full input width, with the noise of Rf taken at its corner temperature. At 1.8 V the predictions are 1.2 to 2.1 % lower (make size).
+The ENC behind the ideal CR-RC² of 3 ns at 1.62 V is listed below. The predicted figures of make size are given with the model's Rf and with Rf at its corner temperature. The simulated figures of designs/frontend/check/half_width.py come from the schematic netlist at full input width, with the noise of Rf taken at its corner temperature. That script has not been run since the benches' bias diodes took literal sizes (klover-sizer design review findings, finding H2), so its figures away from tt still hold the earlier bias, whose load diode selected the wrong model bin at ss and ff. At tt they equal those of make check-sizing. At 1.8 V the predictions are 1.2 to 2.1 % lower (make size).
 
 =============  ==========  ===========  ==========  ==========  ===========  ==========
 Corner         250 fF      250 fF,      250 fF      500 fF      500 fF,      500 fF
@@ -280,14 +295,14 @@ Corner         250 fF      250 fF,      250 fF      500 fF      500 fF,      500
                (e-)        (e-)         (e-)        (e-)        (e-)         (e-)
 =============  ==========  ===========  ==========  ==========  ===========  ==========
 tt             279.8       279.8        286.0       447.5       447.5        457.4
-ss_hot         308.5       312.6        319.3       494.8       501.4        509.5
-ss_cold        233.9       229.8        244.5       371.8       365.6        390.7
-ff_cold        243.8       239.9        242.0       388.2       381.8        385.3
-fs_cold        232.6       228.6        236.9       368.5       362.5        376.3
-ss_hot_lowrc   328.0       332.1        341.9       532.2       539.6        554.4
+ss_hot         308.4       312.5        319.3       494.6       501.2        509.5
+ss_cold        233.7       229.7        244.5       371.6       365.4        390.7
+ff_cold        244.0       240.1        242.0       388.5       382.1        385.3
+fs_cold        232.5       228.5        236.9       368.4       362.4        376.3
+ss_hot_lowrc   327.8       331.9        341.9       532.0       539.4        554.4
 =============  ==========  ===========  ==========  ==========  ===========  ==========
 
-The highest ENC at 250 fF is 341.9 e- at ss_hot_lowrc, against the 400 e- of the binding row enc_250. That row is measured by the channel's noise bench, which waits for the shaper. The simulation lies 0.9 to 6.9 % above the prediction with Rf at temperature, most at ss_cold, where make check-sizing, which runs at tt only, holds the ENC lines to 5 %.
+The highest ENC at 250 fF is 341.9 e- at ss_hot_lowrc, against the 400 e- of the binding row enc_250. That row is measured by the channel's noise bench, which waits for the shaper. The simulation lies 0.8 to 6.9 % above the prediction with Rf at temperature, most at ss_cold. make check-sizing compares the ENC at tt only, where it holds the ENC lines to 5 %, and the operating points at every corner (section 5).
 
 The share of each noise source at tt and 1.62 V is listed below, largest first (make size, model Rf). The shares add in quadrature to the predicted ENC.
 
@@ -347,14 +362,14 @@ The charge gain of the preamplifier is 34 to 39 mV/fC on the extracted cell (sig
 8.2 Half-width input fault
 --------------------------
 
-The input_half_width fault (the input at 33 µm in 11 fingers) moves the whole ENC too little for the ENC lines of make check-sizing. The input sits near its capacitive match at 6 ns, where a narrower input loses about as much noise through its smaller capacitance as it gains through its lower gm. Against the full width, designs/frontend/check/half_width.py shows the ENC at 1.62 V moving by -4.1 % at ss_hot_lowrc and 250 fF and by at most +3.2 % at 500 fF (ss_cold). make check-sizing with the fault applied sees -1.0 to -1.1 % at 250 fF and +3.7 to +3.9 % at 500 fF against the prediction at tt, inside its 5 %. The input's flicker part moves by +31.8 to +38.3 % (section 7.1), so the fault fails enc_in_flicker_250_e and enc_in_flicker_500_e, and also in.gm (-6.6 %), in.vgs (+5.3 %) and fc_250_hz (+10.4 and +10.9 %). signoff run signoff/frontend.toml --only faults catches it both as input_half_width (FAIL enc_) and as input_half_width_gm (FAIL in.gm).
+The input_half_width fault (the input at 33 µm in 11 fingers) moves the whole ENC too little for the ENC lines of make check-sizing. The input sits near its capacitive match at 6 ns, where a narrower input loses about as much noise through its smaller capacitance as it gains through its lower gm. Against the full width, designs/frontend/check/half_width.py (with the earlier bias of section 7) shows the ENC at 1.62 V moving by -4.1 % at ss_hot_lowrc and 250 fF and by at most +3.2 % at 500 fF (ss_cold). make check-sizing with the fault applied sees -1.0 to -1.1 % at 250 fF and +3.7 to +3.9 % at 500 fF against the prediction at tt, inside its 5 %. The input's flicker part moves by +31.8 to +38.3 % (section 7.1), so the fault fails enc_in_flicker_250_e and enc_in_flicker_500_e, and also in.gm (-6.6 % at tt and -6.1 to -8.5 % over the corners), in.vgs (+5.3 % at tt and +3.9 to +6.3 % over the corners) and fc_250_hz (+10.4 and +10.9 %). signoff run signoff/frontend.toml --only faults catches it both as input_half_width (FAIL enc_) and as input_half_width_gm (FAIL in.gm).
 
 8.3 Wiring allowance
 --------------------
 
-The wiring allowance of section 1.4 was read from the extracted netlist of the present floorplan and costs 6.8 to 9.0° of phase margin at 500 fF. The extracted margins lie between 3.5° below and 3.0° above the wired prediction at every corner and at both detector capacitances. The layout generator (designs/frontend/layout/preamp.py) redraws the cell from the record, and the allowance must be read again from the new extracted netlist after a re-sizing before the wired margins are relied on.
+The wiring allowance of section 1.4 was read from the extracted netlist of the present floorplan and costs 6.8 to 9.0° of phase margin at 500 fF. The extracted margins lie between 1.0° below and 3.2° above the wired prediction at every corner and at both detector capacitances. The layout generator (designs/frontend/layout/preamp.py) redraws the cell from the record, and the allowance must be read again from the new extracted netlist after a re-sizing before the wired margins are relied on.
 
 8.4 Rf in the combined models
 -----------------------------
 
-The combined models give sky130_fd_pr__res_xhigh_po no temperature coefficient and no thermal noise. The sizing scales Rf by hand to 1.110 of its model value at -40 °C and 0.924 at 85 °C, the ratios of the older model set, for the figures marked "Rf at temp". Every noise deck adds the noise of Rf at IN as a noise-only element (an ideal resistor of the corner value cancelled by a noiseless VCCS of -1/R), and the shot noise of the leakage the same way. The extracted margins at the hot and cold corners are therefore measured with Rf at its room-temperature value. With the wiring allowance and Rf at 85 °C, ss_hot_lowrc at 1.8 V is predicted at 61.8° for phase_margin_500 and at 59.0° for phase_margin_250, which is under the 60° of that stretch row, where the extracted cell reads 60.6°.
+The combined models give sky130_fd_pr__res_xhigh_po no temperature coefficient and no thermal noise. The sizing scales Rf by hand to 1.110 of its model value at -40 °C and 0.924 at 85 °C, the ratios of the older model set, for the figures marked "Rf at temp". Every noise deck adds the noise of Rf at IN as a noise-only element (an ideal resistor of the corner value cancelled by a noiseless VCCS of -1/R), and the shot noise of the leakage the same way. The extracted margins at the hot and cold corners are therefore measured with Rf at its room-temperature value. With the wiring allowance and Rf at 85 °C, ss_hot_lowrc at 1.8 V is predicted at 61.8° for phase_margin_500 and at 59.0° for phase_margin_250, which is under the 60° of that stretch row, where the extracted cell reads 61.5°.
