@@ -146,8 +146,8 @@ The table below holds the faults that were found in the plan or the kit while th
    * - 23
      - The shaper's first stage is held by an unbiased pseudo-resistor pair (two 0.42/0.5 µm PMOS in their own well). After a supply ramp of 10 µs from 0 V with the input held at 0.6 V and gmin of 1e-18 S, A1 and O1 still read 0.622 V and 1.635 V at 3 s at tt, against an operating point of 0.678 V and 0.679 V, so SHOUT sits at its rail for seconds after power-up. At ss_hot, where the junctions leak more, they are settled by 0.1 s (python designs/frontend/studies/shaper_startup.py --corner tt and --corner ss_hot).
      - high
-     - The first stage gets the same cure as DIN (finding 22): a reset switch across its feedback capacitor during the power-up pulse, or a biased pseudo-resistor, with a start-up bench on the shaper cell at every corner.
-     - The shaper start-up bench of issue 15, listed under unbuilt:startup until it exists.
+     - The first stage is to be held by a biased NMOS pseudo-resistor (1/1 µm, body on VSS) from A1 to O1, whose gate a replica diode (2/0.5 µm) on O1 holds from VB_PR through a 0.42/4 µm PMOS, as the discriminator's is. In the study, A1 and O1 come within 0.01 mV of their operating point by 1 ms after the ramp at every locked corner and both supplies, slowest at ss_cold (O1 still 948 mV off at 0.1 ms at 1.8 V). A reset switch across the feedback capacitor was tried first and fails. An NMOS switch puts a junction to VSS on A1, which the unbiased pair cannot feed, so the operating point itself moves to A1 0.287 V and O1 1.731 V at tt. A PMOS switch in the pair's own well leaves O1 26 mV low after RST falls and drifting away (−27.1 mV at 3 ms), and a dummy of the same width halves that to −16.9 mV with the same drift, because only femtoamperes flow through the pair (python designs/frontend/studies/shaper_startup.py --variant drawn, nmos_switch, pmos_switch, pmos_dummy and biased, with --corner and --vdd).
+     - The shaper start-up bench of issue 15, listed under unbuilt:startup until the biased pseudo-resistor is drawn and the bench exists.
 
 3. Second review of the plan
 ============================
