@@ -146,8 +146,8 @@ The table below holds the faults that were found in the plan or the kit while th
    * - 23
      - The shaper's first stage is held by an unbiased pseudo-resistor pair (two 0.42/0.5 µm PMOS in their own well). After a supply ramp of 10 µs from 0 V with the input held at 0.6 V and gmin of 1e-18 S, A1 and O1 still read 0.622 V and 1.635 V at 3 s at tt, against an operating point of 0.678 V and 0.679 V, so SHOUT sits at its rail for seconds after power-up. At ss_hot, where the junctions leak more, they are settled by 0.1 s (python designs/frontend/studies/shaper_startup.py --corner tt and --corner ss_hot).
      - high
-     - The first stage is to be held by a biased NMOS pseudo-resistor (1/1 µm, body on VSS) from A1 to O1, whose gate a replica diode (2/0.5 µm) on O1 holds from VB_PR through a 0.42/4 µm PMOS, as the discriminator's is. In the study, A1 and O1 come within 0.01 mV of their operating point by 1 ms after the ramp at every locked corner and both supplies, slowest at ss_cold (O1 still 948 mV off at 0.1 ms at 1.8 V). A reset switch across the feedback capacitor was tried first and fails. An NMOS switch puts a junction to VSS on A1, which the unbiased pair cannot feed, so the operating point itself moves to A1 0.287 V and O1 1.731 V at tt. A PMOS switch in the pair's own well leaves O1 26 mV low after RST falls and drifting away (−27.1 mV at 3 ms), and a dummy of the same width halves that to −16.9 mV with the same drift, because only femtoamperes flow through the pair (python designs/frontend/studies/shaper_startup.py --variant drawn, nmos_switch, pmos_switch, pmos_dummy and biased, with --corner and --vdd).
-     - The shaper start-up bench of issue 15, listed under unbuilt:startup until the biased pseudo-resistor is drawn and the bench exists.
+     - Open. A biased NMOS pseudo-resistor (1/1 µm, body on VSS) from A1 to O1, whose gate a replica diode (2/0.5 µm) on O1 holds from VB_PR through a 0.42/4 µm PMOS as in the discriminator, brings A1 and O1 within 0.01 mV of their operating point by 1 ms after the ramp at every locked corner and both supplies, slowest at ss_cold (O1 still 948 mV off at 0.1 ms at 1.8 V). It is not adopted yet, because it moves the pseudo-resistor's noise into the discriminator's band. The pseudo-resistor puts sqrt(kT/C) of about 0.91 mV rms on O1 whatever its resistance (5 fF across it, 28 e- at A1). The unbiased pair keeps that noise below 1 Hz, but a resistance that settles in 1 ms (about 0.64 GOhm at tt, a corner near 60 kHz) puts it above the discriminator's high-pass corner (341 Hz at tt), and a trial sizing with it in the nodal model raised enc_250 at tt and 1.8 V from 295.3 to 304.1 e-, with 77 e- from the pseudo-resistor (the trial was not kept). A reset switch across the feedback capacitor fails on its own. An NMOS switch puts a junction to VSS on A1, which the unbiased pair cannot feed, so the operating point moves to A1 0.287 V and O1 1.731 V at tt. A PMOS switch in the pair's own well leaves O1 26 mV low after RST falls and drifting away (−27.1 mV at 3 ms), and a dummy of the same width halves that to −16.9 mV with the same drift, because only femtoamperes flow through the pair (python designs/frontend/studies/shaper_startup.py --variant drawn, nmos_switch, pmos_switch, pmos_dummy and biased, with --corner and --vdd). The cure still to be tried is a pseudo-resistor that conducts strongly only far from balance, or a larger feedback capacitor that lowers the kT/C part, with the ENC rows and the start-up bench judged together.
+     - The shaper start-up bench of issue 15, listed under unbuilt:startup until a cure is drawn and the bench exists.
 
 3. Second review of the plan
 ============================
