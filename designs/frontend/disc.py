@@ -21,20 +21,26 @@ Q_OFFSET = 0.1e-15
 # pocket whose p-well is tied to VBL, so they see no body effect and their drains hardly leak
 VBL = 1.0
 
-I_TAIL = 4e-6
-I_SECOND = 4e-6
+# the first stage's current is set by the speed of O1: it must climb from the rest set by a
+# threshold 0.7 fC over DIN to the second stage's trip while a 1 fC pulse stays over it (design
+# review finding 24); the second stage takes half of it
+I_TAIL = 16e-6
+I_SECOND = 8e-6
 
-# analog devices, each sized for its current at gm/ID and L; the load is LOAD_SCALE times the pair's
-# width, which keeps its VSG, and so the pair's VDS, workable at ss_cold and 1.62 V
-LOAD_SCALE = 2
+# analog devices, each sized for its current at gm/ID and L; the mirror load is of fixed size, short
+# and narrow, so that its gates put little capacitance on D1, and long enough for its offset and
+# for the pair's VDS at ss_cold and 1.62 V
 ANALOG = {
     #            kind       gm/ID       L          finger
     "in":   dict(kind="n", gm_id=None, l=1.0, finger=FINGER),
-    "load": dict(kind="p", gm_id=None, l=1.5, finger=FINGER),
     "tail": dict(kind="n", gm_id=8.0,  l=2.0, finger=1.0),
-    "gain": dict(kind="p", gm_id=12.0, l=0.5, finger=1.0),
-    "sink": dict(kind="n", gm_id=8.0,  l=2.0, finger=1.0),
 }
+LOAD = dict(kind="p", l=0.5, finger=1.0, fingers=2)
+
+# the second stage's PMOS is the load's copy at the same current density, so it trips where O1
+# meets D1 at every corner and supply; the sink mirrors the tail at I_SECOND / I_TAIL of its width
+GAIN_SCALE = I_SECOND / (I_TAIL / 2)
+SINK_SCALE = I_SECOND / I_TAIL
 
 # devices of fixed size: (kind, W, L, fingers), W and L in um; the pseudo-resistor and its replica
 # have fingers of 1 um, as the tables that predict them
@@ -81,8 +87,9 @@ def pair_point(tables, fingers, l_in, l_load, vdd, current=I_TAIL / 2):
         if abs(settled - tail) < 1e-5:
             break
         tail = settled
-    mirror = diode_vgs(tables("p"), LOAD_SCALE * fingers, l_load, current)
-    load = lookup.operating(tables("p"), LOAD_SCALE * fingers, l_load, current, mirror)
+    load_table = tables(LOAD["kind"], LOAD["finger"])
+    mirror = diode_vgs(load_table, LOAD["fingers"], l_load, current)
+    load = lookup.operating(load_table, LOAD["fingers"], l_load, current, mirror)
     drain = vdd - mirror
     pair = lookup.operating(tables("n"), fingers, l_in, current, drain - tail, tail)
     return pair, load, tail, drain
@@ -92,7 +99,8 @@ def pair_offset(pair, load, fingers, l_in, l_load):
     """Input offset sigma in V of the pair with its mirror load, and the parts of each, from their points."""
     width = fingers * FINGER
     sigma_pair = lookup.offset("nfet_01v8", width, l_in, pair["gm_id"])
-    sigma_load = lookup.offset("pfet_01v8", LOAD_SCALE * width, l_load, load["gm_id"]) * load["gm"] / pair["gm"]
+    load_width = LOAD["fingers"] * LOAD["finger"]
+    sigma_load = lookup.offset("pfet_01v8", load_width, l_load, load["gm_id"]) * load["gm"] / pair["gm"]
     return math.hypot(sigma_pair, sigma_load), sigma_pair, sigma_load
 
 
@@ -110,7 +118,7 @@ def din_capacitance(tables, pair):
 
 def size(tables, lowest_gain_mv_fc, found, vdd=1.8):
     """Pair fingers for the offset at the lowest SHOUT gain of the threshold corners, and every other size."""
-    l_in, l_load = ANALOG["in"]["l"], ANALOG["load"]["l"]
+    l_in, l_load = ANALOG["in"]["l"], LOAD["l"]
     budget = OFFSET_SHARE * Q_OFFSET * lowest_gain_mv_fc * 1e12 * RATIO / (RATIO + 1)
     for fingers in PAIR_FINGERS:
         pair, load, _, _ = pair_point(tables, fingers, l_in, l_load, vdd)
@@ -122,18 +130,20 @@ def size(tables, lowest_gain_mv_fc, found, vdd=1.8):
                          f"{budget * 1e3:.2f} mV ({sigma * 1e3:.2f} mV at {fingers} fingers)")
     c_din = din_capacitance(tables, pair)
 
+    load_width = LOAD["fingers"] * LOAD["finger"]
     devices = {"in": {"kind": "n", "w": fingers * FINGER, "l": ANALOG["in"]["l"], "fingers": fingers},
-               "load": {"kind": "p", "w": LOAD_SCALE * fingers * FINGER, "l": ANALOG["load"]["l"],
-                        "fingers": LOAD_SCALE * fingers}}
-    for name, current in (("tail", I_TAIL), ("gain", I_SECOND), ("sink", I_SECOND)):
-        choice = ANALOG[name]
-        table = tables(choice["kind"], choice["finger"])
-        vds = 0.3 if choice["kind"] == "n" else 0.9
-        count, _ = lookup.whole_fingers(table, choice["gm_id"], choice["l"], current, vds, step=2, least=2)
-        devices[name] = {"kind": choice["kind"], "w": count * choice["finger"], "l": choice["l"], "fingers": count}
+               "load": {"kind": "p", "w": load_width, "l": LOAD["l"], "fingers": LOAD["fingers"]}}
+    choice = ANALOG["tail"]
+    table = tables(choice["kind"], choice["finger"])
+    count, _ = lookup.whole_fingers(table, choice["gm_id"], choice["l"], I_TAIL, 0.3, step=2, least=2)
+    devices["tail"] = {"kind": "n", "w": count * choice["finger"], "l": choice["l"], "fingers": count}
 
-    # the sink mirrors the tail's bias line, so it takes the tail's size
-    devices["sink"] = dict(devices["tail"])
+    # the sink mirrors the tail's bias line at SINK_SCALE of its width, and the gain device copies the
+    # load at GAIN_SCALE of its width
+    sink = round(count * SINK_SCALE)
+    devices["sink"] = {"kind": "n", "w": sink * choice["finger"], "l": choice["l"], "fingers": sink}
+    gain = round(LOAD["fingers"] * GAIN_SCALE)
+    devices["gain"] = {"kind": "p", "w": gain * LOAD["finger"], "l": LOAD["l"], "fingers": gain}
     for name, (kind, w, l, count) in FIXED.items():
         devices[name] = {"kind": kind, "w": w, "l": l, "fingers": count}
 
