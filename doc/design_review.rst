@@ -148,6 +148,11 @@ The table below holds the faults that were found in the plan or the kit while th
      - high
      - Open. A biased NMOS pseudo-resistor (1/1 µm, body on VSS) from A1 to O1, whose gate a replica diode (2/0.5 µm) on O1 holds from VB_PR through a 0.42/4 µm PMOS as in the discriminator, brings A1 and O1 within 0.01 mV of their operating point by 1 ms after the ramp at every locked corner and both supplies, slowest at ss_cold (O1 still 948 mV off at 0.1 ms at 1.8 V). It is not adopted yet, because it moves the pseudo-resistor's noise into the discriminator's band. The pseudo-resistor puts sqrt(kT/C) of about 0.91 mV rms on O1 whatever its resistance (5 fF across it, 28 e- at A1). The unbiased pair keeps that noise below 1 Hz, but a resistance that settles in 1 ms (about 0.64 GOhm at tt, a corner near 60 kHz) puts it above the discriminator's high-pass corner (341 Hz at tt), and a trial sizing with it in the nodal model raised enc_250 at tt and 1.8 V from 295.3 to 304.1 e-, with 77 e- from the pseudo-resistor (the trial was not kept). A reset switch across the feedback capacitor fails on its own. An NMOS switch puts a junction to VSS on A1, which the unbiased pair cannot feed, so the operating point moves to A1 0.287 V and O1 1.731 V at tt. A PMOS switch in the pair's own well leaves O1 26 mV low after RST falls and drifting away (−27.1 mV at 3 ms), and a dummy of the same width halves that to −16.9 mV with the same drift, because only femtoamperes flow through the pair (python designs/frontend/studies/shaper_startup.py --variant drawn, nmos_switch, pmos_switch, pmos_dummy and biased, with --corner and --vdd). The cure still to be tried is a pseudo-resistor that conducts strongly only far from balance, or a larger feedback capacitor that lowers the kT/C part, with the ENC rows and the start-up bench judged together.
      - The shaper start-up bench of issue 15, listed under unbuilt:startup until a cure is drawn and the bench exists.
+   * - 24
+     - The discriminator sized for its offset alone (a 4 µA tail and a mirror load of 12 × 1.5 µm on each side) did not fire on 1 fC over a 0.7 fC threshold. On the schematic channel at tt the DIN pulse stays over that threshold for about 3.5 ns, and in that time O1 rose from 0.357 to 0.495 V at 1.8 V, against about 0.75 V where the second stage trips. The load's gates put about 170 fF on D1 against a load gm of 31 µS, and O1 had to climb the pair's whole VDS on a few microamperes. The cell fired from 1.4 fC at 1.62 V and 1.8 fC at 1.8 V, and OUT fell 12 ns after a 3 fC pulse.
+     - high
+     - The tail carries 20 µA, the mirror load is two fingers of 1 × 0.5 µm, and the second stage's PMOS is one finger of the load's size at the load's current density (5 µA), so it trips where O1 meets D1 and loads O1 with a single gate. The offset rose from 2.6 to 4.5 mV (0.074 fC at worst, against 0.1 fC) and the current from 8 to 24 µA. The cell now fires on 1 fC at every corner and supply, at worst 2.68 ns after DIN crosses the threshold, and from 0.78 to 0.92 fC.
+     - designs/frontend/studies/disc_firing.py on the schematic channel (klover-sizer discriminator, section 8), and the offset and current lines of make check-sizing.
 
 3. Second review of the plan
 ============================

@@ -23,9 +23,9 @@ VBL = 1.0
 
 # the first stage's current is set by the speed of O1: it must climb from the rest set by a
 # threshold 0.7 fC over DIN to the second stage's trip while a 1 fC pulse stays over it (design
-# review finding 24); the second stage takes half of it
-I_TAIL = 16e-6
-I_SECOND = 8e-6
+# review finding 24); the second stage takes a quarter of it, so that its gate on O1 is one finger
+I_TAIL = 20e-6
+I_SECOND = 5e-6
 
 # analog devices, each sized for its current at gm/ID and L; the mirror load is of fixed size, short
 # and narrow, so that its gates put little capacitance on D1, and long enough for its offset and
@@ -135,7 +135,8 @@ def size(tables, lowest_gain_mv_fc, found, vdd=1.8):
                "load": {"kind": "p", "w": load_width, "l": LOAD["l"], "fingers": LOAD["fingers"]}}
     choice = ANALOG["tail"]
     table = tables(choice["kind"], choice["finger"])
-    count, _ = lookup.whole_fingers(table, choice["gm_id"], choice["l"], I_TAIL, 0.3, step=2, least=2)
+    step = round(1 / SINK_SCALE)
+    count, _ = lookup.whole_fingers(table, choice["gm_id"], choice["l"], I_TAIL, 0.3, step=step, least=step)
     devices["tail"] = {"kind": "n", "w": count * choice["finger"], "l": choice["l"], "fingers": count}
 
     # the sink mirrors the tail's bias line at SINK_SCALE of its width, and the gain device copies the
