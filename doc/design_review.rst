@@ -90,7 +90,7 @@ The table below holds the faults that were found in the plan or the kit while th
      - The kit's combined model set, which signoff loads, gives the body of sky130_fd_pr__res_xhigh_po as a voltage-dependent expression without a temperature coefficient, so a segment reads the same at -40, 27 and 85 °C (50.01, 50.02 and 50.00 kOhm for a 50 kOhm segment). The older ngspice set applies the coefficient, and its generic call gives +11.0 % at -40 °C and -7.6 % at 85 °C against 27 °C (R4). Every corner figure that depends on Rf (the Rf Cf decay, the loop's feedback zero and the Rf noise) and on the shaper's resistors is therefore simulated at the room-temperature value.
      - medium
      - Not mended in the kit. The sizing computes Rf at each corner temperature by hand from the older set's ratios and budgets the loop and the noise with it. The noise bench scales its noise-only elements for Rf and the shaper's resistors by the same ratios at the corner's temperature, read from the deck.
-     - The sizing record holds, beside each figure, the phase margin and ENC with Rf at its corner temperature by hand (pm_500_rf_temp_deg, enc_250_rf_temp_e). At ss_hot_lowrc and 1.8 V the hand Rf lowers the predicted margin at 500 fF from 72.9° to 70.4° without wiring and from 64.3° to 61.8° with it (make size), so the 62.9° measured there stands for about 60.4° of the real resistor. The simulated rows still see the room-temperature Rf.
+     - The sizing record holds, beside each figure, the phase margin and ENC with Rf at its corner temperature by hand (pm_500_rf_temp_deg, enc_250_rf_temp_e). At ss_hot_lowrc and 1.8 V the hand Rf lowers the predicted margin at 500 fF from 72.9° to 70.4° without wiring and from 64.3° to 61.8° with it (make size), so the 63.9° measured there stands for about 61.4° of the real resistor. The simulated rows still see the room-temperature Rf.
 
    * - 13
      - A bleed that feeds most of the input current starves the cascode. With 35 of 40 uA in the bleed, the cascode ran at 4.7 uA and the pole at X fell to about 230 MHz, which cost about 14° at the crossover, and the loop had 31° of margin at 500 fF on the schematic (benches/frontend/loop.sp at tt).
@@ -100,7 +100,7 @@ The table below holds the faults that were found in the plan or the kit while th
    * - 14
      - The drawn layout adds about 20 fF at X (mostly to GNDA), 8 fF at Y, 17 fF at OUT and 6 fF at IN, which took 7 to 9° of phase margin from the schematic's figure.
      - high
-     - The sizing predicts the margins once more with this wiring to AC ground, read from the extracted netlist of the same floorplan, and the sizes were chosen on that figure. At ss_hot_lowrc and 1.8 V it predicts 64.3° against 62.9° measured on the extracted cell at 500 fF.
+     - The sizing predicts the margins once more with this wiring to AC ground, read from the extracted netlist of the same floorplan, and the sizes were chosen on that figure. At ss_hot_lowrc and 1.8 V it predicts 64.3° against 63.9° measured on the extracted cell at 500 fF (benches/frontend/loop.sp, run of 2026-12-22).
      - pm_500_wired_deg and pm_250_wired_deg in the sizing record against the phase margin rows (klover-sizer charge preamplifier, section 6).
    * - 15
      - A small-signal model that takes the tables' cdb as the drain's capacitance to the body puts 15 to 45 % too much capacitance on each drain, because the model's drain-body and drain-source transcapacitances differ in saturation. It also leaves out the lag of the drain current (the kit's models put 40 % of the channel charge on the drain), which was worth 2 to 3° at 100 MHz in this loop.
@@ -112,22 +112,22 @@ The table below holds the faults that were found in the plan or the kit while th
      - A pseudo-resistor of two diode-connected PMOS in the VDDA well, across the shaper's first stage, lets the well's junction leakage lift the middle node and A1 to VDDA, and the operating point of the schematic put A1 at 1.8 V and O1 at 3 mV.
      - high
      - The two PMOS sit in a well of their own on the middle node P1, with gate and source on P1 and the drains on A1 and O1 (designs/frontend/layout/shaper.py keeps the well 1.27 µm from the loads' well). A1 and O1 then settle together at the first stage's VGS (0.679 V at tt and 1.8 V).
-     - LVS of shaper and channel (the well is the body of both devices), and the channel benches, whose SHOUT baseline sits at 0.684 V at tt and 1.8 V on the schematic against 0.699 V predicted.
+     - LVS of shaper and channel (the well is the body of both devices), and the channel benches, whose SHOUT baseline sits at 0.684 V at tt and 1.8 V on the schematic against 0.685 V predicted (make size and an operating point of benches/frontend/pulse.sp, run of 2026-12-22).
    * - 17
      - The drawn channel slowed the shaped pulse by about 1.4 ns against the schematic (POUT carries 22 fF of wiring, A1 to A3 4 to 7 fF each, and the wiring across each feedback capacitor adds 18 to 21 % of its design value). With the first shaping time constant of 1.2 ns the extracted channel peaked at 11.06 ns at ss_hot, 500 fF and 1.62 V.
      - high
-     - The shaping time constant is 0.7 ns, the feedback MIMs are drawn smaller by the wiring across them, and the sizing predicts the peaking time once more with the extracted wiring (peaking_500_wired_ns). The extracted channel now peaks at 9.36 ns at worst (signoff run signoff/frontend.toml).
+     - The shaping time constant is 0.7 ns, the feedback MIMs are drawn smaller by the wiring across them, and the sizing predicts the peaking time once more with the extracted wiring (peaking_500_wired_ns). The extracted channel now peaks at 9.285 ns at worst, at ss_hot, 500 fF and 1.62 V (signoff run signoff/frontend.toml of 2026-12-22).
      - The peaking_time row on the extracted channel at every corner, supply and detector capacitance.
    * - 18
      - Pseudo-resistor devices of 1 × 1 µm add their capacitance across the first stage's 5 fF feedback capacitor and took 15 % of the channel's gain (63.2 against 74.4 mV/fC predicted without them).
      - medium
      - The devices are of the least width and a short length (0.42 × 0.5 µm), and klover_sizer/network.py models them with their capacitances from the 1 µm table.
-     - The gain line of make check-sizing (within 1.3 % at tt).
+     - The gain line of make check-sizing (within 1.9 % at tt, run of 2026-12-22).
    * - 19
      - The combined models give the shaper's xhigh_po resistors no thermal noise either (R1), and each chain is worth 40 to 60 e- of the channel's ENC at tt, so the noise bench would read about 10 % low without them.
      - medium
      - benches/frontend/noise.sp adds a noise-only element across each shaper resistor chain, with the chain's value read from a replica at the corner and scaled by hand for the temperature, as it does for Rf.
-     - The ENC line of make check-sizing against the sizing's prediction, which carries every resistor's noise (within 3.4 % at tt).
+     - The ENC line of make check-sizing against the sizing's prediction, which carries every resistor's noise (within 3.6 % at tt, run of 2026-12-22).
    * - 20
      - The benches bias the channel from diode-connected kit devices fed by ideal currents. Their noise reaches the channel through the mirrors and raises ENC at 250 fF from 306.1 to 346.6 e- at tt on the schematic, which at the worst corner would pass the 400 e- of enc_250.
      - high
@@ -207,7 +207,7 @@ The rows below hold the five faults that a reading of the amended plan, with one
      - Rf spans 170 to 230 kOhm and Cf 11.6 to 16.75 fF over the R and C corners, so the feedback zero spans 41 to 81 MHz, and the worst phase margin lies at ss devices with low R and C at 85 °C, which the first four corners did not hold.
      - high
      - The crossing is locked as ss_hot_lowrc, so every row runs there in CI. Study decks load the R and C parameter files apart from the devices and print Rf and Cf.
-     - The phase_margin_500 row at ss_hot_lowrc, the worst corner of the row (62.9° at 1.8 V on the extracted cell, signoff run signoff/frontend.toml). The preamp_gain and preamp_rise rows run there too.
+     - The phase_margin_500 row at ss_hot_lowrc, the worst corner of the row (63.9° at 1.8 V on the extracted cell, signoff run signoff/frontend.toml of 2026-12-22). The preamp_gain and preamp_rise rows run there too.
    * - R3
      - A trim at 1.8 V puts the whole supply error on one side at 1.62 V, where 1 % of output change is 2.3 to 3.6 °C and 0.18 mV of amplifier offset is 1 °C.
      - high
@@ -217,11 +217,11 @@ The rows below hold the five faults that a reading of the amended plan, with one
      - The kit finding first quoted the older set's fixed-width subcircuit (64.0, 57.7 and 53.4 kOhm), where its generic call gives 81.7, 73.6 and 68.0 kOhm at -40, 27 and 85 °C. A budget on 57.7 kOhm would draw Rf 27 % long, and the missing coefficient hides about 1.9° of phase margin at 85 °C.
      - medium
      - Rf is budgeted with +11.0 % at -40 °C and -7.6 % at 85 °C, and the sizing aims for 62° at the 85 °C corners.
-     - The sizing record's Rf per corner, and the phase margin rows at ss_hot (80.0° at 500 fF and 1.8 V) and ss_hot_lowrc (62.9°) on the extracted cell. Finding 12 is corrected with the shaper (step 4).
+     - The sizing record's Rf per corner, and the phase margin rows at ss_hot (80.9° at 500 fF and 1.8 V) and ss_hot_lowrc (63.9°) on the extracted cell (benches/frontend/loop.sp, run of 2026-12-22). Finding 12 is corrected with the shaper (step 4).
    * - R5
      - The NMOS threshold is higher at fs than at ss, so the least headroom lies at fs and -40 °C. The first-cut sizes stop there with "load headroom at fs_cold@1.62: 82.1 mV of margin, 100 mV needed".
      - high
-     - fs_cold is a locked corner. The tool-sized load (36/0.25 µm at 30 uA) leaves 26.1 mV to spare at fs_cold and 1.62 V (from make size).
+     - fs_cold is a locked corner. The tool-sized load (36/0.25 µm at 30 uA) leaves 33.1 mV to spare at fs_cold and 1.62 V (make size of 2026-12-22).
      - tests/test_sizing.py (a load at gm/ID 8 and L = 1 µm fails first at fs_cold@1.62 and never at 1.8 V) and tests/test_headroom.py (a load 1 mV past the limit at fs_cold).
 
 5. Review of the discriminator and bias amendments
