@@ -4,6 +4,8 @@
 
 import math
 
+import numpy
+
 import preamp
 from conditions import FINGER, diode_vgs, drain_current
 from klover_sizer import lookup
@@ -72,6 +74,29 @@ I_REPLICA = 0.1e-9
 # O2 below VDDA with DIN under VTH, where the second stage's PMOS is fully on
 O2_DROP = 0.03
 HIGH_PASS_LIMIT = 1e3
+
+# delay of a charge over a threshold of THRESHOLD_FC, each charge in fC under its record key
+THRESHOLD_FC = 0.7
+DELAY_CHARGES = {"delay_ns": 1.0, "delay_3fc_ns": 3.0}
+
+# the 1 fC SHOUT pulse as kept in the record and driven by the check's deck
+SHAPE_STEP = 0.1e-9
+SHAPE_SPAN = 40e-9
+
+# time step of the delay model, and DIN held at VBL ahead of the pulse so that every node starts at rest
+STEP = 5e-12
+SETTLE = 5e-9
+
+# fine grids of the current surfaces, inside the tables' own VGS and VDS axes
+GRID_VGS = numpy.arange(0.05, 1.75 + 1e-9, 0.005)
+GRID_VDS = numpy.arange(0.1, 1.8 + 1e-9, 0.02)
+GRID_VSB = numpy.arange(0.0, 0.8 + 1e-9, 0.05)
+
+# VDS over the tables' lowest at which a device is read as saturated, for its forward and reverse currents
+SATURATED = 0.3
+
+# quantities of the current surfaces, in this order
+QUANTITIES = ("ID", "CDD", "CGG", "CGD", "CGS", "CDB")
 
 
 # ----------------------------------------------------------------------------
@@ -172,8 +197,11 @@ def pseudo_resistance(tables):
     return thermal / saturated, gate
 
 
-def evaluate(tables, sizes, vdd, gain_mv_fc):
-    """Offset, coupling, high-pass corner and current of the discriminator at one corner and supply."""
+def evaluate(tables, sizes, vdd, gain_mv_fc, shape):
+    """Offset, coupling, high-pass corner, current and delay of the discriminator at one corner and supply.
+
+    shape is the 1 fC SHOUT pulse of the corner as times in s and volts over its baseline (pulse_shape).
+    """
     devices = sizes["devices"]
     fingers = devices["in"]["fingers"]
 
@@ -202,14 +230,187 @@ def evaluate(tables, sizes, vdd, gain_mv_fc):
               "sink": lookup.operating(bias_table, devices["sink"]["fingers"], devices["sink"]["l"], second,
                                        vdd - O2_DROP)}
     gain_din = gain_mv_fc * coupling
+
+    # delay of each charge on the SHOUT pulse through the coupling
+    stages = Stages(tables, devices, vdd, vb)
+    threshold = VBL + THRESHOLD_FC * gain_din * 1e-3
+    delays = {}
+    for name, charge in DELAY_CHARGES.items():
+        delays[name] = stages.delay(shape[0], VBL + coupling * charge * numpy.asarray(shape[1]), threshold)
+
     return {"offset_v": sigma, "offset_pair_v": sigma_pair, "offset_load_v": sigma_load,
             "offset_fc": sigma * 1e3 / gain_din,
             "coupling": coupling, "c_din_f": c_din, "gain_din_mv_fc": gain_din,
             "pseudo_ohm": resistance, "pseudo_gate_v": gate, "high_pass_hz": corner_hz,
             "idd_ua": (tail + second + I_REPLICA) * 1e6, "tail_node_v": tail_node, "d1_v": drain,
             "pair_gm_id": pair["gm_id"], "load_gm_id": load["gm_id"],
+            "vth_v": threshold,
+            **{name: found["delay_ns"] for name, found in delays.items()},
+            "delay_parts": {name: found for name, found in delays.items()},
+            "shout_pulse": {"times_ns": [time * 1e9 for time in shape[0]],
+                            "mv_per_fc": [volt * 1e3 for volt in shape[1]]},
             "devices": {name: {key: value for key, value in point.items() if key not in ("sth", "sfl", "frequency")}
                         for name, point in points.items()}}
+
+
+# ----------------------------------------------------------------------------
+# Delay
+# ----------------------------------------------------------------------------
+
+def pulse_shape(times, trace):
+    """The 1 fC SHOUT pulse on SHAPE_STEP over SHAPE_SPAN, in volts over its level ahead of the charge."""
+    grid = numpy.arange(round(SHAPE_SPAN / SHAPE_STEP) + 1) * SHAPE_STEP
+    return grid.tolist(), (numpy.interp(grid, times, trace) - trace[0]).tolist()
+
+
+class Surface:
+    """Drain current and capacitances of one device over VGS, VDS and VSB, read once from its table."""
+
+    def __init__(self, table, width, l, bodies=GRID_VSB[:4]):
+        self.axes = (GRID_VGS, GRID_VDS, bodies)
+        gates, drains, sources = numpy.meshgrid(*self.axes, indexing="ij")
+        self.values = numpy.stack([lookup.lookup(table, quantity, l=l, vgs=gates, vds=drains, vsb=sources, w=width)
+                                   for quantity in QUANTITIES]) * width
+
+    def grid(self, vgs, vds, vsb):
+        corner, weights = [], []
+        for value, axis in zip((vgs, vds, vsb), self.axes):
+            where = min(max((value - axis[0]) / (axis[1] - axis[0]), 0.0), len(axis) - 1.000001)
+            index = int(where)
+            corner.append(index)
+            weights.append(where - index)
+        (i, j, k), (x, y, z) = corner, weights
+        cell = self.values[:, i:i + 2, j:j + 2, k:k + 2]
+        plane = cell[:, 0] * (1 - x) + cell[:, 1] * x
+        line = plane[:, 0] * (1 - y) + plane[:, 1] * y
+        return line[:, 0] * (1 - z) + line[:, 1] * z
+
+    def __call__(self, vgs, vds, vsb=0.0):
+        """ID and the capacitances of QUANTITIES at a bias point, held at the edges of the grids.
+
+        Under the tables' lowest VDS the current is the forward less the reverse current, each read
+        saturated with source and drain exchanged for the reverse, and scaled to meet the table there.
+        """
+        found = self.grid(vgs, vds, vsb)
+        lowest = GRID_VDS[0]
+        if vds >= lowest:
+            return found
+        saturated = GRID_VDS[0] + SATURATED
+
+        def split(drain):
+            return self.grid(vgs, saturated, vsb)[0] - self.grid(vgs - drain, saturated, vsb + drain)[0]
+        whole = split(lowest)
+        found[0] = found[0] * split(max(vds, 0.0)) / whole if whole > 0 else 0.0
+        return found
+
+
+class Stages:
+    """The comparator's nodes stepped in time on large-signal currents and capacitances from the tables.
+
+    TAIL carries I1 + I2 - I5 and the charge that DIN moves through M1's Cgs. D1 carries I1 against
+    the diode M3, O1 carries I4 - I2, O2 carries I6 - I7, and OUT carries the inverter's I9 - I8.
+    The capacitances are read at the step's bias, because M2 holds several times more drain
+    capacitance in triode at rest than in saturation, and the gate-drain capacitances of M4, M6, M8
+    and M9 join the nodes that swing against each other.
+    """
+
+    NODES = ("tail", "d1", "o1", "o2", "out")
+
+    def __init__(self, tables, devices, vdd, vb):
+        self.vdd, self.vb = vdd, vb
+
+        def surface(name, bodies=GRID_VSB[:4]):
+            device = devices[name]
+            table = tables(device["kind"], FINGER if name == "in" else 1.0)
+            return Surface(table, device["w"], device["l"], bodies)
+
+        self.pair = surface("in", GRID_VSB)
+        self.tail, self.load, self.gain, self.sink = (surface(name) for name in ("tail", "load", "gain", "sink"))
+        self.outn, self.outp = surface("outn"), surface("outp")
+
+    def step(self, din, slope, vth, nodes):
+        """The nodes one STEP later, with DIN at din and rising by slope."""
+        vdd = self.vdd
+        tail, d1, o1, o2, out = (nodes[name] for name in self.NODES)
+
+        m1 = self.pair(din - tail, d1 - tail, tail)
+        m2 = self.pair(vth - tail, o1 - tail, tail)
+        m3 = self.load(vdd - d1, vdd - d1)
+        m4 = self.load(vdd - d1, vdd - o1)
+        m5 = self.tail(self.vb, tail)
+        m6 = self.gain(vdd - o1, vdd - o2)
+        m7 = self.sink(self.vb, o2)
+        m8 = self.outn(o2, out)
+        m9 = self.outp(vdd - o2, vdd - out)
+
+        # currents into each node, and the capacitance matrix
+        currents = numpy.array([m1[0] + m2[0] - m5[0] + m1[4] * slope, m3[0] - m1[0] + m1[3] * slope,
+                                m4[0] - m2[0], m6[0] - m7[0], m9[0] - m8[0]])
+        matrix = numpy.diag([m1[4] + m1[5] + m2[4] + m2[5] + m5[1], m1[1] + m3[1] + m3[2] + m4[2],
+                             m2[1] + m4[1] + m6[2], m6[1] + m7[1] + m8[2] + m9[2], m8[1] + m9[1]])
+        for first, second, coupling in ((1, 2, m4[3]), (2, 3, m6[3]), (3, 4, m8[3] + m9[3])):
+            matrix[first, second] = matrix[second, first] = -coupling
+
+        # a node on its bound that its own current pushes further stands still, and must not drag the others
+        bounds = {"tail": (0.0, vdd), "d1": (tail, vdd), "o1": (tail, vdd), "o2": (0.0, vdd), "out": (0.0, vdd)}
+        free = [index for index, name in enumerate(self.NODES)
+                if not (nodes[name] <= bounds[name][0] and currents[index] < 0)
+                and not (nodes[name] >= bounds[name][1] and currents[index] > 0)]
+        slopes = numpy.zeros(len(self.NODES))
+        if free:
+            slopes[free] = numpy.linalg.solve(matrix[numpy.ix_(free, free)], currents[free])
+
+        moved = {}
+        for name, change in zip(self.NODES, slopes):
+            low, high = bounds[name]
+            moved[name] = min(max(nodes[name] + STEP * change, low), high)
+        return moved
+
+    def delay(self, times, din, vth):
+        """Delay from DIN crossing vth to OUT at VDDD / 2, with its parts, or no delay and the reason."""
+        vdd = self.vdd
+        count = int(round((SETTLE + times[-1]) / STEP))
+        clock = numpy.arange(count + 1) * STEP
+        driven = numpy.interp(clock - SETTLE, times, din, left=din[0])
+
+        above = numpy.nonzero(driven > vth)[0]
+        if not len(above):
+            return {"delay_ns": None, "reason": f"DIN peaks at {driven.max():.4f} V, under VTH at {vth:.4f} V"}
+        first = above[0]
+        crossing = clock[first - 1] + (vth - driven[first - 1]) / (driven[first] - driven[first - 1]) * STEP
+
+        # rough rest, settled during SETTLE
+        nodes = {"tail": VBL - 0.6, "d1": vdd / 2, "o1": VBL - 0.5, "o2": vdd, "out": 0.0}
+        events, closest = {}, None
+        rising = numpy.gradient(driven, STEP)
+        for index in range(count + 1):
+            nodes = self.step(driven[index], rising[index], vth, nodes)
+            now = clock[index]
+            if now < crossing:
+                continue
+            if closest is None or nodes["o1"] - nodes["d1"] > closest[0] - closest[1]:
+                closest = (nodes["o1"], nodes["d1"])
+            for part, reached in (("trip", nodes["o1"] >= nodes["d1"]), ("second", nodes["o2"] <= vdd / 2),
+                                  ("inverter", nodes["out"] >= vdd / 2)):
+                if part not in events:
+                    if reached:
+                        events[part] = now
+                    break
+            if "inverter" in events:
+                break
+        else:
+            if "trip" not in events:
+                reason = f"O1 comes closest to D1 at {closest[0]:.3f} V against {closest[1]:.3f} V, under the trip"
+            else:
+                reason = "O1 passes D1, but " + ("O2 stays over VDDD / 2" if "second" not in events
+                                                 else "OUT stays under VDDD / 2")
+            return {"delay_ns": None, "reason": reason}
+
+        return {"delay_ns": float(events["inverter"] - crossing) * 1e9,
+                "crossing_to_trip_ns": float(events["trip"] - crossing) * 1e9,
+                "second_stage_ns": float(events["second"] - events["trip"]) * 1e9,
+                "inverter_ns": float(events["inverter"] - events["second"]) * 1e9,
+                "crossing_ns": float(crossing - SETTLE) * 1e9}
 
 
 class Shortfall:

@@ -346,7 +346,8 @@ def size(tables, found):
 def evaluate(tables, sizes, found, preamp_at, vdd):
     """Shaper operating point, the channel's predicted figures and the stage margins at one corner and supply.
 
-    preamp_at holds the preamplifier's device points, bias devices and passives at the corner.
+    preamp_at holds the preamplifier's device points, bias devices and passives at the corner. The last
+    item returned is the 1 fC pulse at SHOUT behind the 250 fF detector, as times and volts.
     """
     temp, factor = tables.corner.temp, rf_temperature_factor(tables.corner.temp)
     values = values_at(found, sizes["resistors"], sizes["capacitors"])
@@ -372,8 +373,9 @@ def evaluate(tables, sizes, found, preamp_at, vdd):
                 parts[label] = found_parts
                 if label == "250":
                     excursions = swings(loop)
+                    _, _, times, trace = pulse(loop, out, Q_SMALL)
     figures["peaking_ns"] = max(figures["peaking_250_ns"], figures["peaking_500_ns"])
     figures["gain_mv_fc"] = figures["gain_250_mv_fc"]
     figures["shaper_idd_ua"] = sum(points[f"{name}_load"]["id"] for name in STAGES) * 1e6
     figures["swing_v"] = excursions
-    return nodes, points, bias, values, figures, parts, excursions
+    return nodes, points, bias, values, figures, parts, excursions, (times, trace)

@@ -98,7 +98,7 @@ def record_corner(record, corner, vdd, preamp_at, shaper_at):
     """The entry of one corner and supply, and the headroom shortfalls of every cell there."""
     key = f"{corner.name}@{vdd}"
     points = preamp_at["devices"]
-    shaper_nodes, shaper_points, shaper_bias, values, channel, channel_parts, excursions = shaper_at
+    shaper_nodes, shaper_points, shaper_bias, values, channel, channel_parts, excursions, _ = shaper_at
     swing_short, _ = shaper.swing_margins(key, shaper_nodes, shaper_points, excursions)
     channel["idd_ua"] = preamp_at["figures"]["idd_ua"] + channel["shaper_idd_ua"]
     item, margin, needed = headroom.worst(key, vdd, points)
@@ -196,12 +196,18 @@ def report_channel(record):
 
 def report_disc(record):
     print(f"{'disc':17s} {'offset':>7s} {'in fC':>6s} {'coupl':>6s} {'corner':>7s} {'R':>7s} {'idd':>5s}"
-          f" {'total':>6s}")
+          f" {'total':>6s} {'delay':>6s} {'at 3fC':>6s}")
     for key, entry in record["corners"].items():
         found = entry["disc"]
         total = entry["channel"]["figures"]["idd_with_disc_ua"]
+        delays = [f"{found[name]:6.2f}" if found[name] is not None else f"{'none':>6s}" for name in disc.DELAY_CHARGES]
         print(f"{key:17s} {found['offset_v'] * 1e3:7.2f} {found['offset_fc']:6.3f} {found['coupling']:6.3f}"
-              f" {found['high_pass_hz']:7.0f} {found['pseudo_ohm'] / 1e6:7.0f} {found['idd_ua']:5.1f} {total:6.1f}")
+              f" {found['high_pass_hz']:7.0f} {found['pseudo_ohm'] / 1e6:7.0f} {found['idd_ua']:5.1f} {total:6.1f}"
+              f" {' '.join(delays)}")
+    for key, entry in record["corners"].items():
+        for name, found in entry["disc"]["delay_parts"].items():
+            if found["delay_ns"] is None:
+                print(f"{key:17s} {name}: no fire, {found['reason']}")
 
 
 # ----------------------------------------------------------------------------
@@ -242,9 +248,11 @@ def main(argv=None):
     lowest = min(gain for key, gain in gains.items() if key.split("@")[0] in disc.THRESHOLD_CORNERS)
     cells["disc"] = disc.size(Tables(typical, args.tables), lowest, built[typical.name])
     record_disc(record, cells["disc"])
+    shapes = {f"{corner.name}@{vdd}": disc.pulse_shape(*shaper_at[-1]) for (corner, vdd), (_, shaper_at) in
+              zip(jobs, results)}
     for corner, vdd in jobs:
         key = f"{corner.name}@{vdd}"
-        found = disc.evaluate(Tables(corner, args.tables), cells["disc"], vdd, gains[key])
+        found = disc.evaluate(Tables(corner, args.tables), cells["disc"], vdd, gains[key], shapes[key])
         record["corners"][key]["disc"] = found
         record["corners"][key]["channel"]["figures"]["idd_with_disc_ua"] = \
             record["corners"][key]["channel"]["figures"]["idd_ua"] + found["idd_ua"]
