@@ -29,6 +29,7 @@ CHANNEL_NOISE = ROOT / "benches/frontend/noise.sp"
 DISC          = ROOT / "build/netlist/disc.spice"
 DISC_OP       = ROOT / "designs/frontend/check/disc_op.sp"
 DISC_STEP     = ROOT / "designs/frontend/check/disc_step.sp"
+DISC_DELAY    = ROOT / "designs/frontend/check/disc_delay.sp"
 
 CORNER    = "tt"
 SUPPLIES  = (1.62, 1.8)
@@ -83,7 +84,15 @@ DISC_FIGURES = {
     "disc.offset_mv": ("offset_v", 1e3),
     "disc.idd_ua":    ("idd_ua", 1.0),
     "disc.coupling":  ("coupling", 1.0),
+    "disc.delay_ns":     ("delay_ns", 1.0),
+    "disc.delay_3fc_ns": ("delay_3fc_ns", 1.0),
 }
+
+# the delay deck's pulses: the charge of each in fC and where it starts, on the DC level of SHOUT,
+# with VTH over VBL at THRESHOLD_FC of the predicted DIN gain
+DELAY_PULSES = ((1.0, 5e-9), (3.0, 105e-9))
+DELAY_LEVEL  = 0.7
+THRESHOLD_FC = 0.7
 
 # the offset spread is sampled in one operating-point run of this many pairs, each with its own draw
 OFFSET_SAMPLES = 200
@@ -136,6 +145,8 @@ TOLERANCES |= {
     "disc.idd_ua":        Tolerance(3.0),
     # the share of the pulse that reaches DIN is a charge gain, so it takes the gain's tolerance
     "disc.coupling":      Tolerance(5.0),
+    "disc.delay_ns":      Tolerance(10.0),
+    "disc.delay_3fc_ns":  Tolerance(10.0),
 }
 PREDICTED_ONLY = ("gbw_hz",)
 
@@ -378,7 +389,10 @@ def device_prelude(paths):
 
 def _deck(deck, corner, vdd, params, netlist, values=None, prelude=""):
     """A bench made runnable, with the check's .param lines last so that they win."""
-    text = bench.assemble(deck, corner, vdd, includes=[params], netlists=[netlist])
+    return _deck_tail(bench.assemble(deck, corner, vdd, includes=[params], netlists=[netlist]), values, prelude)
+
+
+def _deck_tail(text, values=None, prelude=""):
     title, _, body = text.partition("\n")
     body = re.sub(r"(?im)^\.end\s*\Z", "", body.rstrip() + "\n")
     tail = [f".param {name}={value}" for name, value in (values or {}).items()]
@@ -528,6 +542,64 @@ def disc_coupling(corner, vdd, folder, params=PARAMS, netlist=DISC, deck=DISC_ST
     return {"disc.coupling": values["coupling"]}
 
 
+def pulse_source(record, key):
+    """The delay deck's IN source: the record's 1 fC SHOUT pulse at key, scaled and placed as DELAY_PULSES."""
+    shape, reason = _walk(record, ("corners", key, "disc", "shout_pulse"))
+    if reason:
+        raise CheckError(reason)
+    try:
+        times = [float(value) * 1e-9 for value in shape["times_ns"]]
+        volts = [float(value) * 1e-3 for value in shape["mv_per_fc"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise CheckError(f"the record's SHOUT pulse at {key} is unreadable ({error})") from None
+    usable = (len(times) == len(volts) and len(times) >= 2 and all(map(math.isfinite, times + volts))
+              and all(later > earlier for earlier, later in zip(times, times[1:])) and times[0] >= 0)
+    if not usable:
+        raise CheckError(f"the record's SHOUT pulse at {key} is not a rising list of finite points")
+
+    starts = [start for _, start in DELAY_PULSES]
+    if any(start + times[-1] >= following for start, following in zip(starts, starts[1:])):
+        raise CheckError(f"the record's SHOUT pulse at {key} outlasts the gap between the deck's pulses")
+
+    points = [(0.0, DELAY_LEVEL)]
+    for charge, start in DELAY_PULSES:
+        points += [(start + time, DELAY_LEVEL + charge * volt) for time, volt in zip(times, volts)]
+    lines = ["* predicted SHOUT pulses of the record, written by klover_sizer/check.py", "vin in 0 pwl("]
+    lines += [f"+ {time:.6e} {volt:.6e}" for time, volt in points]
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def disc_delay(record, corner, vdd, folder, params=PARAMS, netlist=DISC, deck=DISC_DELAY):
+    """Delay of 1 fC and of 3 fC over THRESHOLD_FC, each a number or the reason that there is none."""
+    if not Path(netlist).is_file():
+        raise CheckError(f"{netlist}: missing (run make netlists)")
+    key = f"{corner.name}@{vdd:g}"
+    gain, reason = _walk(record, ("corners", key, "disc", "gain_din_mv_fc"))
+    if not reason:
+        gain, reason = _finite(gain, "the record holds DIN gain")
+    if reason:
+        raise CheckError(reason)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder / "pulse.spice"
+    source.write_text(pulse_source(record, key))
+    text = bench.assemble(deck, corner, vdd, includes=[params, source], netlists=[netlist])
+    text = _deck_tail(text, {"vth_step": f"{THRESHOLD_FC * gain * 1e-3:.6g}"})
+    printed = spice.printed(spice.run(text, folder, name=Path(deck).stem))
+
+    found = {}
+    for figure, name, fired in (("disc.delay_ns", "delay_ns", "fired_1fc"),
+                                ("disc.delay_3fc_ns", "delay_3fc_ns", "fired_3fc")):
+        if name in printed:
+            found[figure] = printed[name]
+        elif printed.get(fired) == 0:
+            found[figure] = f"OUT did not fire (ngspice printed {fired} = 0)"
+        else:
+            found[figure] = f"ngspice printed no {name} (see {folder / Path(deck).stem}.log)"
+    return found
+
+
 def disc_offset(record, corner, vdd, folder, samples=OFFSET_SAMPLES):
     text, vbl = offset_deck(record, corner, vdd, samples)
     output = spice.run(text, folder, name="offset")
@@ -575,6 +647,7 @@ def _tasks(record, corner, vdd, out, params, netlist, loop_deck, channel, typica
         (["channel.enc_250_e"], lambda: channel_noise(corner, vdd, folder / "channel_noise", params, channel)),
         (["disc.offset_mv"], lambda: disc_offset(record, corner, vdd, folder / "disc_offset")),
         (["disc.coupling"], lambda: disc_coupling(corner, vdd, folder / "disc_step", params)),
+        (["disc.delay_ns", "disc.delay_3fc_ns"], lambda: disc_delay(record, corner, vdd, folder / "disc_delay", params)),
     ]
     return tasks
 

@@ -64,7 +64,8 @@ EDGES = [("in.id", 2.0, "%"), ("sink.vgs", 2.0, "%"), ("load.gm", 2.0, "%"), ("g
          ("enc_in_thermal_500_e", 10.0, "%"), ("enc_in_flicker_500_e", 10.0, "%"),
          ("fc_500_hz", 10.0, "%"), ("pm_250_deg", 3.0, "deg"), ("pm_500_deg", 3.0, "deg"),
          ("channel.peaking_ns", 10.0, "%"), ("channel.gain_mv_fc", 5.0, "%"), ("channel.enc_250_e", 5.0, "%"),
-         ("channel.idd_ua", 3.0, "%"), ("disc.offset_mv", 25.0, "%"), ("disc.idd_ua", 3.0, "%"), ("disc.coupling", 5.0, "%")]
+         ("channel.idd_ua", 3.0, "%"), ("disc.offset_mv", 25.0, "%"), ("disc.idd_ua", 3.0, "%"), ("disc.coupling", 5.0, "%"),
+         ("disc.delay_ns", 10.0, "%"), ("disc.delay_3fc_ns", 10.0, "%")]
 
 
 @pytest.mark.parametrize("figure, limit, unit", EDGES)
@@ -555,3 +556,84 @@ def test_disc_coupling_is_the_capacitive_divider_of_the_schematic(tmp_path):
     cc = record["disc"]["capacitors"]["cc"]["c"]
     c_din = record["corners"]["tt@1.8"]["disc"]["c_din_f"] - 10e-15
     assert found == pytest.approx(cc / (cc + c_din), rel=0.03)
+
+
+# ----------------------------------------------------------------------------
+# Discriminator delay
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("figure", ["disc.delay_ns", "disc.delay_3fc_ns"])
+@pytest.mark.parametrize("key", ["tt@1.62", "tt@1.8"])
+@pytest.mark.parametrize("simulated_value, reason", [
+    (None, "not simulated"),
+    ("OUT did not fire (ngspice printed fired_1fc = 0)", "did not fire"),
+    ("ngspice printed no delay_ns", "printed no"),
+    (math.nan, "nan"),
+])
+def test_missing_unfired_and_garbled_delays_fail(figure, key, simulated_value, reason):
+    simulated = agreeing()
+    if simulated_value is None:
+        del simulated[key][figure]
+    else:
+        simulated[key][figure] = simulated_value
+    failing(RECORD, simulated, figure, key, reason)
+
+
+@pytest.mark.parametrize("figure, name", [("disc.delay_ns", "delay_ns"), ("disc.delay_3fc_ns", "delay_3fc_ns")])
+@pytest.mark.parametrize("value", [None, "2.6 ns"])
+def test_a_delay_the_record_lacks_or_garbles_fails(figure, name, value):
+    record = copy.deepcopy(RECORD)
+    record["corners"]["tt@1.8"]["disc"][name] = value
+    failing(record, agreeing(), figure, "tt@1.8", "not a number")
+
+
+def shaped_record(times_ns, mv):
+    record = copy.deepcopy(RECORD)
+    record["corners"]["tt@1.8"]["disc"]["shout_pulse"] = {"times_ns": times_ns, "mv_per_fc": mv}
+    return record
+
+
+def test_pulse_source_places_one_and_three_times_the_pulse():
+    source = check.pulse_source(shaped_record([0.0, 5.0, 40.0], [0.0, 70.0, 0.0]), "tt@1.8")
+    points = [tuple(map(float, line.split()[1:])) for line in source.splitlines() if re.match(r"\+ \S+ \S+$", line)]
+    assert points[0] == (0.0, check.DELAY_LEVEL)
+    assert (10e-9, pytest.approx(check.DELAY_LEVEL + 0.070)) in points
+    assert (110e-9, pytest.approx(check.DELAY_LEVEL + 0.210)) in points
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+
+
+@pytest.mark.parametrize("times_ns, mv", [
+    ([0.0, 5.0], [0.0]),
+    ([0.0, 5.0, 4.0], [0.0, 70.0, 0.0]),
+    ([0.0, 150.0], [0.0, 0.0]),
+    ([0.0, "x"], [0.0, 1.0]),
+    ([0.0, 5.0], [0.0, math.nan]),
+])
+def test_a_garbled_pulse_in_the_record_is_refused(times_ns, mv):
+    with pytest.raises(check.CheckError, match="SHOUT pulse"):
+        check.pulse_source(shaped_record(times_ns, mv), "tt@1.8")
+
+
+def test_a_record_without_a_pulse_is_refused():
+    with pytest.raises(check.CheckError, match="shout_pulse"):
+        check.pulse_source(RECORD, "tt@1.8")
+
+
+def test_missing_disc_netlist_fails_the_delay(tmp_path):
+    with pytest.raises(check.CheckError, match="no_disc.spice: missing"):
+        check.disc_delay(RECORD, typical(), 1.8, tmp_path, netlist=tmp_path / "no_disc.spice")
+
+
+def test_delay_deck_fails_a_pulse_under_the_threshold(tmp_path):
+    built(check.PARAMS, check.DISC, check.RECORD)
+    record = json.loads(check.RECORD.read_text())
+
+    # the pulse at a fifth of its height stays under 0.7 fC for 1 fC, and reaches it for 3 fC
+    shape = record["corners"]["tt@1.8"]["disc"]["shout_pulse"]
+    shape["mv_per_fc"] = [value / 5 for value in shape["mv_per_fc"]]
+    found = check.disc_delay(record, typical(), 1.8, tmp_path)
+    assert found["disc.delay_ns"] == "OUT did not fire (ngspice printed fired_1fc = 0)"
+    assert isinstance(found["disc.delay_3fc_ns"], str)
+    lines, failures = check.compare(record, {"tt@1.8": found}, supplies=(1.8,))
+    assert line_of(lines, "disc.delay_ns", "tt@1.8").startswith("FAIL")
+    assert line_of(lines, "disc.delay_3fc_ns", "tt@1.8").startswith("FAIL")
