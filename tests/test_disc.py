@@ -138,3 +138,43 @@ def test_disc_current_fits_the_budget_at_every_corner(record):
     for key, entry in record["corners"].items():
         assert entry["disc"]["idd_ua"] <= 45.0, key
         assert entry["disc"]["idd_ua"] == pytest.approx((disc.I_TAIL + disc.I_SECOND) * 1e6, rel=0.1), key
+
+
+# ----------------------------------------------------------------------------
+# Delay
+# ----------------------------------------------------------------------------
+
+def test_second_stage_agrees_with_c_dv_over_i(record):
+    # at 3 fC M6 is off almost at once, so the sink alone takes O2 from VDDA to VDDD / 2
+    found = record["corners"]["tt@1.8"]["disc"]
+    gates = sum(EPSILON_OX / TOX * disc.FIXED[name][1] * disc.FIXED[name][2] * 1e-12 for name in ("outn", "outp"))
+    capacitance = gates + found["devices"]["load"]["cdd"] + found["devices"]["sink"]["cdd"]
+    hand = capacitance * 0.9 / found["devices"]["sink"]["id"] * 1e9
+    assert found["delay_parts"]["delay_3fc_ns"]["second_stage_ns"] == pytest.approx(hand, rel=0.35)
+
+
+def test_delay_parts_add_up_at_every_corner(record):
+    for key, entry in record["corners"].items():
+        for name in disc.DELAY_CHARGES:
+            parts = entry["disc"]["delay_parts"][name]
+            if entry["disc"][name] is None:
+                assert parts["reason"], key
+                continue
+            total = parts["crossing_to_trip_ns"] + parts["second_stage_ns"] + parts["inverter_ns"]
+            assert entry["disc"][name] == pytest.approx(total), key
+
+
+def test_a_pulse_under_the_threshold_gives_no_delay_and_its_reason(record):
+    from conditions import Tables, diode_vgs
+
+    typical = [corner for corner in spice.corners(LIMITS) if corner.name == "tt"][0]
+    tables = Tables(typical)
+    devices = record["disc"]["devices"]
+    vb = diode_vgs(tables("n", 1.0), devices["tail"]["fingers"], devices["tail"]["l"], disc.I_TAIL)
+    stages = disc.Stages(tables, devices, 1.8, vb)
+    found = record["corners"]["tt@1.8"]["disc"]
+    shape = found["shout_pulse"]
+    times = [time * 1e-9 for time in shape["times_ns"]]
+    din = [disc.VBL + found["coupling"] * 0.6 * volt * 1e-3 for volt in shape["mv_per_fc"]]
+    result = stages.delay(times, din, found["vth_v"])
+    assert result["delay_ns"] is None and "under VTH" in result["reason"]
