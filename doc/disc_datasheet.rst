@@ -87,6 +87,36 @@ The largest offset is 0.042 fC at ss_hot_lowrc and 1.62 V, against the 0.1 fC he
 
 make check-sizing samples the offset of 200 pairs with their loads and tails, each with its own draw of the kit's mismatch models, as unity-gain buffers in one operating-point run with a fixed seed, and compares the spread with the prediction at 25 %. At tt and 1.8 V the run of 2026-12-22 gave 2.61 mV against 2.64 mV predicted. It also runs designs/frontend/check/disc_op.sp on the cell's netlist with DIN under VTH at every locked corner and both supplies. That deck compares id, gm and vgs of the pair, the load, the tail and the sink within 2 %, and the current from VDDA and VDDD within 3 %. At tt and 1.8 V it gave 8.08 µA against 8.09 µA predicted, and over every corner the current lies at most 0.3 % low (ss_cold, 1.62 V). The worst device line is given with those of the other cells in the preamplifier's datasheet (klover-sizer charge preamplifier, section 5). designs/frontend/check/disc_step.sp, a 40 mV step at IN, runs at tt and gave a coupling of 0.967 against 0.935 predicted at 1.8 V (5 % allowed, as for a charge gain). Most of the difference is the 10 fF of wiring that the prediction holds and the schematic lacks. tests/test_disc.py compares the coupling with the capacitive divider of a hand gate capacitance, the high-pass corner with C over the conductance of the pseudo-resistor from its own operating point in ngspice, and the pair's offset with Pelgrom's law scaled from the spread sampled at 4 × 1 µm.
 
+5.1 Delay
+---------
+
+The delay runs from DIN crossing VTH to OUT crossing VDDD/2, for 1 fC and for 3 fC with VTH 0.7 fC of the predicted DIN gain above VBL. make size predicts it from the device tables alone. DIN is the predicted 1 fC SHOUT pulse behind the 250 fF detector, scaled by the charge and the coupling. TAIL, D1, O1, O2 and OUT are stepped in time at 5 ps on the large-signal currents of M1 to M9 and on their Cdd, Cgg, Cgs and Cdb at each step's bias, with the gate-drain capacitances of M4, M6, M8 and M9 coupling the nodes that swing against each other. Below the tables' lowest VDS of 0.1 V a device's current is its forward less its reverse current, so O1 rests where M2 in triode carries the mirror's current. The record splits the delay into three parts: from the crossing to the trip (O1 reaching D1), the second stage (O2 falling to VDDD/2) and the inverter (OUT rising to VDDD/2). A pulse that does not fire has no delay, and the record gives the reason.
+
+designs/frontend/check/disc_delay.sp drives IN of the schematic netlist with the predicted pulse of the record (401 points at 0.1 ns), 1 fC from 5 ns and 3 fC from 105 ns, after RST has set DIN on VBL, with gmin of 1e-18 S. make check-sizing compares both delays at tt and both supplies within the 10 % peaking-time tolerance, and a pulse that leaves OUT low fails its line. The following table gives the predicted figures of make size and the simulated figures of ``klover-sizer check frontend`` on this sizing.
+
+==========  ==========  ==========  =======  ==========  ==========  =======
+Supply (V)  1 fC pred.  1 fC sim.   Error    3 fC pred.  3 fC sim.   Error
+==========  ==========  ==========  =======  ==========  ==========  =======
+1.62        1.99 ns     2.09 ns     +5.1 %   1.41 ns     1.59 ns     +12.8 %
+1.8         2.59 ns     2.63 ns     +1.4 %   1.62 ns     1.78 ns     +9.8 %
+==========  ==========  ==========  =======  ==========  ==========  =======
+
+The 3 fC delay at 1.62 V falls outside the tolerance, so its line fails. Most of the miss lies in the second stage, where the simulation shows about 20 % more capacitance on O2 than the tables give while O2 slews.
+
+The predicted delay at every corner is listed below. Every corner fires on both charges.
+
+=================  =========  =========  =========  =========
+Corner             1 fC at    1 fC at    3 fC at    3 fC at
+                   1.62 V     1.8 V      1.62 V     1.8 V
+=================  =========  =========  =========  =========
+ff_cold            1.69 ns    2.12 ns    1.21 ns    1.39 ns
+fs_cold            1.97 ns    2.50 ns    1.37 ns    1.59 ns
+ss_cold            1.93 ns    2.27 ns    1.41 ns    1.52 ns
+ss_hot             2.37 ns    3.13 ns    1.60 ns    1.86 ns
+ss_hot_lowrc       2.35 ns    3.42 ns    1.54 ns    1.77 ns
+tt                 1.99 ns    2.59 ns    1.41 ns    1.62 ns
+=================  =========  =========  =========  =========
+
 6. Layout and sign-off
 ======================
 
