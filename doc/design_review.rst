@@ -142,7 +142,7 @@ The table below holds the faults that were found in the plan or the kit while th
      - The plan holds the high-pass corner of DIN below 1 kHz at every corner and asks DIN to settle within 0.5 mV of VBL in 1 ms. A biased pseudo-resistor pair (an NMOS and a PMOS of 0.42/8 µm, each gate held by a 0.42/1 µm replica diode carrying 0.136 nA from VBL) on 275 fF gives 303, 598 and 844 MOhm at -40, 27 and 85 °C, so a corner of 1907 Hz at -40 °C, and settles from 0.3 V off in 0.48 to 0.50 ms at -40 °C but 1.22 to 1.58 ms at 85 °C (python designs/frontend/studies/pseudo_settle.py, tt, gmin 1e-18 S). Below about 2 UT the settling is the linear tail of the small-signal time constant, so the two rules leave a window of about 1.25 in resistance against a spread of 2.8 over temperature at a fixed bias current.
      - high
      - The discriminator sets DIN to VBL with a reset switch during a power-up pulse from VDDD, and sizes the pseudo-resistor for a corner below 1 kHz at the corner of least resistance, so that after the pulse it only holds DIN against leakage. A bias current that rises with temperature is the other way out, and is not planned.
-     - The start-up bench of the discriminator (issue 15), listed under unbuilt:disc until it exists.
+     - benches/frontend/startup_disc.sp on the extracted disc cell at every corner and supply, as the rows disc_startup_offset and disc_startup_time of signoff run signoff/frontend.toml (0.209 mV and 0.564 ms at worst, both at tt and 1.62 V, run of 2026-12-22).
    * - 23
      - The shaper's first stage is held by an unbiased pseudo-resistor pair (two 0.42/0.5 µm PMOS in their own well). After a supply ramp of 10 µs from 0 V with the input held at 0.6 V and gmin of 1e-18 S, A1 and O1 still read 0.622 V and 1.635 V at 3 s at tt, against an operating point of 0.678 V and 0.679 V, so SHOUT sits at its rail for seconds after power-up. At ss_hot, where the junctions leak more, they are settled by 0.1 s (python designs/frontend/studies/shaper_startup.py --corner tt and --corner ss_hot).
      - high
@@ -152,7 +152,7 @@ The table below holds the faults that were found in the plan or the kit while th
      - The discriminator sized for its offset alone (a 4 µA tail and a mirror load of 12 × 1.5 µm on each side) did not fire on 1 fC over a 0.7 fC threshold. On the schematic channel at tt the DIN pulse stays over that threshold for about 3.5 ns, and in that time O1 rose from 0.357 to 0.495 V at 1.8 V, against about 0.75 V where the second stage trips. The load's gates put about 170 fF on D1 against a load gm of 31 µS, and O1 had to climb the pair's whole VDS on a few microamperes. The cell fired from 1.4 fC at 1.62 V and 1.8 fC at 1.8 V, and OUT fell 12 ns after a 3 fC pulse.
      - high
      - The tail carries 20 µA, the mirror load is two fingers of 1 × 0.5 µm, and the second stage's PMOS is one finger of the load's size at the load's current density (5 µA), so it trips where O1 meets D1 and loads O1 with a single gate. The offset rose from 2.6 to 4.5 mV (0.074 fC at worst, against 0.1 fC) and the current from 8 to 24 µA. The cell now fires on 1 fC at every corner and supply, at worst 2.68 ns after DIN crosses the threshold, and from 0.78 to 0.92 fC.
-     - designs/frontend/studies/disc_firing.py on the schematic channel (klover-sizer discriminator, section 8), and the offset and current lines of make check-sizing.
+     - designs/frontend/studies/disc_firing.py on the schematic channel (klover-sizer discriminator, section 8), and the delay, offset and current lines of make check-sizing (delay at tt predicted 2.24 ns against 2.28 ns on the cell at 1.8 V).
 
 3. Second review of the plan
 ============================

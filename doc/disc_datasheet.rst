@@ -90,31 +90,31 @@ make check-sizing samples the offset of 200 pairs with their loads and tails, ea
 5.1 Delay
 ---------
 
-The delay runs from DIN crossing VTH to OUT crossing VDDD/2, for 1 fC and for 3 fC with VTH 0.7 fC of the predicted DIN gain above VBL. make size predicts it from the device tables alone. DIN is the predicted 1 fC SHOUT pulse behind the 250 fF detector, scaled by the charge and the coupling. TAIL, D1, O1, O2 and OUT are stepped in time at 5 ps on the large-signal currents of M1 to M9 and on their Cdd, Cgg, Cgs and Cdb at each step's bias, with the gate-drain capacitances of M4, M6, M8 and M9 coupling the nodes that swing against each other. Below the tables' lowest VDS of 0.1 V a device's current is its forward less its reverse current, so O1 rests where M2 in triode carries the mirror's current. The record splits the delay into three parts: from the crossing to the trip (O1 reaching D1), the second stage (O2 falling to VDDD/2) and the inverter (OUT rising to VDDD/2). A pulse that does not fire has no delay, and the record gives the reason.
+The delay runs from DIN crossing VTH to OUT crossing VDDD/2, for 1 fC and for 3 fC with VTH 0.7 fC of the predicted DIN gain above VBL. make size predicts it from the device tables alone. DIN is the predicted 1 fC SHOUT pulse behind the 250 fF detector, scaled by the charge and the coupling. TAIL, D1, O1, O2 and OUT are stepped in time at 5 ps on the large-signal currents of M1 to M9 and on their Cdd, Cgg, Cgs and Cdb at each step's bias, with the gate-drain capacitances of M4, M6, M8 and M9 coupling the nodes that swing against each other. Below the tables' lowest VDS of 0.1 V a device's current is its forward less its reverse current, so O1 rests where M2 in triode carries the mirror's current. The tables' device has two fingers that share one drain, so the drain junction of a device with one finger (M6 and the inverter) is doubled. The record splits the delay into three parts: from the crossing to the trip (O1 reaching D1), the second stage (O2 falling to VDDD/2) and the inverter (OUT rising to VDDD/2). A pulse that does not fire has no delay, and the record gives the reason.
 
 designs/frontend/check/disc_delay.sp drives IN of the schematic netlist with the predicted pulse of the record (401 points at 0.1 ns), 1 fC from 5 ns and 3 fC from 105 ns, after RST has set DIN on VBL, with gmin of 1e-18 S. make check-sizing compares both delays at tt and both supplies within the 10 % peaking-time tolerance, and a pulse that leaves OUT low fails its line. The following table gives the predicted figures of make size and the simulated figures of ``klover-sizer check frontend`` on this sizing.
 
 ==========  ==========  ==========  =======  ==========  ==========  =======
 Supply (V)  1 fC pred.  1 fC sim.   Error    3 fC pred.  3 fC sim.   Error
 ==========  ==========  ==========  =======  ==========  ==========  =======
-1.62        1.99 ns     2.09 ns     +5.1 %   1.41 ns     1.59 ns     +12.8 %
-1.8         2.59 ns     2.63 ns     +1.4 %   1.62 ns     1.78 ns     +9.8 %
+1.62        1.97 ns     2.00 ns     +1.8 %   1.52 ns     1.62 ns     +7.0 %
+1.8         2.24 ns     2.28 ns     +1.4 %   1.70 ns     1.79 ns     +5.2 %
 ==========  ==========  ==========  =======  ==========  ==========  =======
 
-The 3 fC delay at 1.62 V falls outside the tolerance, so its line fails. Most of the miss lies in the second stage, where the simulation shows about 20 % more capacitance on O2 than the tables give while O2 slews.
+At 1 fC and tt the second stage takes about half of the delay (1.08 of 2.24 ns at 1.8 V), because the 5 µA sink alone pulls O2 down once M6 turns off. The 3 fC delay is predicted 5 to 7 % short. With the drain of M6 taken from the two-finger table the miss was 14 %.
 
-The predicted delay at every corner is listed below. Every corner fires on both charges.
+The predicted delay at every corner is listed below (make size of 2026-12-22). Every corner fires on both charges. The firing study of section 8 on the schematic channel, whose DIN pulse is simulated rather than predicted, gives delays 3 to 15 % longer, most at ss_cold and 1.62 V.
 
 =================  =========  =========  =========  =========
 Corner             1 fC at    1 fC at    3 fC at    3 fC at
                    1.62 V     1.8 V      1.62 V     1.8 V
 =================  =========  =========  =========  =========
-ff_cold            1.69 ns    2.12 ns    1.21 ns    1.39 ns
-fs_cold            1.97 ns    2.50 ns    1.37 ns    1.59 ns
-ss_cold            1.93 ns    2.27 ns    1.41 ns    1.52 ns
-ss_hot             2.37 ns    3.13 ns    1.60 ns    1.86 ns
-ss_hot_lowrc       2.35 ns    3.42 ns    1.54 ns    1.77 ns
-tt                 1.99 ns    2.59 ns    1.41 ns    1.62 ns
+tt                 1.97 ns    2.24 ns    1.52 ns    1.70 ns
+ss_hot             2.16 ns    2.59 ns    1.64 ns    1.88 ns
+ss_cold            2.28 ns    2.13 ns    1.64 ns    1.67 ns
+ff_cold            1.82 ns    1.95 ns    1.38 ns    1.53 ns
+fs_cold            1.94 ns    2.26 ns    1.51 ns    1.70 ns
+ss_hot_lowrc       2.11 ns    2.54 ns    1.60 ns    1.81 ns
 =================  =========  =========  =========  =========
 
 6. Layout and sign-off

@@ -145,12 +145,18 @@ def test_disc_current_fits_the_budget_at_every_corner(record):
 # ----------------------------------------------------------------------------
 
 def test_second_stage_agrees_with_c_dv_over_i(record):
-    # at 3 fC M6 is off almost at once, so the sink alone takes O2 from VDDA to VDDD / 2
+    # at 3 fC M6 is off almost at once, so the sink alone takes O2 from VDDA to VDDD / 2; M6's single
+    # finger of 1 um has the drain of the load's two fingers of the same L, so the load's cdd stands for it
     found = record["corners"]["tt@1.8"]["disc"]
     gates = sum(EPSILON_OX / TOX * disc.FIXED[name][1] * disc.FIXED[name][2] * 1e-12 for name in ("outn", "outp"))
     capacitance = gates + found["devices"]["load"]["cdd"] + found["devices"]["sink"]["cdd"]
     hand = capacitance * 0.9 / found["devices"]["sink"]["id"] * 1e9
     assert found["delay_parts"]["delay_3fc_ns"]["second_stage_ns"] == pytest.approx(hand, rel=0.35)
+
+
+@pytest.mark.parametrize("fingers, share", [(1, 2.0), (2, 1.0), (3, 4 / 3), (4, 1.0), (8, 1.0)])
+def test_drain_share_against_the_two_finger_table(fingers, share):
+    assert disc.drain_share(fingers) == pytest.approx(share)
 
 
 def test_delay_parts_add_up_at_every_corner(record):

@@ -264,14 +264,25 @@ def pulse_shape(times, trace):
     return grid.tolist(), (numpy.interp(grid, times, trace) - trace[0]).tolist()
 
 
+def drain_share(fingers):
+    """Drain junction of a device per width against the tables' device of two fingers."""
+    return 2 * ((fingers + 1) // 2) / fingers
+
+
 class Surface:
     """Drain current and capacitances of one device over VGS, VDS and VSB, read once from its table."""
 
-    def __init__(self, table, width, l, bodies=GRID_VSB[:4]):
+    def __init__(self, table, width, l, fingers, bodies=GRID_VSB[:4]):
         self.axes = (GRID_VGS, GRID_VDS, bodies)
         gates, drains, sources = numpy.meshgrid(*self.axes, indexing="ij")
         self.values = numpy.stack([lookup.lookup(table, quantity, l=l, vgs=gates, vds=drains, vsb=sources, w=width)
                                    for quantity in QUANTITIES]) * width
+
+        # the tables' device of two fingers shares one drain between them; a device of an odd finger
+        # count carries more drain junction for its width, one whole drain for a single finger
+        extra = drain_share(fingers) - 1.0
+        self.values[QUANTITIES.index("CDD")] += extra * self.values[QUANTITIES.index("CDB")]
+        self.values[QUANTITIES.index("CDB")] *= 1.0 + extra
 
     def grid(self, vgs, vds, vsb):
         corner, weights = [], []
@@ -305,6 +316,9 @@ class Surface:
         return found
 
 
+SURFACES = {}
+
+
 class Stages:
     """The comparator's nodes stepped in time on large-signal currents and capacitances from the tables.
 
@@ -320,10 +334,15 @@ class Stages:
     def __init__(self, tables, devices, vdd, vb):
         self.vdd, self.vb = vdd, vb
 
+        # corners of one process and temperature share their surfaces, as they share their tables
         def surface(name, bodies=GRID_VSB[:4]):
             device = devices[name]
-            table = tables(device["kind"], FINGER if name == "in" else 1.0)
-            return Surface(table, device["w"], device["l"], bodies)
+            key = (tables.corner.process, tables.corner.temp, device["kind"], name == "in", device["w"], device["l"],
+                   device["fingers"], len(bodies))
+            if key not in SURFACES:
+                table = tables(device["kind"], FINGER if name == "in" else 1.0)
+                SURFACES[key] = Surface(table, device["w"], device["l"], device["fingers"], bodies)
+            return SURFACES[key]
 
         self.pair = surface("in", GRID_VSB)
         self.tail, self.load, self.gain, self.sink = (surface(name) for name in ("tail", "load", "gain", "sink"))
