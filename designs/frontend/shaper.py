@@ -10,7 +10,7 @@ import preamp
 from conditions import (CDETS, NOISE_FREQUENCIES, T_PULSE, TYPICAL_VDD, diode_vgs, drain_current, noise_density,
                         rf_temperature_factor)
 from klover_sizer import headroom, lookup, network
-from klover_sizer.network import CHARGE, GROUND
+from klover_sizer.network import BOLTZMANN, CHARGE, GROUND
 
 # ----------------------------------------------------------------------------
 # Circuit
@@ -73,6 +73,15 @@ CAPACITORS = {"cc": CC, "cfirst": C_FIRST - COUPLING["cfirst"], "csecond": TAU /
 # devices are of the least width, because their capacitance adds to CFIRST and takes gain.
 PSEUDO = dict(kind="p", fingers=1, finger=0.42, l=0.5)
 PSEUDO_CONDUCTANCE = 1e-10
+
+# Trial only, not drawn: with BIASED_TRIAL set, the pseudo-resistor is modelled as the biased
+# NMOS of the start-up study (designs/frontend/studies/shaper_startup.py, variant biased) so that
+# its noise is counted. Sizes are (W, L) in um and fingers, on 1 um fingers so that the tables
+# predict them. Left as None, the sizing is that of the drawn pair. Note that the noise reaches
+# SHOUT mostly as the kT/C of the first feedback capacitor, which a higher resistance hardly
+# lowers while its corner stays above the 1 kHz lower end of the ENC integration.
+BIASED_TRIAL = None
+#   example: dict(pr=(1.0, 1.0, 1), rep=(2.0, 0.5, 2), i_replica=0.1e-9)
 
 # predicted input capacitance of the discriminator that will load SHOUT
 C_DISC = 20e-15
@@ -221,6 +230,44 @@ def pseudo_point(tables):
     return point
 
 
+def biased_pseudo_point(tables, o_first, trial):
+    """The trial's biased NMOS pseudo-resistor at balance, with its replica diode.
+
+    Both devices have their source on O1 and their body on VSS. At VDS = 0 the channel
+    conducts Isat (1 - exp(-VDS/UT)), so its conductance is Isat/UT and its noise is the
+    shot noise of both directions, 4 q Isat = 4kT Isat/UT, which is the thermal noise of
+    that conductance. Its transconductance is zero there. Its capacitances are read at 0.1 V,
+    the lowest VDS of the tables, and shared equally between its two ends, because at 0.1 V
+    the table puts the channel charge on the source as in saturation.
+    """
+    table = tables("n", 1.0)
+    _, rep_l, rep_fingers = trial["rep"]
+    pr_w, pr_l, _ = trial["pr"]
+    replica = lookup.operating(table, rep_fingers, rep_l, trial["i_replica"], 0.3, o_first)
+    gate = replica["vgs"]
+    saturated = lookup.lookup(table, "ID", l=pr_l, vgs=gate, vds=0.1, vsb=o_first, w=pr_w) * pr_w
+    thermal = BOLTZMANN * (tables.corner.temp + 273.15) / CHARGE
+    point = {quantity: lookup.lookup(table, quantity.upper(), l=pr_l, vgs=gate, vds=0.1, vsb=o_first, w=pr_w) * pr_w
+             for quantity in ("cgg", "cgs", "cgd", "cdd", "cdb")}
+    channel = (point["cgs"] + point["cgd"]) / 2
+    point.update({"cgs": channel, "cgd": channel, "cdd": channel + point["cdb"], "csb": point["cdb"],
+                  "gm": 0.0, "gmb": 0.0, "gds": saturated / thermal, "g0": saturated / thermal, "isat": saturated,
+                  "gate": gate})
+    point["replica"] = {key: replica[key] for key in ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "vgs")}
+    point["replica"]["csb"] = 0.0
+    return point
+
+
+def add_biased_pseudo(net, pseudo, temp, noisy):
+    # the replica's source is O1 and its gate and drain the pseudo-resistor's gate; the supply
+    # PMOS on that node is a current source and adds little to it
+    net.mosfet("pseudo", "a_first", "pr_gate", "o_first", GROUND, {key: pseudo[key] for key in
+               ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "csb")})
+    net.mosfet("pseudo replica", "pr_gate", "pr_gate", "o_first", GROUND, pseudo["replica"])
+    if noisy:
+        net.noise_current("a_first", "o_first", network.thermal(1 / pseudo["g0"], temp), "pseudo")
+
+
 def add_shaper(net, points, bias, values, noisy=True, temp=27.0, decoupled=False, wired=False):
     """The shaper after the preamplifier's OUT, with the discriminator's load on SHOUT."""
     pseudo = points["pseudo"]
@@ -241,8 +288,11 @@ def add_shaper(net, points, bias, values, noisy=True, temp=27.0, decoupled=False
         net.capacitor("vb_sh", GROUND, 1e-9, "vb_sh decoupling")
 
     net.capacitor("o_first", "a_first", values["cfirst"], "cfirst")
-    for side in ("a_first", "o_first"):
-        net.mosfet(f"pseudo {side}", side, "p_middle", "p_middle", "p_middle", pseudo)
+    if "g0" in pseudo:
+        add_biased_pseudo(net, pseudo, temp, noisy)
+    else:
+        for side in ("a_first", "o_first"):
+            net.mosfet(f"pseudo {side}", side, "p_middle", "p_middle", "p_middle", pseudo)
     for name, source, node, output in (("second", "o_first", "a_second", "o_second"),
                                        ("third", "o_second", "a_third", "shout")):
         resistor(net, source, node, values[f"r{name}_in"], f"r{name}_in", noisy, temp)
@@ -351,7 +401,10 @@ def evaluate(tables, sizes, found, preamp_at, vdd):
     temp, factor = tables.corner.temp, rf_temperature_factor(tables.corner.temp)
     values = values_at(found, sizes["resistors"], sizes["capacitors"])
     nodes, points, bias = operating_point(tables, sizes["fingers"], sizes["i_bias"], values, vdd)
-    points["pseudo"] = pseudo_point(tables)
+    if BIASED_TRIAL:
+        points["pseudo"] = biased_pseudo_point(tables, nodes["o_first"], BIASED_TRIAL)
+    else:
+        points["pseudo"] = pseudo_point(tables)
     figures, parts = {}, {}
     for label, cdet in CDETS.items():
         for variant, scale in (("", 1.0), ("_rf_temp", factor)):
