@@ -36,7 +36,10 @@ READINGS = (1e-3, 10e-3)
 # Each variant adds devices to the drawn shaper. The switches close across the first
 # feedback capacitor while RST is high. "biased" replaces the unbiased PMOS pair by an
 # NMOS pseudo-resistor whose gate a replica diode on O1 holds, fed from VB_PR as the
-# discriminator's is. Its sizes and replica current are set from the command line.
+# discriminator's is. Its sizes and replica current are set from the command line. A replica
+# current other than i_pr comes from an ideal source in place of the supply PMOS, with VB_PR
+# left on i_pr, because VB_PR is shared with the discriminator and its bench diode starts up
+# from that current. The source stands for a mirror of lower ratio.
 
 INVERTER = ["XRIN RSTB RST GNDA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1",
             "XRIP RSTB RST VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1"]
@@ -53,10 +56,12 @@ VARIANTS = (*SWITCHES, "biased")
 BIASED = {"pr": (1.0, 1.0, 1), "rep": (2.0, 0.5, 2), "prs": (0.42, 4.0, 1)}
 
 
-def biased_devices(sizes):
+def biased_devices(sizes, i_pseudo=None):
     (pr_w, pr_l, pr_nf), (rep_w, rep_l, rep_nf) = sizes["pr"], sizes["rep"]
     prs_w, prs_l, prs_nf = sizes["prs"]
-    return [f"XPRS GPR VB_PR VDDA VDDA sky130_fd_pr__pfet_01v8 L={prs_l:g} W={prs_w:g} nf={prs_nf}",
+    feed = (f"XPRS GPR VB_PR VDDA VDDA sky130_fd_pr__pfet_01v8 L={prs_l:g} W={prs_w:g} nf={prs_nf}"
+            if i_pseudo is None else f"IPRS VDDA GPR {i_pseudo:g}")
+    return [feed,
             f"XREP GPR GPR O1 VSS sky130_fd_pr__nfet_01v8 L={rep_l:g} W={rep_w:g} nf={rep_nf}",
             f"XPR A1 GPR O1 VSS sky130_fd_pr__nfet_01v8 L={pr_l:g} W={pr_w:g} nf={pr_nf}"]
 
@@ -66,9 +71,9 @@ TIMES = {"drawn": (1e-3, 0.1, 1.0, 3.0)}
 SHORT_TIMES = (25e-6, 1e-4, 1e-3, 10e-3)
 
 
-def variant_netlist(variant, sizes, c_first_side=None):
+def variant_netlist(variant, sizes, i_pseudo=None, c_first_side=None):
     """The drawn shaper with RST and VB_PR ports and the variant's devices added."""
-    added = biased_devices(sizes) if variant == "biased" else SWITCHES[variant]
+    added = biased_devices(sizes, i_pseudo) if variant == "biased" else SWITCHES[variant]
     kept, skipping = [], False
     for line in NETLIST.read_text().splitlines():
         if variant == "biased" and (line.startswith("XM3 A1 P1") or line.startswith("XM4 O1 P1")):
@@ -98,14 +103,11 @@ def circuit(variant, ramped, supply, sizes, i_pseudo=None, c_first_side=None):
         vin = f"pwl(0 0 {RAMP:g} {V_IN})"
     else:
         vdda, rst, vin = supply, 0, V_IN
-
-    # the replica's supply PMOS mirrors the bench's 0.42/4 um diode on VB_PR
-    current = "{i_pr}" if i_pseudo is None else f"{i_pseudo:g}"
     return "\n".join([
-        f".include {PARAMS}", variant_netlist(variant, sizes, c_first_side),
+        f".include {PARAMS}", variant_netlist(variant, sizes, i_pseudo, c_first_side),
         f"vdda vdda 0 {vdda}", "vgnd gnda 0 0", "vsub vss 0 0", f"vrst rst 0 {rst}",
         "ish vb_sh 0 {i_sh}", "xsh vb_sh vb_sh vdda vdda bias_sh",
-        f"ipr vb_pr 0 {current}", "xpr_bias vb_pr vb_pr vdda vdda bias_pr",
+        "ipr vb_pr 0 {i_pr}", "xpr_bias vb_pr vb_pr vdda vdda bias_pr",
         f"vin in 0 {vin}",
         "xdut in rst out vb_sh vb_pr vdda gnda vss shaper",
     ])
