@@ -9,25 +9,26 @@ import numpy
 import preamp
 from conditions import (CDETS, NOISE_FREQUENCIES, T_PULSE, TYPICAL_VDD, diode_vgs, drain_current, noise_density,
                         rf_temperature_factor)
+from disc import I_REPLICA
 from klover_sizer import headroom, lookup, network
 from klover_sizer.network import BOLTZMANN, CHARGE, GROUND
 
 # ----------------------------------------------------------------------------
 # Circuit
 # ----------------------------------------------------------------------------
-# Cell shaper, ports IN OUT VB_SH VDDA GNDA VSS, nodes S A1 O1 P1 A2 O2 A3:
+# Cell shaper, ports IN OUT VB_SH VB_PR VDDA GNDA VSS, nodes S A1 O1 GPR A2 O2 A3:
 #   cc      cap_mim_m3_1  IN (metal 3 plate) to S
 #   rs      one xhigh_po segment, S to A1, body VSS
 #   first   first_in nfet d=O1 g=A1 s=GNDA b=VSS, first_load pfet d=O1 g=VB_SH s=VDDA b=VDDA
 #   cfirst  cap_mim_m3_1  O1 (metal 3 plate) to A1
-#   pseudo  two pfet, drains on A1 and O1, gates, sources and bodies on P1 in their own
-#           n-well, so that no well leakage from VDDA lifts A1
+#   pseudo  nfet d=A1 g=GPR s=O1 b=VSS
+#           replica nfet d=GPR g=GPR s=O1 b=VSS, replica_source pfet d=GPR g=VB_PR s=VDDA b=VDDA
 #   second  rsecond_in (4 segments) O1 to A2, second_in d=O2 g=A2, second_load d=O2,
 #           rsecond_fb (4 segments) and csecond (metal 3 plate on O2) from O2 to A2
 #   third   rthird_in (4 segments) O2 to A3, third_in d=OUT g=A3, third_load d=OUT,
 #           rthird_fb (4 segments) and cthird (metal 3 plate on OUT) from OUT to A3
 # NMOS sources are on GNDA and bodies on VSS; resistor bodies on VSS.
-# Cell channel, ports IN CAL SHOUT VB_BLEED VB_LOAD VB_CASC VB_SF VB_SH VDDA GNDA VSS:
+# Cell channel, ports IN CAL SHOUT VB_BLEED VB_LOAD VB_CASC VB_SF VB_SH VB_PR VDDA GNDA VSS:
 # preamp with IN and FB on IN and OUT on POUT, shaper from POUT to SHOUT, and cal
 # (cap_mim_m3_1, metal 3 plate on CAL) from CAL to IN.
 
@@ -68,20 +69,16 @@ RESISTORS = {"rs": R_SERIES, "rsecond_in": R_SECOND_IN, "rsecond_fb": R_SECOND_F
 CAPACITORS = {"cc": CC, "cfirst": C_FIRST - COUPLING["cfirst"], "csecond": TAU / R_SECOND_FB - COUPLING["csecond"],
               "cthird": TAU / R_THIRD_FB - COUPLING["cthird"], "cal": 20e-15}
 
-# pseudo-resistor: two diode-connected PMOS back to back with their n-well on the middle node,
-# far in weak inversion near 0 V; with the well on VDDA its leakage pulled A1 to VDDA. The
-# devices are of the least width, because their capacitance adds to CFIRST and takes gain.
-PSEUDO = dict(kind="p", fingers=1, finger=0.42, l=0.5)
-PSEUDO_CONDUCTANCE = 1e-10
-
-# Trial only, not drawn: with BIASED_TRIAL set, the pseudo-resistor is modelled as the biased
-# NMOS of the start-up study (designs/frontend/studies/shaper_startup.py, variant biased) so that
-# its noise is counted. Sizes are (W, L) in um and fingers, on 1 um fingers so that the tables
-# predict them. Left as None, the sizing is that of the drawn pair. Note that the noise reaches
-# SHOUT mostly as the kT/C of the first feedback capacitor, which a higher resistance hardly
-# lowers while its corner stays above the 1 kHz lower end of the ENC integration.
-BIASED_TRIAL = None
-#   example: dict(pr=(1.0, 1.0, 1), rep=(2.0, 0.5, 2), i_replica=0.1e-9)
+# pseudo-resistor: an NMOS from A1 to O1 in weak inversion, its gate held by a replica diode
+# on O1 that a PMOS on VB_PR feeds with the discriminator's replica current. The unbiased PMOS
+# pair it replaces took seconds to bring A1 to O1 after power-up. The NMOS devices have fingers
+# of 1 um, as the tables that predict them.
+PSEUDO = {
+    #                   kind  W (um) L (um) fingers
+    "pseudo":         ("n", 1.0,   1.0,   1),
+    "replica":        ("n", 2.0,   0.5,   2),
+    "replica_source": ("p", 0.42,  4.0,   1),
+}
 
 # predicted input capacitance of the discriminator that will load SHOUT
 C_DISC = 20e-15
@@ -213,64 +210,54 @@ def swing_margins(corner_key, nodes, points, swings):
 # Small-signal channel
 # ----------------------------------------------------------------------------
 
-def pseudo_point(tables):
-    """Capacitances of one pseudo-resistor device at 0 V from the 1 um table, scaled to its width.
+def pseudo_points(tables, o_first, vdd):
+    """The pseudo-resistor at balance, with its replica diode and the replica's source.
 
-    Its conductance is not in the tables (the device sits at zero VDS), so it is
-    taken as PSEUDO_CONDUCTANCE for the pair, which only sets a corner far below 1 kHz.
-    """
-    table = tables("p", 1.0)
-    width = PSEUDO["fingers"] * PSEUDO["finger"]
-
-    # read on the table's own device: the cut-off capacitances hardly move with the threshold,
-    # and VGS = 0 less a corner shift would fall off the grid
-    point = {quantity: lookup.lookup(table, quantity.upper(), l=PSEUDO["l"], vgs=0.0, vds=0.1) * width
-             for quantity in ("cgg", "cgs", "cgd", "cdd")}
-    point.update({"gm": 0.0, "gmb": 0.0, "gds": 2 * PSEUDO_CONDUCTANCE, "csb": point["cdd"] - point["cgd"]})
-    return point
-
-
-def biased_pseudo_point(tables, o_first, trial):
-    """The trial's biased NMOS pseudo-resistor at balance, with its replica diode.
-
-    Both devices have their source on O1 and their body on VSS. At VDS = 0 the channel
-    conducts Isat (1 - exp(-VDS/UT)), so its conductance is Isat/UT and its noise is the
-    shot noise of both directions, 4 q Isat = 4kT Isat/UT, which is the thermal noise of
-    that conductance. Its transconductance is zero there. Its capacitances are read at 0.1 V,
-    the lowest VDS of the tables, and shared equally between its two ends, because at 0.1 V
-    the table puts the channel charge on the source as in saturation.
+    The pseudo-resistor and the replica have their source on O1 and their body on VSS.
+    At VDS = 0 the channel conducts Isat (1 - exp(-VDS/UT)), so its conductance is
+    Isat/UT and its noise is the shot noise of both directions, 4 q Isat = 4kT Isat/UT,
+    which is the thermal noise of that conductance. Its transconductance is zero there.
+    Its capacitances are read at 0.1 V, the lowest VDS of the tables, and shared equally
+    between its two ends, because at 0.1 V the table puts the channel charge on the
+    source as in saturation.
     """
     table = tables("n", 1.0)
-    _, rep_l, rep_fingers = trial["rep"]
-    pr_w, pr_l, _ = trial["pr"]
-    replica = lookup.operating(table, rep_fingers, rep_l, trial["i_replica"], 0.3, o_first)
+    _, pr_w, pr_l, _ = PSEUDO["pseudo"]
+    _, _, rep_l, rep_fingers = PSEUDO["replica"]
+    replica = lookup.operating(table, rep_fingers, rep_l, I_REPLICA, 0.3, o_first)
     gate = replica["vgs"]
-    saturated = lookup.lookup(table, "ID", l=pr_l, vgs=gate, vds=0.1, vsb=o_first, w=pr_w) * pr_w
+
+    def read(quantity):
+        return lookup.lookup(table, quantity, l=pr_l, vgs=gate, vds=0.1, vsb=o_first, w=pr_w) * pr_w
+
+    saturated = read("ID")
     thermal = BOLTZMANN * (tables.corner.temp + 273.15) / CHARGE
-    point = {quantity: lookup.lookup(table, quantity.upper(), l=pr_l, vgs=gate, vds=0.1, vsb=o_first, w=pr_w) * pr_w
-             for quantity in ("cgg", "cgs", "cgd", "cdd", "cdb")}
-    channel = (point["cgs"] + point["cgd"]) / 2
-    point.update({"cgs": channel, "cgd": channel, "cdd": channel + point["cdb"], "csb": point["cdb"],
-                  "gm": 0.0, "gmb": 0.0, "gds": saturated / thermal, "g0": saturated / thermal, "isat": saturated,
-                  "gate": gate})
-    point["replica"] = {key: replica[key] for key in ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "vgs")}
-    point["replica"]["csb"] = 0.0
-    return point
+    pseudo = {quantity: read(quantity.upper()) for quantity in ("cgg", "cgs", "cgd", "cdd", "cdb")}
+    channel = (pseudo["cgs"] + pseudo["cgd"]) / 2
+    pseudo.update({"cgs": channel, "cgd": channel, "cdd": channel + pseudo["cdb"], "csb": pseudo["cdb"],
+                   "gm": 0.0, "gmb": 0.0, "gds": saturated / thermal, "isat": saturated, "vgs": gate,
+                   "vds": 0.0, "vsb": o_first})
+    replica["csb"] = 0.0
+
+    # the source's width is under one table finger, so it is read as a fraction of one
+    kind, w, l, _ = PSEUDO["replica_source"]
+    source = lookup.operating(tables(kind, 1.0), w, l, I_REPLICA, vdd - o_first - gate)
+    return {"pseudo": pseudo, "replica": replica, "replica_source": source}
 
 
-def add_biased_pseudo(net, pseudo, temp, noisy):
-    # the replica's source is O1 and its gate and drain the pseudo-resistor's gate; the supply
-    # PMOS on that node is a current source and adds little to it
-    net.mosfet("pseudo", "a_first", "pr_gate", "o_first", GROUND, {key: pseudo[key] for key in
+def add_pseudo(net, points, temp, noisy):
+    # the replica source on GPR is a current source of 0.1 nA and adds little to the node
+    pseudo = points["pseudo"]
+    net.mosfet("pseudo", "a_first", "gpr", "o_first", GROUND, {key: pseudo[key] for key in
                ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "csb")})
-    net.mosfet("pseudo replica", "pr_gate", "pr_gate", "o_first", GROUND, pseudo["replica"])
+    net.mosfet("pseudo replica", "gpr", "gpr", "o_first", GROUND,
+               {key: points["replica"][key] for key in ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "csb")})
     if noisy:
-        net.noise_current("a_first", "o_first", network.thermal(1 / pseudo["g0"], temp), "pseudo")
+        net.noise_current("a_first", "o_first", network.thermal(1 / pseudo["gds"], temp), "pseudo")
 
 
 def add_shaper(net, points, bias, values, noisy=True, temp=27.0, decoupled=False, wired=False):
     """The shaper after the preamplifier's OUT, with the discriminator's load on SHOUT."""
-    pseudo = points["pseudo"]
     def part(name, point):
         point = dict(point)
         if noisy:
@@ -288,11 +275,7 @@ def add_shaper(net, points, bias, values, noisy=True, temp=27.0, decoupled=False
         net.capacitor("vb_sh", GROUND, 1e-9, "vb_sh decoupling")
 
     net.capacitor("o_first", "a_first", values["cfirst"], "cfirst")
-    if "g0" in pseudo:
-        add_biased_pseudo(net, pseudo, temp, noisy)
-    else:
-        for side in ("a_first", "o_first"):
-            net.mosfet(f"pseudo {side}", side, "p_middle", "p_middle", "p_middle", pseudo)
+    add_pseudo(net, points, temp, noisy)
     for name, source, node, output in (("second", "o_first", "a_second", "o_second"),
                                        ("third", "o_second", "a_third", "shout")):
         resistor(net, source, node, values[f"r{name}_in"], f"r{name}_in", noisy, temp)
@@ -381,8 +364,10 @@ def device_sizes(fingers):
                                "w": fingers[f"{name}_in"] * stage["finger"]}
         sizes[f"{name}_load"] = {"kind": "p", "fingers": fingers[f"{name}_load"], "l": stage["load_l"],
                                  "w": fingers[f"{name}_load"] * stage["load_finger"]}
-    sizes["pseudo"] = {"kind": "p", "fingers": PSEUDO["fingers"], "l": PSEUDO["l"],
-                       "w": PSEUDO["fingers"] * PSEUDO["finger"]}
+    for name, (kind, w, l, count) in PSEUDO.items():
+        sizes[name] = {"kind": kind, "fingers": count, "l": l, "w": w}
+    for item in sizes.values():
+        item["finger"] = item["w"] / item["fingers"]
     return sizes
 
 
@@ -401,10 +386,7 @@ def evaluate(tables, sizes, found, preamp_at, vdd):
     temp, factor = tables.corner.temp, rf_temperature_factor(tables.corner.temp)
     values = values_at(found, sizes["resistors"], sizes["capacitors"])
     nodes, points, bias = operating_point(tables, sizes["fingers"], sizes["i_bias"], values, vdd)
-    if BIASED_TRIAL:
-        points["pseudo"] = biased_pseudo_point(tables, nodes["o_first"], BIASED_TRIAL)
-    else:
-        points["pseudo"] = pseudo_point(tables)
+    points |= pseudo_points(tables, nodes["o_first"], vdd)
     figures, parts = {}, {}
     for label, cdet in CDETS.items():
         for variant, scale in (("", 1.0), ("_rf_temp", factor)):

@@ -27,6 +27,7 @@ C {devices/ipin.sym} -440 200 0 0 {name=p5 lab=VB_LOAD}
 C {devices/ipin.sym} -440 240 0 0 {name=p6 lab=VB_CASC}
 C {devices/ipin.sym} -440 280 0 0 {name=p7 lab=VB_SF}
 C {devices/ipin.sym} -440 320 0 0 {name=p8 lab=VB_SH}
+C {devices/ipin.sym} -440 350 0 0 {name=p12 lab=VB_PR}
 C {devices/iopin.sym} -440 -280 2 0 {name=p9 lab=VDDA}
 C {devices/iopin.sym} -440 380 2 0 {name=p10 lab=GNDA}
 C {devices/iopin.sym} -440 420 2 0 {name=p11 lab=VSS}
@@ -35,6 +36,7 @@ C {devices/lab_pin.sym} -100 0 0 0 {name=l2 sig_type=std_logic lab=VB_LOAD}
 C {devices/lab_pin.sym} -100 20 0 0 {name=l3 sig_type=std_logic lab=VB_CASC}
 C {devices/lab_pin.sym} -100 40 0 0 {name=l4 sig_type=std_logic lab=VB_SF}
 C {devices/lab_pin.sym} 300 40 0 0 {name=l5 sig_type=std_logic lab=VB_SH}
+C {devices/lab_pin.sym} 300 60 0 0 {name=l13 sig_type=std_logic lab=VB_PR}
 C {devices/lab_pin.sym} -20 -120 3 0 {name=l6 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 380 -120 3 0 {name=l7 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 120 1 0 {name=l8 sig_type=std_logic lab=GNDA}

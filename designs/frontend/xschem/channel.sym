@@ -19,6 +19,7 @@ L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
 L 4 -100 80 -80 80 {}
+L 4 -100 100 -80 100 {}
 L 4 -20 -120 -20 -100 {}
 L 4 -20 100 -20 120 {}
 L 4 20 100 20 120 {}
@@ -30,6 +31,7 @@ B 5 -102.5 17.5 -97.5 22.5 {name=VB_LOAD dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=VB_CASC dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=VB_SF dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=VB_SH dir=in}
+B 5 -102.5 97.5 -97.5 102.5 {name=VB_PR dir=in}
 B 5 -22.5 -122.5 -17.5 -117.5 {name=VDDA dir=inout}
 B 5 -22.5 117.5 -17.5 122.5 {name=GNDA dir=inout}
 B 5 17.5 117.5 22.5 122.5 {name=VSS dir=inout}
@@ -43,6 +45,7 @@ T {VB_LOAD} -75 15 0 0 0.15 0.15 {}
 T {VB_CASC} -75 35 0 0 0.15 0.15 {}
 T {VB_SF} -75 55 0 0 0.15 0.15 {}
 T {VB_SH} -75 75 0 0 0.15 0.15 {}
+T {VB_PR} -75 95 0 0 0.15 0.15 {}
 T {VDDA} -25 -95 0 0 0.15 0.15 {}
 T {GNDA} -25 85 0 0 0.15 0.15 {}
 T {VSS} 15 85 0 0 0.15 0.15 {}

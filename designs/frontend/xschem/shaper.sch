@@ -19,15 +19,6 @@ N 0 -200 150 -200 {lab=A1}
 N 210 -200 360 -200 {lab=O1}
 N 0 -200 0 0 {lab=A1}
 N 360 0 360 -200 {lab=O1}
-N 100 -370 100 -400 {lab=P1}
-N 100 -400 260 -400 {lab=P1}
-N 260 -400 260 -370 {lab=P1}
-N 100 -310 100 -280 {lab=A1}
-N 100 -280 0 -280 {lab=A1}
-N 260 -310 260 -280 {lab=O1}
-N 260 -280 360 -280 {lab=O1}
-N 0 -280 0 -200 {lab=A1}
-N 360 -200 360 -280 {lab=O1}
 N 360 0 390 0 {lab=O1}
 N 450 0 470 0 {lab=#net}
 N 530 0 550 0 {lab=#net}
@@ -76,8 +67,9 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -60 0 1 0 {name=R1 L=l_rs model=res_xhigh
 C {sky130_fd_pr/nfet_01v8.sym} 140 60 0 0 {name=M1 L=l_first_in W=w_first_in nf=nf_first_in mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 140 -60 0 0 {name=M2 L=l_first_load W=w_first_load nf=nf_first_load mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 180 -200 3 0 {name=C2 W=w_cfirst L=l_cfirst MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 80 -340 0 0 {name=M3 L=l_pseudo W=w_pseudo nf=nf_pseudo mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 280 -340 0 1 {name=M4 L=l_pseudo W=w_pseudo nf=nf_pseudo mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -340 0 0 {name=M3 L=l_pseudo W=w_pseudo nf=nf_pseudo mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 -340 0 0 {name=M4 L=l_replica W=w_replica nf=nf_replica mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 280 -460 0 0 {name=M9 L=l_replica_source W=w_replica_source nf=nf_replica_source mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 0 1 0 {name=R2 L=l_rsecond_in model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 0 1 0 {name=R3 L=l_rsecond_in model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 0 1 0 {name=R4 L=l_rsecond_in model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -103,6 +95,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -280 3 0 {name=C4 W=w_cthird L=l_cthird M
 C {devices/ipin.sym} -320 0 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} 1920 0 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} -320 -120 0 0 {name=p3 lab=VB_SH}
+C {devices/ipin.sym} -320 -160 0 0 {name=p7 lab=VB_PR}
 C {devices/iopin.sym} -320 -500 2 0 {name=p4 lab=VDDA}
 C {devices/iopin.sym} -320 200 2 0 {name=p5 lab=GNDA}
 C {devices/iopin.sym} -320 240 2 0 {name=p6 lab=VSS}
@@ -114,11 +107,6 @@ C {devices/lab_pin.sym} 160 -90 0 1 {name=l5 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 160 -60 0 1 {name=l6 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 120 -60 0 0 {name=l7 sig_type=std_logic lab=VB_SH}
 C {devices/lab_wire.sym} 0 0 0 0 {name=l8 sig_type=std_logic lab=A1}
-C {devices/lab_wire.sym} 180 -400 0 0 {name=l9 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 100 -340 0 1 {name=l10 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 260 -340 0 0 {name=l11 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 60 -340 0 0 {name=l12 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 300 -340 0 1 {name=l13 sig_type=std_logic lab=P1}
 C {devices/lab_wire.sym} 360 0 0 0 {name=l14 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 420 -20 3 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 -20 3 0 {name=l16 sig_type=std_logic lab=VSS}
@@ -149,3 +137,15 @@ C {devices/lab_pin.sym} 1500 -220 3 0 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 -220 3 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1660 -220 3 0 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1740 -220 3 0 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 -370 0 1 {name=l44 sig_type=std_logic lab=A1}
+C {devices/lab_pin.sym} 100 -310 0 1 {name=l45 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 60 -340 0 0 {name=l46 sig_type=std_logic lab=GPR}
+C {devices/lab_pin.sym} 100 -340 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 -370 0 1 {name=l48 sig_type=std_logic lab=GPR}
+C {devices/lab_pin.sym} 260 -340 0 0 {name=l49 sig_type=std_logic lab=GPR}
+C {devices/lab_pin.sym} 300 -310 0 1 {name=l50 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 300 -340 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 -430 0 1 {name=l52 sig_type=std_logic lab=GPR}
+C {devices/lab_pin.sym} 260 -460 0 0 {name=l53 sig_type=std_logic lab=VB_PR}
+C {devices/lab_pin.sym} 300 -490 0 1 {name=l54 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 300 -460 0 1 {name=l55 sig_type=std_logic lab=VDDA}
