@@ -26,6 +26,8 @@ icasc  vdda     vb_casc {i_casc_bias}
 xcasc  vb_casc  vb_casc  gnda gnda bias_casc
 ish    vb_sh    0       {i_sh}
 xsh    vb_sh    vb_sh    vdda vdda bias_sh
+ipr    vb_pr    0       {i_pr}
+xpr_bias vb_pr  vb_pr    vdda vdda bias_pr
 
 * ----------------------------------------------------------------------------
 * Detector, charges and discriminator load
@@ -45,7 +47,7 @@ cdisc shout gnda {c_disc}
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xdut in cal shout vb_bleed vb_load vb_casc vb_sf vb_sh vdda gnda vss channel
+xdut in cal shout vb_bleed vb_load vb_casc vb_sf vb_sh vb_pr vdda gnda vss channel
 
 .control
 tran 10p 600n 0 20p

@@ -38,11 +38,14 @@ icasc  vdda     vb_casc {i_casc_bias}
 xcasc  vb_casc  vb_casc  gnda gnda bias_casc
 ish    vb_sh    0       {i_sh}
 xsh    vb_sh    vb_sh    vdda vdda bias_sh
+ipr    vb_pr    0       {i_pr}
+xpr_bias vb_pr  vb_pr    vdda vdda bias_pr
 cbleed vb_bleed 0 1n
 cload  vb_load  0 1n
 csf    vb_sf    0 1n
 ccasc  vb_casc  0 1n
 csh    vb_sh    0 1n
+cpr    vb_pr    0 1n
 
 * ----------------------------------------------------------------------------
 * Replicas of the xhigh_po resistors, read in the run at this corner
@@ -99,7 +102,7 @@ gn_tf  shout           xdut.xshaper.a3 shout           xdut.xshaper.a3 {-1 / r_t
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xdut in cal shout vb_bleed vb_load vb_casc vb_sf vb_sh vdda gnda vss channel
+xdut in cal shout vb_bleed vb_load vb_casc vb_sf vb_sh vb_pr vdda gnda vss channel
 
 .control
 op

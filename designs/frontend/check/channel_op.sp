@@ -27,6 +27,8 @@ icasc  vbias    vb_casc {i_casc_bias}
 xcasc  vb_casc  vb_casc  gnda  gnda  bias_casc
 ish    vb_sh    0       {i_sh}
 xsh    vb_sh    vb_sh    vbias vbias bias_sh
+ipr    vb_pr    0       {i_pr}
+xpr_bias vb_pr  vb_pr    vbias vbias bias_pr
 
 * ----------------------------------------------------------------------------
 * Detector, CAL and discriminator load
@@ -39,7 +41,7 @@ cdisc shout gnda {c_disc}
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xdut in cal shout vb_bleed vb_load vb_casc vb_sf vb_sh vdda gnda vss channel
+xdut in cal shout vb_bleed vb_load vb_casc vb_sf vb_sh vb_pr vdda gnda vss channel
 
 * ----------------------------------------------------------------------------
 * Figures

@@ -68,7 +68,7 @@ cdet  in   gnda 250f
 ileak 0    in   20n
 iq1   0    in   pulse(0 {first} 2n   10p 10p 490p 1)
 iq2   0    in   pulse(0 {second} 102n 10p 10p 490p 1)
-xch   in 0 shout vb_bleed vb_load vb_casc vb_sf vb_sh vdda gnda vss channel
+xch   in 0 shout vb_bleed vb_load vb_casc vb_sf vb_sh vb_pr vdda gnda vss channel
 xdut  shout vth vbl rst vb_disc vb_pr out vdda gnda vddd vss disc
 
 .control

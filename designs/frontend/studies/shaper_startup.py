@@ -31,32 +31,29 @@ BANDS = (1e-3, 1e-4)
 READINGS = (1e-3, 10e-3)
 
 # ----------------------------------------------------------------------------
-# Candidate cures
+# Variants
 # ----------------------------------------------------------------------------
-# Each variant adds devices to the drawn shaper. The switches close across the first
-# feedback capacitor while RST is high. "biased" replaces the unbiased PMOS pair by an
-# NMOS pseudo-resistor whose gate a replica diode on O1 holds, fed from VB_PR as the
-# discriminator's is. Its sizes and replica current are set from the command line. A replica
-# current other than i_pr comes from an ideal source in place of the supply PMOS, with VB_PR
-# left on i_pr, because VB_PR is shared with the discriminator and its bench diode starts up
-# from that current. The source stands for a mirror of lower ratio.
+# "drawn" is the shaper as built, with its biased NMOS pseudo-resistor. "nmos_switch" adds a
+# switch across the first feedback capacitor that closes while RST is high. The pseudo-resistor's
+# sizes and replica current can be set from the command line. A replica current other than
+# i_pr comes from an ideal source in place of the replica source, with VB_PR left on i_pr,
+# because VB_PR is shared with the discriminator and its bench diode starts up from that
+# current. The source stands for a mirror of lower ratio.
 
-INVERTER = ["XRIN RSTB RST GNDA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1",
-            "XRIP RSTB RST VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1"]
 SWITCHES = {
-    "drawn":        [],
-    "nmos_switch":  ["XSW A1 RST O1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1"],
-    "pmos_switch":  ["XSW A1 RSTB O1 P1 sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1", *INVERTER],
-    "pmos_dummy":   ["XSW A1 RSTB O1 P1 sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1",
-                     "XDM A1 RST A1 P1 sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1", *INVERTER],
+    "drawn":       [],
+    "nmos_switch": ["XSW A1 RST O1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1"],
 }
-VARIANTS = (*SWITCHES, "biased")
+VARIANTS = tuple(SWITCHES)
 
-# biased pseudo-resistor as first tried: W, L (um) and fingers
-BIASED = {"pr": (1.0, 1.0, 1), "rep": (2.0, 0.5, 2), "prs": (0.42, 4.0, 1)}
+# drawn pseudo-resistor: W, L (um) and fingers
+DRAWN = {"pr": (1.0, 1.0, 1), "rep": (2.0, 0.5, 2), "prs": (0.42, 4.0, 1)}
+
+# pseudo-resistor device of the study, and the nets that lead its line in the netlist
+ROLES = {"prs": "GPR VB_PR VDDA VDDA", "rep": "GPR GPR O1 VSS", "pr": "A1 GPR O1 VSS"}
 
 
-def biased_devices(sizes, i_pseudo=None):
+def pseudo_devices(sizes, i_pseudo=None):
     (pr_w, pr_l, pr_nf), (rep_w, rep_l, rep_nf) = sizes["pr"], sizes["rep"]
     prs_w, prs_l, prs_nf = sizes["prs"]
     feed = (f"XPRS GPR VB_PR VDDA VDDA sky130_fd_pr__pfet_01v8 L={prs_l:g} W={prs_w:g} nf={prs_nf}"
@@ -66,17 +63,18 @@ def biased_devices(sizes, i_pseudo=None):
             f"XPR A1 GPR O1 VSS sky130_fd_pr__nfet_01v8 L={pr_l:g} W={pr_w:g} nf={pr_nf}"]
 
 
-# the drawn pair takes seconds, the cures a few hundred microseconds
-TIMES = {"drawn": (1e-3, 0.1, 1.0, 3.0)}
-SHORT_TIMES = (25e-6, 1e-4, 1e-3, 10e-3)
+# the settling takes a few hundred microseconds
+TIMES = (25e-6, 1e-4, 1e-3, 10e-3)
 
 
 def variant_netlist(variant, sizes, i_pseudo=None, c_first_side=None):
-    """The drawn shaper with RST and VB_PR ports and the variant's devices added."""
-    added = biased_devices(sizes, i_pseudo) if variant == "biased" else SWITCHES[variant]
-    kept, skipping = [], False
+    """The drawn shaper with an RST port, its pseudo-resistor at the study's sizes and the variant's devices."""
+    added = pseudo_devices(sizes, i_pseudo) + SWITCHES[variant]
+    kept, skipping, found = [], False, set()
     for line in NETLIST.read_text().splitlines():
-        if variant == "biased" and (line.startswith("XM3 A1 P1") or line.startswith("XM4 O1 P1")):
+        role = next((name for name, nets in ROLES.items() if line.split()[1:5] == nets.split()), None)
+        if line.startswith("X") and role:
+            found.add(role)
             skipping = True
             continue
         if skipping and line.startswith("+"):
@@ -91,6 +89,8 @@ def variant_netlist(variant, sizes, i_pseudo=None, c_first_side=None):
         kept.append(line)
     if not any(line.startswith(".subckt shaper IN RST") for line in kept):
         raise SystemExit(f"{NETLIST}: no .subckt shaper line")
+    if found != set(ROLES):
+        raise SystemExit(f"{NETLIST}: no pseudo-resistor device for {', '.join(sorted(set(ROLES) - found))}")
     if c_first_side and not any(line.startswith("XC2 A1 O1 sky130_fd_pr__cap_mim_m3_1 W=") for line in kept):
         raise SystemExit(f"{NETLIST}: no XC2 line from A1 to O1")
     return "\n".join(kept)
@@ -156,7 +156,7 @@ def case(variant, corner, supply, sizes, i_pseudo, c_first_side, work, label):
     folder = Path(work) / f"{label}_{corner.name}_{supply:g}"
     deck_circuit = circuit(variant, False, supply, sizes, i_pseudo, c_first_side)
     final = settled(header, deck_circuit, folder)
-    times = TIMES.get(variant, SHORT_TIMES)
+    times = TIMES
     deck_circuit = circuit(variant, True, supply, sizes, i_pseudo, c_first_side)
     time, a1, o1 = ramped(header, deck_circuit, max(times[-1], READINGS[-1]), folder)
     found = {"corner": corner.name, "vdd": supply, "a1_op": final["a1_v"], "o1_op": final["o1_v"],
@@ -219,13 +219,13 @@ def main(argv=None):
     parser.add_argument("--corner", nargs="+", default=["tt"], help="corners of the limits file, or all")
     parser.add_argument("--vdd", nargs="+", default=["1.8"], help="supplies in V, or all")
     parser.add_argument("--variant", default="drawn", choices=VARIANTS)
-    parser.add_argument("--i-pseudo", type=float, help="replica current of the biased variant in A (i_pr if left out)")
-    parser.add_argument("--pr-w", type=float, default=BIASED["pr"][0])
-    parser.add_argument("--pr-l", type=float, default=BIASED["pr"][1])
-    parser.add_argument("--pr-nf", type=int, default=BIASED["pr"][2])
-    parser.add_argument("--rep-w", type=float, default=BIASED["rep"][0])
-    parser.add_argument("--rep-l", type=float, default=BIASED["rep"][1])
-    parser.add_argument("--rep-nf", type=int, default=BIASED["rep"][2])
+    parser.add_argument("--i-pseudo", type=float, help="replica current in A (i_pr if left out)")
+    parser.add_argument("--pr-w", type=float, default=DRAWN["pr"][0])
+    parser.add_argument("--pr-l", type=float, default=DRAWN["pr"][1])
+    parser.add_argument("--pr-nf", type=int, default=DRAWN["pr"][2])
+    parser.add_argument("--rep-w", type=float, default=DRAWN["rep"][0])
+    parser.add_argument("--rep-l", type=float, default=DRAWN["rep"][1])
+    parser.add_argument("--rep-nf", type=int, default=DRAWN["rep"][2])
     parser.add_argument("--c-first-side", type=float, help="side of the first feedback MIM in um (drawn if left out)")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--work", default=str(ROOT / "build/studies/shaper_startup"))
@@ -237,12 +237,10 @@ def main(argv=None):
     if missing:
         parser.error(f"corner {', '.join(missing)} is not in {LIMITS}")
     supplies = SUPPLIES if args.vdd == ["all"] else tuple(float(value) for value in args.vdd)
-    sizes = dict(BIASED, pr=(args.pr_w, args.pr_l, args.pr_nf), rep=(args.rep_w, args.rep_l, args.rep_nf))
+    sizes = dict(DRAWN, pr=(args.pr_w, args.pr_l, args.pr_nf), rep=(args.rep_w, args.rep_l, args.rep_nf))
 
-    label = args.variant
-    if args.variant == "biased":
-        current = "i_pr" if args.i_pseudo is None else f"{args.i_pseudo:g}A"
-        label += f"_{current}_pr{args.pr_w:g}x{args.pr_l:g}_rep{args.rep_w:g}x{args.rep_l:g}"
+    current = "i_pr" if args.i_pseudo is None else f"{args.i_pseudo:g}A"
+    label = f"{args.variant}_{current}_pr{args.pr_w:g}x{args.pr_l:g}_rep{args.rep_w:g}x{args.rep_l:g}"
     if args.c_first_side:
         label += f"_cfirst{args.c_first_side:g}"
     cases = [(locked[name], supply) for name in names for supply in supplies]
