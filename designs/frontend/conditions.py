@@ -41,6 +41,13 @@ FREQUENCIES = numpy.logspace(3, 11, 8 * 100 + 1)
 NOISE_FREQUENCIES = numpy.logspace(3, 10, 7 * 60 + 1)
 
 # ----------------------------------------------------------------------------
+# Pseudo-resistor bias
+# ----------------------------------------------------------------------------
+
+# current of each replica diode that sets a pseudo-resistor's gate, mirrored from VB_PR
+I_REPLICA = 0.1e-9
+
+# ----------------------------------------------------------------------------
 # xhigh_po temperature
 # ----------------------------------------------------------------------------
 

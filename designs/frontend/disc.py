@@ -5,7 +5,7 @@
 import math
 
 import preamp
-from conditions import FINGER, diode_vgs, drain_current
+from conditions import FINGER, I_REPLICA, diode_vgs, drain_current
 from klover_sizer import lookup
 from klover_sizer.network import BOLTZMANN, CHARGE
 
@@ -65,9 +65,6 @@ WIRING_DIN = 10e-15
 # pair fingers tried, and the share of the offset budget that the pair and load may take
 PAIR_FINGERS = range(2, 21, 2)
 OFFSET_SHARE = 0.9
-
-# current of the replica diode that sets the pseudo-resistor's gate, from VB_PR
-I_REPLICA = 0.1e-9
 
 # O2 below VDDA with DIN under VTH, where the second stage's PMOS is fully on
 O2_DROP = 0.03

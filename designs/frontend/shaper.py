@@ -7,9 +7,8 @@ import math
 import numpy
 
 import preamp
-from conditions import (CDETS, NOISE_FREQUENCIES, T_PULSE, TYPICAL_VDD, diode_vgs, drain_current, noise_density,
-                        rf_temperature_factor)
-from disc import I_REPLICA
+from conditions import (CDETS, I_REPLICA, NOISE_FREQUENCIES, T_PULSE, TYPICAL_VDD, diode_vgs, drain_current,
+                        noise_density, rf_temperature_factor)
 from klover_sizer import headroom, lookup, network
 from klover_sizer.network import BOLTZMANN, CHARGE, GROUND
 
@@ -242,18 +241,26 @@ def pseudo_points(tables, o_first, vdd):
     # the source's width is under one table finger, so it is read as a fraction of one
     kind, w, l, _ = PSEUDO["replica_source"]
     source = lookup.operating(tables(kind, 1.0), w, l, I_REPLICA, vdd - o_first - gate)
+    source["csb"] = 0.0
     return {"pseudo": pseudo, "replica": replica, "replica_source": source}
 
 
 def add_pseudo(net, points, temp, noisy):
-    # the replica source on GPR is a current source of 0.1 nA and adds little to the node
+    # The replica and its source keep their noise. Only the replica's 3 nS holds GPR to O1,
+    # so their noise moves GPR and reaches A1 through the pseudo-resistor's Cgd.
     pseudo = points["pseudo"]
-    net.mosfet("pseudo", "a_first", "gpr", "o_first", GROUND, {key: pseudo[key] for key in
-               ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "csb")})
-    net.mosfet("pseudo replica", "gpr", "gpr", "o_first", GROUND,
-               {key: points["replica"][key] for key in ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "csb")})
+    net.mosfet("pseudo", "a_first", "gpr", "o_first", GROUND, pick(pseudo))
+    net.mosfet("replica", "gpr", "gpr", "o_first", GROUND, pick(points["replica"], noisy))
+    net.mosfet("replica_source", "gpr", GROUND, GROUND, GROUND, pick(points["replica_source"], noisy))
     if noisy:
         net.noise_current("a_first", "o_first", network.thermal(1 / pseudo["gds"], temp), "pseudo")
+
+
+def pick(point, noisy=False):
+    picked = {key: point[key] for key in ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "csb")}
+    if noisy:
+        picked["noise"] = noise_density(point)
+    return picked
 
 
 def add_shaper(net, points, bias, values, noisy=True, temp=27.0, decoupled=False, wired=False):
