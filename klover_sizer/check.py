@@ -60,6 +60,12 @@ SHAPER_DEVICES = {
     "third_load":  ("VB_SH", "OUT"),
 }
 
+# The pseudo-resistor, its replica diode and the replica's source carry 0.1 nA or less, and the
+# pseudo-resistor sits at zero VDS with no current or gm to compare a relative deviation against.
+# They are left out of the operating-point lines, as the discriminator's are, and their
+# conductance is checked through the channel's gain and ENC.
+SHAPER_UNCOMPARED = ("pseudo", "replica", "replica_source")
+
 # discriminator device of the record, and the nets on its gate and drain; the sink is read with
 # DIN under VTH, where the cell's current is taken, and the others with the pair balanced
 DISC_DEVICES = {
@@ -264,9 +270,21 @@ def compare(record, simulated, supplies=SUPPLIES, corner=CORNER, corners=None):
                 lines.append(f"INFO {figure} at {key}: predicted {_number(prediction)}, "
                              f"not compared (the simulation has no direct measure of it)")
 
+    for device in uncovered(record):
+        lines.append(f"FAIL shaper.{device}: the record's device has no operating-point line")
+        failures += 1
+
     lines += worst_lines
     lines.append(verdict_line(failures))
     return lines, failures
+
+
+def uncovered(record):
+    """Shaper devices of the record that neither have operating-point lines nor are left out by name."""
+    devices, reason = _walk(record, ("shaper", "devices"))
+    if reason or not isinstance(devices, dict):
+        return []
+    return [device for device in devices if device not in SHAPER_DEVICES and device not in SHAPER_UNCOMPARED]
 
 
 def verdict_line(failures):

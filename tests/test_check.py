@@ -159,6 +159,18 @@ def test_operating_line_missing_at_another_corner_fails():
     assert failures == 3
 
 
+def test_every_shaper_device_of_the_record_is_compared_or_left_out_by_name():
+    record = copy.deepcopy(SPREAD)
+    record["shaper"] = {"devices": {name: {} for name in (*check.SHAPER_DEVICES, *check.SHAPER_UNCOMPARED)}}
+    lines, failures = check.compare(record, agreeing(SPREAD), corners=["tt", "ss_hot"])
+    assert failures == 0
+
+    record["shaper"]["devices"]["switch"] = {}
+    lines, failures = check.compare(record, agreeing(SPREAD), corners=["tt", "ss_hot"])
+    assert "FAIL shaper.switch: the record's device has no operating-point line" in lines
+    assert failures == 1 and lines[-1] == "check-sizing: FAIL (1 figure)"
+
+
 def test_a_corner_missing_from_the_record_fails_its_operating_lines():
     lines, failures = check.compare(RECORD, agreeing(SPREAD), corners=["tt", "ss_hot"])
     assert failures == 2 * len(check.OPERATING)
@@ -313,17 +325,20 @@ def test_missing_and_doubled_devices_are_refused():
         check.probes(CELL.replace(".ends", "XM7 X IN GNDA GNDA sky130_fd_pr__nfet_01v8 L=0.3 W=3 nf=1\n.ends"))
 
 
-SHAPER_CELL = """.subckt shaper IN OUT VB_SH VDDA GNDA VSS
+SHAPER_CELL = """.subckt shaper IN OUT VB_SH VB_PR VDDA GNDA VSS
 XM1 O1 A1 GNDA VSS sky130_fd_pr__nfet_01v8 L=0.35 W=12 nf=4
 XM2 O1 VB_SH VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=10 nf=10
+XM3 A1 GPR O1 VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
+XM4 GPR GPR O1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=2
+XM9 GPR VB_PR VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1
 XM5 O2 A2 GNDA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=8
 XM6 O2 VB_SH VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=4 nf=4
 XM7 OUT A3 GNDA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=8
 XM8 OUT VB_SH VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=4 nf=4
 .ends
-.subckt channel IN CAL SHOUT VDDA GNDA VSS
+.subckt channel IN CAL SHOUT VB_SH VB_PR VDDA GNDA VSS
 xpreamp IN IN POUT VDDA GNDA VSS preamp
-xshaper POUT SHOUT VB_SH VDDA GNDA VSS shaper
+xshaper POUT SHOUT VB_SH VB_PR VDDA GNDA VSS shaper
 .ends
 """
 
@@ -340,14 +355,14 @@ def test_missing_and_doubled_devices_by_gate_and_drain_are_refused():
     with pytest.raises(check.CheckError, match="device third_load: no transistor of shaper has the gate on VB_SH "
                                                "and the drain on OUT"):
         check.probes(SHAPER_CELL.replace("XM8 OUT VB_SH", "XM8 OUT VB_SF"), "shaper", "xdut", check.SHAPER_DEVICES)
-    doubled = SHAPER_CELL.replace(".ends", "XM9 O1 VB_SH VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1\n.ends", 1)
-    with pytest.raises(check.CheckError, match=r"device first_load: 2 transistors .* \(xm2, xm9\)"):
+    doubled = SHAPER_CELL.replace(".ends", "XM10 O1 VB_SH VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1\n.ends", 1)
+    with pytest.raises(check.CheckError, match=r"device first_load: 2 transistors .* \(xm2, xm10\)"):
         check.probes(doubled, "shaper", "xdut", check.SHAPER_DEVICES)
 
 
 def test_shaper_instance_must_be_one():
     with pytest.raises(check.CheckError, match="channel holds 0 instances of shaper"):
-        check.instance_of(SHAPER_CELL.replace("xshaper POUT", "xshaper POUT SHOUT VB_SH VDDA GNDA VSS other\n*"),
+        check.instance_of(SHAPER_CELL.replace("xshaper POUT", "xshaper POUT SHOUT VB_SH VB_PR VDDA GNDA VSS other\n*"),
                           "shaper", "channel")
     with pytest.raises(check.CheckError, match="the netlist has no subcircuit channel"):
         check.instance_of(SHAPER_CELL.split(".subckt channel")[0], "shaper", "channel")
@@ -452,7 +467,7 @@ def supply_devices(text):
 def test_channel_supply_counts_the_channel_alone(tmp_path):
     built(check.PARAMS, check.CHANNEL)
     paths = supply_devices(check.CHANNEL.read_text())
-    assert len(paths) == 6, paths
+    assert len(paths) == 7, paths
 
     # the loads' own currents, read after the deck's operating point
     netlist = check.CHANNEL.read_text()
@@ -466,7 +481,7 @@ def test_channel_supply_counts_the_channel_alone(tmp_path):
     printed = spice.printed(spice.run(text, tmp_path, name="channel_op"))
 
     params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", check.PARAMS.read_text(), re.M))
-    bias = sum(float(params[name]) for name in ("i_bleed", "i_load", "i_sf", "i_casc_bias", "i_sh"))
+    bias = sum(float(params[name]) for name in ("i_bleed", "i_load", "i_sf", "i_casc_bias", "i_sh", "i_pr"))
     assert printed["bias_ua"] == pytest.approx(1e6 * bias, rel=1e-3)
     assert printed["idd_ua"] == pytest.approx(printed["loads_ua"], rel=2e-3)
     assert 60 < printed["idd_ua"] < 110

@@ -14,20 +14,29 @@ RECORD = ROOT / "build/sizing/frontend.json"
 NETLIST = ROOT / "build/netlist/channel.spice"
 
 PORTS = {
-    "channel": "IN CAL SHOUT VB_BLEED VB_LOAD VB_CASC VB_SF VB_SH VDDA GNDA VSS",
+    "channel": "IN CAL SHOUT VB_BLEED VB_LOAD VB_CASC VB_SF VB_SH VB_PR VDDA GNDA VSS",
     "preamp":  "IN FB OUT VB_BLEED VB_LOAD VB_CASC VB_SF VDDA GNDA VSS",
-    "shaper":  "IN OUT VB_SH VDDA GNDA VSS",
+    "shaper":  "IN OUT VB_SH VB_PR VDDA GNDA VSS",
 }
 
 # shaper instances by record entry
 MOSFETS = {
-    "first_in":    ["XM1"],
-    "first_load":  ["XM2"],
-    "pseudo":      ["XM3", "XM4"],
-    "second_in":   ["XM5"],
-    "second_load": ["XM6"],
-    "third_in":    ["XM7"],
-    "third_load":  ["XM8"],
+    "first_in":       ["XM1"],
+    "first_load":     ["XM2"],
+    "pseudo":         ["XM3"],
+    "replica":        ["XM4"],
+    "replica_source": ["XM9"],
+    "second_in":      ["XM5"],
+    "second_load":    ["XM6"],
+    "third_in":       ["XM7"],
+    "third_load":     ["XM8"],
+}
+
+# pseudo-resistor devices and their drain, gate, source and body
+PSEUDO = {
+    "XM3": ["A1", "GPR", "O1", "VSS"],
+    "XM4": ["GPR", "GPR", "O1", "VSS"],
+    "XM9": ["GPR", "VB_PR", "VDDA", "VDDA"],
 }
 RESISTORS = {
     "rs":         ["XR1"],
@@ -74,6 +83,14 @@ def test_channel_joins_fb_to_in_and_out_to_the_shaper(cells):
     assert preamp["FB"] == preamp["IN"] == "IN"
     assert preamp["OUT"] == shaper["IN"]
     assert shaper["OUT"] == "SHOUT"
+    assert shaper["VB_PR"] == "VB_PR"
+
+
+def test_pseudo_resistor_runs_from_a1_to_o1_with_its_gate_on_the_replica(cells):
+    elements = cells["shaper"]["elements"]
+    for name, nets in PSEUDO.items():
+        assert elements[name][1:5] == nets, name
+    assert not any("P1" in words[1:5] for words in elements.values())
 
 
 def test_no_placeholder_is_left(sizing):
