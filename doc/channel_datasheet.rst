@@ -7,11 +7,11 @@ klover-sizer pixel channel
 
 The pixel channel as built so far holds the charge preamplifier, an AC-coupled CR-RC² shaper and a 20 fF calibration capacitor. The discriminator that will follow SHOUT is not built yet. The preamplifier is described in its own datasheet (klover-sizer charge preamplifier). In the channel its IN and FB are both joined to the channel's IN, and its OUT drives the internal net POUT.
 
-The shaper takes POUT through the coupling capacitor cc of 15 fF and the series resistor rs of 20 kΩ to node A1. The first stage is an NMOS common source (first_in) with a PMOS current-source load (first_load) on VB_SH. CFIRST is connected from its output O1 back to A1, so the stage has a capacitive gain of CC over CFIRST, about 3. A pseudo-resistor of two diode-connected PMOS in a well of their own holds A1 and O1 together at DC. The second and third stages are the same amplifier with an input resistor and a feedback resistor in parallel with a feedback capacitor, at a time constant of 0.7 ns. The second stage takes O1 to O2 with 70 kΩ in and 120 kΩ in feedback, and the third takes O2 to SHOUT with 70 kΩ in and 100 kΩ in feedback, which gives DC gains of 1.71 and 1.43 (designs/frontend/shaper.py). The calibration capacitor cal is connected from CAL to IN, and a voltage step on CAL injects its charge at the input.
+The shaper takes POUT through the coupling capacitor cc of 15 fF and the series resistor rs of 20 kΩ to node A1. The first stage is an NMOS common source (first_in) with a PMOS current-source load (first_load) on VB_SH. CFIRST is connected from its output O1 back to A1, so the stage has a capacitive gain of CC over CFIRST, about 3. A pseudo-resistor holds A1 and O1 together at DC. It is an NMOS from A1 to O1 whose gate GPR is held by a replica diode on O1, fed with 0.1 nA from VB_PR (section 2.4). The second and third stages are the same amplifier with an input resistor and a feedback resistor in parallel with a feedback capacitor, at a time constant of 0.7 ns. The second stage takes O1 to O2 with 70 kΩ in and 120 kΩ in feedback, and the third takes O2 to SHOUT with 70 kΩ in and 100 kΩ in feedback, which gives DC gains of 1.71 and 1.43 (designs/frontend/shaper.py). The calibration capacitor cal is connected from CAL to IN, and a voltage step on CAL injects its charge at the input.
 
 A positive charge into IN gives a negative pulse at POUT. Each of the three shaper stages inverts, so a positive charge gives a positive pulse at SHOUT.
 
-The CR of the shaping is the preamplifier's own decay, Rf Cf = 2.8 ns (200 kΩ and 14 fF). The coupling into the first stage adds no differentiation of its own, because the pseudo-resistor puts its corner far below 1 kHz. The two RC stages form the RC². On the schematic their time constants are 0.56 and 0.58 ns at tt (make size), and the wiring that the layout places across the feedback capacitors brings both to about 0.7 ns in the drawn cell (section 2.2).
+The CR of the shaping is the preamplifier's own decay, Rf Cf = 2.8 ns (200 kΩ and 14 fF). The coupling into the first stage adds no differentiation of its own, because the pseudo-resistor puts its corner at 26 to 132 kHz over the corners (make size), far below the shaping band. The two RC stages form the RC². On the schematic their time constants are 0.56 and 0.58 ns at tt (make size), and the wiring that the layout places across the feedback capacitors brings both to about 0.7 ns in the drawn cell (section 2.2).
 
 1.1 Cells
 ---------
@@ -46,6 +46,7 @@ make layout                                   the drawn cells and their sizes
 signoff run signoff/frontend.toml             DRC, LVS, extraction and the channel benches on the extracted
                                               cells at every corner and supply
 designs/frontend/studies/crossings.py         short forms of the benches at two corner crossings
+designs/frontend/studies/shaper_startup.py    A1 and O1 of the shaper after a supply ramp from 0 V
 tests/test_channel.py                         the pulse and noise benches on the schematic at tt and 1.8 V,
                                               and hand values of the peaking time and ENC
 ============================================  ==============================================================
@@ -68,10 +69,9 @@ second_in    nfet_01v8  18.0      0.5     8 × 1             8
 second_load  pfet_01v8  8.0       1.0     4 × 1             8
 third_in     nfet_01v8  18.0      0.5     8 × 1             8
 third_load   pfet_01v8  8.0       1.0     4 × 1             8
-pseudo (2)   pfet_01v8            0.5     1 × 0.42          0
 ===========  =========  ========  ======  ================  ============
 
-The NMOS sources are on GNDA and their bodies on VSS. The two pseudo-resistor devices have their gates, sources and well on the middle node P1 and their drains on A1 and O1. An earlier pseudo-resistor in the VDDA well let the well's junction leakage lift A1 to VDDA, and the operating point put O1 at 3 mV (klover-sizer design review findings, finding 16). The pseudo-resistor devices are of the least width with a short length (0.42 × 0.5 µm), because their capacitance lies across CFIRST. At 1 × 1 µm they took 15 % of the channel's gain (finding 18).
+The NMOS sources are on GNDA and their bodies on VSS. The stage currents are in µA. The pseudo-resistor devices of section 2.4 are of fixed size.
 
 2.2 Passives
 ------------
@@ -106,12 +106,46 @@ The shorter constant costs noise, because the series noise grows as the shaping 
 2.4 First stage
 ---------------
 
-The first stage takes its gain from CC over CFIRST and not from a resistor ratio. A1 is the high-impedance node behind the coupling capacitor, where a resistor would add its thermal noise current as parallel noise. The pseudo-resistor holds A1 at DC instead. The sizing models the pair as 0.1 nS without noise, which only sets a corner far below 1 kHz.
+The first stage takes its gain from CC over CFIRST and not from a resistor ratio. A1 is the high-impedance node behind the coupling capacitor, where a resistor would add its thermal noise current as parallel noise. The pseudo-resistor holds A1 at DC instead.
+
+The pseudo-resistor is the NMOS pseudo of the table below, with its drain on A1, its source on O1 and its gate on GPR. The replica diode has its gate and drain on GPR and its source on O1, so GPR sits one replica VGS above O1 at every corner. The replica source mirrors VB_PR, the line that also feeds the discriminator's replica, and carries 0.1 nA. Its bench diode is the same device as the discriminator's replica source, fed with i_pr. The NMOS bodies are on VSS. The devices are listed below.
+
+==============  =========  ======  ======  =======  ========================================
+Device          Type       W (µm)  L (µm)  Fingers  Nodes (drain, gate, source, body)
+==============  =========  ======  ======  =======  ========================================
+pseudo          nfet_01v8  1       1       1        A1, GPR, O1, VSS
+replica         nfet_01v8  2       0.5     2        GPR, GPR, O1, VSS
+replica_source  pfet_01v8  0.42    4       1        GPR, VB_PR, VDDA, VDDA
+==============  =========  ======  ======  =======  ========================================
+
+At balance the pseudo-resistor has no VDS. In weak inversion its channel then conducts Isat (1 - exp(-VDS/UT)), so its conductance is Isat/UT, 1.57 nS at tt and 1.0 to 3.4 nS over the corners (make size). Its noise is the shot noise of both directions, 4qIsat, which equals the thermal noise of that conductance. The sizing reads Isat and the capacitances at VDS = 0.1 V, the lowest VDS of the tables, and shares the channel capacitance equally between A1 and O1.
+
+The pseudo-resistor replaces an unbiased pair of 0.42/0.5 µm PMOS in a well of their own. The pair sat so far in weak inversion that it took seconds to bring A1 to O1 after power-up (klover-sizer design review findings, finding 23). With the biased NMOS, O1 settles to 0.1 mV within 0.134 ms after a 10 µs supply ramp at every corner and supply (designs/frontend/studies/shaper_startup.py --corner all --vdd all, run with gmin of 1e-18 S). The price is noise. At tt and 1.8 V the pseudo-resistor gives 77.5 e- to enc_250, its replica 5.5 e- and the replica source 3.2 e-, added in quadrature, and the predicted enc_250 rises from 295.3 to 305.5 e- (make size). The predicted enc_250 of each case is listed below.
+
+=============  ========  ============  ============
+Corner         VDDA (V)  PMOS pair     Biased NMOS
+                         (e-)          (e-)
+=============  ========  ============  ============
+tt             1.62      300.2         310.7
+tt             1.8       295.3         305.5
+ss_hot         1.62      318.7         330.2
+ss_hot         1.8       314.3         325.7
+ss_cold        1.62      244.5         254.4
+ss_cold        1.8       240.0         249.4
+ff_cold        1.62      276.5         286.2
+ff_cold        1.8       270.8         280.2
+fs_cold        1.62      246.2         256.7
+fs_cold        1.8       240.8         250.8
+ss_hot_lowrc   1.62      363.9         374.1
+ss_hot_lowrc   1.8       358.8         368.6
+=============  ========  ============  ============
+
+The worst prediction, 374.1 e- at ss_hot_lowrc and 1.62 V, lies 25.9 e- under the 400 e- of enc_250.
 
 2.5 Gain and swing
 ------------------
 
-The channel gain is chosen near 70 mV/fC at the discriminator input, recomputed for this design from the preamplifier's charge gain of about 40 mV/fC at POUT and the stage gains of 3, 1.71 and 1.43, less what the shaping takes from the peak. At 70 mV/fC the 0.7 fC threshold sits about 49 mV above the baseline, and 4 fC stays within the swing of every stage. The sizing predicts 66.0 to 80.1 mV/fC at 250 fF over the corners and supplies (make size), which places the 0.7 fC threshold 46 to 56 mV above the baseline. The extracted channel gives less (section 6.2).
+The channel gain is chosen near 70 mV/fC at the discriminator input, recomputed for this design from the preamplifier's charge gain of about 40 mV/fC at POUT and the stage gains of 3, 1.71 and 1.43, less what the shaping takes from the peak. At 70 mV/fC the 0.7 fC threshold sits about 49 mV above the baseline, and 4 fC stays within the swing of every stage. The sizing predicts 65.5 to 79.4 mV/fC at 250 fF over the corners and supplies (make size), which places the 0.7 fC threshold 46 to 56 mV above the baseline. The extracted channel gives less (section 6.2).
 
 For 4 fC on 250 fF the sizing predicts O1 to rise by 0.24 to 0.26 V, O2 to fall by 0.25 to 0.29 V and SHOUT to rise by 0.26 to 0.32 V over the corners and supplies (make size). It keeps VDS - VDS,sat of every stage device at 50 mV or more at the far end of these swings, and A1 at least 50 mV above the VDS,sat of first_in, and it stops and names the device and the corner where one of them fails. tests/test_shaper.py shows a second stage gain of 5.7 (rsecond_fb of 400 kΩ) stopping the sizing on second_in at ss_hot_lowrc and 1.8 V.
 
@@ -125,7 +159,7 @@ The shaper draws 20 µA in its first stage and 8 µA in each of the other two, 3
 
 designs/frontend/shaper.py solves the shaper's operating point at every corner and at 1.62 V and 1.8 V from the device tables. The loads mirror a diode copy of first_load fed with 20 µA, as in the benches. The first stage sits at its own VGS through the pseudo-resistor. The second and third take their level from the stage before through their input resistor, so a difference of VGS shifts their output by the stage gain.
 
-The channel is then one nodal model (klover_sizer/network.py) of the preamplifier and the shaper, with the detector at IN and 20 fF at SHOUT. The peaking time and gain come from 1 fC in a 0.5 ns box. The ENC is the output noise at SHOUT from 1 kHz to 10 GHz over the peak that one electron gives, with the noise of every device and resistor, Rf and the leakage, and with the bias nodes decoupled. It is given with the kit's Rf and once more with Rf at its corner temperature (klover-sizer charge preamplifier, section 8.4). The pseudo-resistor devices enter with their capacitances from the 1 µm table at 0 V.
+The channel is then one nodal model (klover_sizer/network.py) of the preamplifier and the shaper, with the detector at IN and 20 fF at SHOUT. The peaking time and gain come from 1 fC in a 0.5 ns box. The ENC is the output noise at SHOUT from 1 kHz to 10 GHz over the peak that one electron gives, with the noise of every device and resistor, Rf and the leakage, and with the bias nodes decoupled. It is given with the kit's Rf and once more with Rf at its corner temperature (klover-sizer charge preamplifier, section 8.4). The pseudo-resistor enters as its conductance with its noise and capacitances (section 2.4), and the replica and the replica source as table devices with their noise.
 
 The peaking time is predicted a second time with the wiring of the drawn channel added (peaking_250_wired_ns, peaking_500_wired_ns). The allowance below was read from the extracted channel. It replaces the preamplifier's own allowance at X, Y, OUT and IN.
 
@@ -161,7 +195,9 @@ IN          input      plate of cc, driven by the preamplifier's OUT (POUT in th
 OUT         output     third stage output (SHOUT in the channel)
 VB_SH       input      gates of the three PMOS loads, from a diode copy of first_load at
                        20 µA, which gives 20, 8 and 8 µA
-VDDA        supply     1.62 V to 1.8 V, sources and well of the loads
+VB_PR       input      gate of the replica source, which gives 0.1 nA
+VDDA        supply     1.62 V to 1.8 V, sources and well of the loads and of the
+                       replica source
 GNDA        ground     sources of the NMOS
 VSS         ground     substrate, bodies of the NMOS and of the resistors
 ==========  =========  ==================================================================
@@ -183,6 +219,7 @@ VB_LOAD     input      preamplifier load gate
 VB_CASC     input      preamplifier cascode gate
 VB_SF       input      preamplifier sink gate
 VB_SH       input      shaper load gates
+VB_PR       input      shaper replica source gate, shared with the discriminator
 VDDA        supply     1.62 V to 1.8 V
 GNDA        ground     NMOS sources and the preamplifier's pocket wells
 VSS         ground     substrate, bodies of the shaper NMOS and of every resistor
@@ -191,7 +228,7 @@ VSS         ground     substrate, bodies of the shaper NMOS and of every resisto
 4. Operating point
 ==================
 
-The operating point of every shaper device at tt and 1.8 V is listed below (make size). PMOS values are magnitudes. The pseudo-resistor devices carry no current.
+The operating point of every stage device at tt and 1.8 V is listed below (make size). PMOS values are magnitudes. The pseudo-resistor carries no current, and its replica and the replica source carry 0.1 nA.
 
 ===========  ========  =======  =======  =======  =======  =========  =========
 Device       id (µA)   vgs (V)  vds (V)  vdsat    gm/ID    gm (µS)    gds (µS)
@@ -218,6 +255,7 @@ O2          0.646
 A3          0.662
 SHOUT       0.685
 VB_SH       0.626
+GPR         1.082
 ==========  ===========
 
 A1 and O1 sit together at the VGS of first_in, because the pseudo-resistor carries no DC current. A2 and A3 sit at the VGS of their own input devices, and O2 and SHOUT move from that level by the stage gain times the difference to the stage before. The resistor pairs carry DC current between the stage levels, and the input devices carry it too. At tt and 1.8 V, 0.17 µA of the first load's current leaves O1 through rsecond_in and rsecond_fb, and 0.23 µA of the third load's leaves SHOUT through rthird_fb and rthird_in. Both reach O2, so second_in carries 8.39 µA against the 8.00 µA of its load. Over every corner and supply SHOUT rests at 0.668 to 0.758 V and VB_SH at 0.343 to 0.687 V (make size). The loads carry 19.86 to 20.01 µA in the first stage and 7.92 to 8.09 µA in the other two, and the input devices 19.69 to 19.86, 8.24 to 8.44 and 7.72 to 7.89 µA.
@@ -231,7 +269,7 @@ The channel benches drive the channel cell as a whole and measure at SHOUT. sign
 * Charge is injected exactly, as an ideal current box of 0.5 ns into IN, so that the spread of the calibration capacitor stays out of the charge-referred figures (finding 4).
 * CAL is held at 0 V, except for the step of the pulse bench.
 * SHOUT is loaded with 20 fF (c_disc), the predicted input capacitance of the discriminator. The discriminator is not built yet, and this load stands for it.
-* The bias ports are fed from diode-connected copies of the mirrored devices with ideal currents, as for the preamplifier, and VB_SH from a copy of first_load at 20 µA.
+* The bias ports are fed from diode-connected copies of the mirrored devices with ideal currents, as for the preamplifier, VB_SH from a copy of first_load at 20 µA and VB_PR from a copy of the replica source at i_pr (0.1 nA).
 
 The benches are listed below. Each peak time is measured from the start of its charge, as the first zero of the slope of SHOUT, and each amplitude from the level of SHOUT just before the charge.
 
@@ -254,12 +292,14 @@ benches/frontend/loop.sp             preamplifier loop (klover-sizer    pm_deg
 
 The combined models give xhigh_po no thermal noise, and an ngspice current source has no shot noise. The noise bench therefore adds noise-only elements for Rf and the leakage at IN and for each shaper resistor chain across its own ends. Each is an ideal resistor cancelled by a noiseless VCCS of -1/R. The values are read in the run from replicas of the drawn segments at the corner and scaled by hand by +11.0 % at -40 °C and -7.6 % at 85 °C (findings 12 and 19).
 
-The noise bench also holds each of the five bias lines with 1 nF. Without these capacitors the noise of the bench's bias diodes reaches the channel through the mirrors, and the ENC at 250 fF reads 346.6 e- against 306.1 e- at tt and 1.8 V on the schematic (finding 20). The 1 nF stands for the filter of the bias cell, which is not built yet. The bias cell must filter its lines at least as well.
+The noise bench also holds each of the six bias lines with 1 nF. Without these capacitors the noise of the bench's bias diodes reaches the channel through the mirrors, and the ENC at 250 fF reads 346.6 e- against 306.1 e- at tt and 1.8 V on the schematic (finding 20). The 1 nF stands for the filter of the bias cell, which is not built yet. The bias cell must filter its lines at least as well.
 
 6. Measured figures
 ===================
 
 signoff run signoff/frontend.toml measures the extracted channel with the benches of section 5. The predictions of make size are given beside each figure for the schematic and, for the peaking time, once more with the wiring allowance of section 2.7.
+
+The figures of sections 6 and 7 were measured on the channel drawn with the unbiased PMOS pair, and the predictions beside them are those of that design. They must be measured again once the biased pseudo-resistor is drawn. Section 2.4 gives the predicted enc_250 of both designs.
 
 6.1 Peaking time
 ----------------
@@ -395,15 +435,15 @@ The preamplifier loop keeps 72.8 to 74.4° of phase margin at 500 fF and 69.4 to
 8.1 Sizing check
 ----------------
 
-make check-sizing compares the channel figures of the record with the schematic netlist (build/netlist/channel.spice). It runs the pulse and noise benches of section 5 at 250 fF at tt and both supplies. An operating-point deck, with the bias diodes on a supply of their own, runs at every locked corner and both supplies. It compares id, gm and vgs of the six shaper devices and the channel's own current at VDDA. The peaking-time line compares the 1 fC peak. The channel lines at tt are listed below, and every line passes. The worst operating-point line of each cell over every corner, and the preamplifier lines, are given in the preamplifier's datasheet (klover-sizer charge preamplifier, section 5).
+make check-sizing compares the channel figures of the record with the schematic netlist (build/netlist/channel.spice). It runs the pulse and noise benches of section 5 at 250 fF at tt and both supplies. An operating-point deck, with the bias diodes on a supply of their own, runs at every locked corner and both supplies. It compares id, gm and vgs of the six stage devices and the channel's own current at VDDA. The pseudo-resistor, its replica and the replica source are left out by name, as the discriminator's are, because they carry 0.1 nA or less and the pseudo-resistor has no VDS, and any other shaper device without a line fails the check. Their conductance and noise are checked through the gain and ENC lines. The peaking-time line compares the 1 fC peak. The channel lines at tt are listed below, and every line passes. With the PMOS pair the ENC line read +3.6 % (305.9 e- simulated at 1.8 V). The biased pseudo-resistor adds 13.9 e- to the simulated ENC at 1.8 V against 10.2 e- to the prediction, so the line now lies 0.3 % inside its tolerance. The worst operating-point line of each cell over every corner, and the preamplifier lines, are given in the preamplifier's datasheet (klover-sizer charge preamplifier, section 5).
 
 ====================  ======  =========  =========  =========  =========  ===========  ===========
 Figure                Unit    1.62 V     1.62 V     1.8 V      1.8 V      Worst off    Tolerance
                               predicted  simulated  predicted  simulated
 ====================  ======  =========  =========  =========  =========  ===========  ===========
-channel.peaking_ns    ns      5.55       5.69       5.45       5.60       +2.8 %       10 %
-channel.gain_mv_fc    mV/fC   72.7       71.3       74.4       73.0       -1.9 %       5 %
-channel.enc_250_e     e-      300.2      310.7      295.3      305.9      +3.6 %       5 %
+channel.peaking_ns    ns      5.56       5.74       5.47       5.65       +3.2 %       10 %
+channel.gain_mv_fc    mV/fC   72.1       72.0       73.8       73.7       -0.2 %       5 %
+channel.enc_250_e     e-      310.7      324.6      305.5      319.8      +4.7 %       5 %
 channel.idd_ua        µA      80.10      79.74      81.99      81.63      -0.4 %       3 %
 ====================  ======  =========  =========  =========  =========  ===========  ===========
 
@@ -415,8 +455,8 @@ tests/test_channel.py holds the pulse and noise benches on the schematic at tt a
 ==========================  ==========  ==========  ========  ==========
 Figure                      Bench       Hand        Ratio     Band
 ==========================  ==========  ==========  ========  ==========
-Peaking time at 1 fC (ns)   5.60        3.95        1.42      1 to 1.6
-ENC at 250 fF (e-)          306.1       215.1       1.42      1 to 1.5
+Peaking time at 1 fC (ns)   5.65        3.95        1.43      1 to 1.6
+ENC at 250 fF (e-)          319.8       214.7       1.49      1 to 1.5
 ==========================  ==========  ==========  ========  ==========
 
 9. Known limits
@@ -440,7 +480,7 @@ The supply_current row, at most 150 µA over every supply pin, is measured by a 
 9.4 Noise margin
 ----------------
 
-The enc_250 row keeps 20.3 e- to its 400 e- at ss_hot_lowrc and 1.62 V on the extracted channel, and 7.6 e- at the ff_hot_lowrc crossing. At ss_cold and 1.8 V the extracted ENC at 250 fF lies 6.6 % above the prediction at temperature, which is more than the 5 % that make check-sizing allows at tt. The margin also depends on the bias cell's filter (section 9.2) and on the discriminator load (section 9.1).
+The enc_250 row keeps 20.3 e- to its 400 e- at ss_hot_lowrc and 1.62 V on the extracted channel, and 7.6 e- at the ff_hot_lowrc crossing. At ss_cold and 1.8 V the extracted ENC at 250 fF lies 6.6 % above the prediction at temperature, which is more than the 5 % that make check-sizing allows at tt. The margin also depends on the bias cell's filter (section 9.2) and on the discriminator load (section 9.1). The biased pseudo-resistor raises the predicted enc_250 by about 10 e- at every corner (section 2.4). On the schematic at tt and 1.8 V it adds 93 e- in quadrature (305.9 to 319.8 e-, make check-sizing). Added in the same way to the extracted 379.7 e- at ss_hot_lowrc and 1.62 V, it would give about 391 e- and leave 9 e- to the limit, so the enc_250 row must be measured again on the redrawn channel before the margin is known.
 
 9.5 Resistors in the combined models
 ------------------------------------
@@ -450,4 +490,4 @@ The combined models give sky130_fd_pr__res_xhigh_po no temperature coefficient a
 9.6 Charge gain after layout
 ----------------------------
 
-The extracted channel gives 53.2 to 69.5 mV/fC at the locked corners and 45.9 mV/fC at the ff_hot_lowrc crossing, against the 66.0 to 80.1 mV/fC of the prediction, which has no wiring allowance for the gain. The 0.7 fC threshold therefore sits 32 to 49 mV above the baseline, and the threshold of the discriminator must be set against the extracted gain.
+The extracted channel gives 53.2 to 69.5 mV/fC at the locked corners and 45.9 mV/fC at the ff_hot_lowrc crossing, against the 66.0 to 80.1 mV/fC that the sizing predicted for the channel with the PMOS pair, which has no wiring allowance for the gain. The 0.7 fC threshold therefore sits 32 to 49 mV above the baseline, and the threshold of the discriminator must be set against the extracted gain.
