@@ -39,7 +39,7 @@ designs/frontend/sizing.py runs the sizing of each cell in signal order and writ
 
 ## Shaper and channel
 
-designs/frontend/shaper.py sizes the CR-RC² shaper that follows the preamplifier (a capacitive-gain first stage held by a pseudo-resistor, then two RC stages) and predicts the channel's peaking time, gain, ENC and supply current with the preamplifier in one nodal model. The channel cell places the preamplifier, the shaper and the 20 fF calibration capacitor. benches/frontend/pulse.sp, noise.sp and linearity.sp measure the channel at SHOUT, and `make check-sizing` compares their figures at tt with the sizing. `python designs/frontend/studies/crossings.py` runs the short forms of these benches and the loop bench at two corners outside the locked list. doc/channel_datasheet.rst gives the design and its figures.
+designs/frontend/shaper.py sizes the CR-RC² shaper that follows the preamplifier (a capacitive-gain first stage held by an NMOS pseudo-resistor biased from VB_PR, then two RC stages) and predicts the channel's peaking time, gain, ENC and supply current with the preamplifier in one nodal model. The channel cell places the preamplifier, the shaper and the 20 fF calibration capacitor. benches/frontend/pulse.sp, noise.sp and linearity.sp measure the channel at SHOUT, and `make check-sizing` compares their figures at tt with the sizing. `python designs/frontend/studies/crossings.py` runs the short forms of these benches and the loop bench at two corners outside the locked list. doc/channel_datasheet.rst gives the design and its figures.
 
 ## Discriminator
 
