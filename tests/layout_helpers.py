@@ -41,13 +41,15 @@ SHAPER_RECORD = {
     "block": "frontend",
     "shaper": {
         "devices": {
-            "first_in":    {"kind": "n", "w": 12.0, "l": 0.35, "fingers": 4},
-            "first_load":  {"kind": "p", "w": 10.0, "l": 1.0,  "fingers": 10},
-            "second_in":   {"kind": "n", "w": 8.0,  "l": 0.5,  "fingers": 8},
-            "second_load": {"kind": "p", "w": 4.0,  "l": 1.0,  "fingers": 4},
-            "third_in":    {"kind": "n", "w": 8.0,  "l": 0.5,  "fingers": 8},
-            "third_load":  {"kind": "p", "w": 4.0,  "l": 1.0,  "fingers": 4},
-            "pseudo":      {"kind": "p", "w": 1.0,  "l": 1.0,  "fingers": 1},
+            "first_in":       {"kind": "n", "w": 12.0, "l": 0.35, "fingers": 4},
+            "first_load":     {"kind": "p", "w": 10.0, "l": 1.0,  "fingers": 10},
+            "second_in":      {"kind": "n", "w": 8.0,  "l": 0.5,  "fingers": 8},
+            "second_load":    {"kind": "p", "w": 4.0,  "l": 1.0,  "fingers": 4},
+            "third_in":       {"kind": "n", "w": 8.0,  "l": 0.5,  "fingers": 8},
+            "third_load":     {"kind": "p", "w": 4.0,  "l": 1.0,  "fingers": 4},
+            "pseudo":         {"kind": "n", "w": 1.0,  "l": 1.0,  "fingers": 1},
+            "replica":        {"kind": "n", "w": 2.0,  "l": 0.5,  "fingers": 2},
+            "replica_source": {"kind": "p", "w": 0.42, "l": 4.0,  "fingers": 1},
         },
         "resistors": {
             "rs":         {"segments": 1, "w": 0.35, "l": 2.74, "r": 20e3},

@@ -9,7 +9,7 @@ import pytest
 from layout_helpers import SHAPER_RECORD, Generator, assert_ports_on_metal, assert_refused, polygons, region
 
 GENERATOR = Generator("shaper", SHAPER_RECORD)
-PORTS = {"IN", "OUT", "VB_SH", "VDDA", "GNDA", "VSS"}
+PORTS = {"IN", "OUT", "VB_SH", "VB_PR", "VDDA", "GNDA", "VSS"}
 
 
 # ----------------------------------------------------------------------------
@@ -49,8 +49,24 @@ def test_resistor_segments_as_recorded(drawn):
 def test_transistor_gates(drawn):
     top = drawn.top_cell()
     gates = region(top, "poly") & region(top, "diff")
-    # 4 + 8 + 8 driver fingers, 10 + 4 + 4 load fingers and the two halves of the pseudo-resistor
-    assert gates.count() == 40
+    # 4 + 8 + 8 driver fingers, 10 + 4 + 4 load fingers, the pseudo-resistor, two replica fingers and its source
+    assert gates.count() == 42
+
+
+def gate_sizes(gates):
+    """Gates as (short side, long side) in um, counted."""
+    return Counter(tuple(sorted((round(gate.bbox().width() / 1000, 3), round(gate.bbox().height() / 1000, 3))))
+                   for gate in gates.each())
+
+
+def test_pseudo_resistor_in_the_substrate_and_its_source_in_a_well(drawn):
+    top = drawn.top_cell()
+    gates = region(top, "poly") & region(top, "diff")
+    wells = region(top, "nwell")
+    # first driver, second and third drivers with the replica, the pseudo-resistor
+    assert gate_sizes(gates.outside(wells)) == {(0.35, 3.0): 4, (0.5, 1.0): 18, (1.0, 1.0): 1}
+    # loads and the replica source
+    assert gate_sizes(gates.inside(wells)) == {(1.0, 1.0): 18, (0.42, 4.0): 1}
 
 
 def test_shapes_on_grid(drawn):
@@ -63,6 +79,7 @@ def test_shapes_on_grid(drawn):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("item", ["shaper.devices.first_in.l", "shaper.devices.pseudo.w",
+                                  "shaper.devices.replica.fingers", "shaper.devices.replica_source",
                                   "shaper.devices.third_load.fingers", "shaper.resistors.rsecond_fb.segments",
                                   "shaper.resistors.rs.l", "shaper.capacitors.cthird.w"])
 def test_missing_size_named(tmp_path, item):
@@ -76,6 +93,16 @@ def test_garbled_record(tmp_path):
 def test_nan_size_named(tmp_path):
     item = "shaper.capacitors.cc.w"
     assert_refused(GENERATOR.run(tmp_path, GENERATOR.changed(item, float("nan"))), item)
+
+
+def test_pmos_pseudo_resistor_refused(tmp_path):
+    item = "shaper.devices.pseudo.kind"
+    assert_refused(GENERATOR.run(tmp_path, GENERATOR.changed(item, "p")), item)
+
+
+def test_replica_finger_apart_from_the_pseudo_resistor_refused(tmp_path):
+    assert_refused(GENERATOR.run(tmp_path, GENERATOR.changed("shaper.devices.replica.w", 3.0)),
+                   "shaper.devices.replica")
 
 
 @pytest.mark.parametrize("item, value", [("shaper.resistors.rthird_in.segments", 3),

@@ -11,15 +11,15 @@ import klayout.db as kdb
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from klover_sizer.layout.drawing import (PAD, Block, Drawing, center_x, center_y, count, generator_main,  # noqa: E402
-                                         grid, grid_size, join_buses, met1, mosfet_size, side, strap,
-                                         tie_to_ring)
+from klover_sizer.layout.drawing import (GATE_REACH, PAD, Block, Drawing, center_x, center_y,  # noqa: E402
+                                         count, generator_main, grid, grid_size, join_buses, met1, mosfet_size,
+                                         side, strap, tie_to_ring)
 from klover_sizer.layout.geometry import box  # noqa: E402
 from klover_sizer.layout.mim import MET3_GROW, mim_cap  # noqa: E402
-from klover_sizer.layout.mosfet import mosfet  # noqa: E402
-from klover_sizer.layout.pseudo import pseudo_resistor  # noqa: E402
+from klover_sizer.layout.mosfet import Mosfet, mosfet  # noqa: E402
 from klover_sizer.layout.resistor import xhigh_po, xhigh_po_row  # noqa: E402
 from klover_sizer.layout.taps import NWELL_MIN_SPACE, tap_ring  # noqa: E402
+from klover_sizer.layout.via import WIDTH  # noqa: E402
 from klover_sizer.record import RecordError  # noqa: E402
 
 CELL = "shaper"
@@ -30,13 +30,19 @@ CELL = "shaper"
 
 # record name, kind, gate side
 DEVICES = [
-    ("first_in",    "n", "bottom"),
-    ("second_in",   "n", "bottom"),
-    ("third_in",    "n", "bottom"),
-    ("first_load",  "p", "top"),
-    ("second_load", "p", "top"),
-    ("third_load",  "p", "top"),
+    ("first_in",       "n", "bottom"),
+    ("second_in",      "n", "bottom"),
+    ("third_in",       "n", "bottom"),
+    ("first_load",     "p", "top"),
+    ("second_load",    "p", "top"),
+    ("third_load",     "p", "top"),
+    ("pseudo",         "n", "top"),
+    ("replica",        "n", "top"),
+    ("replica_source", "p", "bottom"),
 ]
+
+# the driver row, left to right
+DRIVERS = ["replica", "pseudo", "first_in", "second_in", "third_in"]
 
 # the second and third stages' input and feedback resistors, left to right
 CHAINS = ["rsecond_in", "rsecond_fb", "rthird_in", "rthird_fb"]
@@ -47,7 +53,7 @@ CAPACITORS = ["cc", "cfirst", "csecond", "cthird"]
 # ----------------------------------------------------------------------------
 
 ROW_GAP     = 0.30          # NMOS ring implant to the PMOS ring's nwell
-ISLAND_GAP  = 0.30          # NMOS ring implant to the pseudo-resistor's nwell
+SOURCE_GAP  = 0.30          # NMOS ring implant to the replica source's nwell
 PASSIVE_GAP = 0.45          # resistor urpm to the rings above, psdm.2 to their implant
 SUB_CLEAR   = 0.45          # substrate ring to everything inside it
 CAP_CLEAR   = 1.34          # unrelated met3 to a capm, 1.2 um to its bottom plate (capm.2b_a)
@@ -66,11 +72,13 @@ PLATE_SPACE = 1.20          # between bottom plates (capm.2b)
 def shaper_sizes(record):
     """Shaper device and passive sizes from the sizing record, checked before any drawing."""
     sizes = {"devices": {}, "resistors": {}, "capacitors": {}}
-    for key, kind, _ in DEVICES + [("pseudo", "p", "top")]:
+    for key, kind, _ in DEVICES:
         sizes["devices"][key] = mosfet_size(record, f"shaper.devices.{key}", kind, key)
-    if sizes["devices"]["pseudo"]["fingers"] != 1:
-        raise RecordError(f"shaper.devices.pseudo.fingers is {sizes['devices']['pseudo']['fingers']}; "
-                          "each half of the pseudo-resistor is drawn as one finger")
+    pseudo, replica = sizes["devices"]["pseudo"], sizes["devices"]["replica"]
+    if pseudo["finger"] != replica["finger"]:
+        raise RecordError(f"shaper.devices.replica has {replica['finger']:g} um fingers and shaper.devices.pseudo "
+                          f"{pseudo['finger']:g} um; the floorplan joins their sources and gates on level bars, "
+                          "which needs one finger width")
 
     for key in ["rs"] + CHAINS:
         segments = count(record, "shaper", "resistors", key, "segments")
@@ -133,6 +141,14 @@ class Capacitor:
         self.drawing.wire("met4", [(x, y), (inside_x, y), (inside_x, inside_y)], PLATE_STRAP)
 
 
+def turned(layout, name, device):
+    """A device turned a quarter clockwise, so that a long gate runs upwards with the gate bar on the left."""
+    cell = layout.create_cell(name)
+    width, height = device.size
+    pins = device.place(cell, 0.0, width, rotation=270)
+    return Mosfet(cell, pins, (height, width))
+
+
 def make_capacitors(layout, sizes):
     made = {}
     for key in CAPACITORS:
@@ -161,11 +177,7 @@ def draw(sizes):
                                   gate_side=gate_side)
         except ValueError as error:
             raise RecordError(f"shaper.devices.{key}: {error}") from None
-    entry = sizes["devices"]["pseudo"]
-    try:
-        pseudo = pseudo_resistor(layout, f"{CELL}_pseudo", entry["finger"], entry["l"])
-    except ValueError as error:
-        raise RecordError(f"shaper.devices.pseudo: {error}") from None
+    source_device = turned(layout, f"{CELL}_replica_source_turned", devices["replica_source"])
 
     # passives
     resistors = sizes["resistors"]
@@ -186,25 +198,22 @@ def draw(sizes):
         return lambda width, height: tap_ring(layout, f"{CELL}_{name}", "n", width, height, fill_well=True)
 
     loads = Block([(key, devices[key], 0.0) for key in ("first_load", "second_load", "third_load")], n_ring("loads"))
-    drivers = Block([(key, devices[key], 0.0) for key in ("first_in", "second_in", "third_in")],
+    drivers = Block([(key, devices[key], 0.0) for key in DRIVERS],
                     lambda width, height: tap_ring(layout, f"{CELL}_drivers", "p", width, height))
-    island = Block([("pseudo", pseudo, 0.0)], n_ring("pseudo"))
+    supply = Block([("replica_source", source_device, 0.0)], n_ring("replica_source"))
 
-    # loads on top, the drivers under their right end, the pseudo-resistor to their left
+    # loads on top, the drivers under their right end, the replica source to their left
     loads.place(drawing, 0.0, 0.0)
     drivers_left = round(loads.x + loads.inner_size[0] - drivers.inner_size[0] + drivers.outline.left, 4)
     drivers.place(drawing, drivers_left, round(-ROW_GAP - drivers.height, 4))
-    # The pseudo-resistor's well is its middle node, so it keeps the well spacing from
-    # the loads' VDDA well; a shared well would leak VDDA into A1.
-    island_left = round(drivers.box.left - ISLAND_GAP - island.width, 4)
-    island_bottom = min(drivers.box.bottom, round(loads.box.bottom - NWELL_MIN_SPACE - island.height, 4))
-    island.place(drawing, island_left, island_bottom)
+    supply.place(drawing, round(drivers.box.left - SOURCE_GAP - supply.width, 4),
+                 round(loads.box.bottom - NWELL_MIN_SPACE - supply.height, 4))
 
     # ------------------------------------------------------------------
     # Passive row
     # ------------------------------------------------------------------
 
-    row_top = round(min(drivers.box.bottom, island.box.bottom) - PASSIVE_GAP, 4)
+    row_top = round(drivers.box.bottom - PASSIVE_GAP, 4)
 
     # stage resistors under the second and third drivers, heads up
     second, third = drivers.boxes["second_in"], drivers.boxes["third_in"]
@@ -214,8 +223,9 @@ def draw(sizes):
     heads_top = round(row_top + span.bottom, 4)
     chain = row.place(top, x0, heads_top, mirror=True)
 
-    # rs with its A1 head up between the pseudo-resistor and the first driver, the rest of it to the left
-    rs_center = grid((island.box.right + drivers.box.left) / 2)
+    # rs with its A1 head up under the pseudo-resistor's drain
+    pseudo_drain = met1(drivers.pins["pseudo"], "d")
+    rs_center = center_x(pseudo_drain)
     rs_box = series.cell.dbbox()
     reach = round(met1(series.pins, "b").left, 4)
     rs_x = round(rs_center - resistors["rs"]["w"] / 2 - reach, 4)
@@ -309,11 +319,11 @@ def draw(sizes):
     tie_to_ring(drawing, loads, "first_load", ("left",))
     tie_to_ring(drawing, loads, "third_load", ("right",))
 
-    # P1: the pseudo-resistor's middle li runs up into its own ring's top band
-    middle = next(shape for layer, shape in island.pins["pseudo"]["m"] if layer == "li")
-    band = min((shape for layer, shape in island.ring_pins["ring"] if layer == "li" and shape.width() > shape.height()),
-               key=lambda shape: -shape.top)
-    box(drawing.top, "li", middle.left, middle.bottom, middle.right, band.top)
+    # VDDA: the replica source up into its ring's top band, the ring strapped to the loads' ring
+    source = met1(supply.pins["replica_source"], "s")
+    band = side(supply.ring_pins, "ring", "top")
+    box(drawing.top, "met1", source.left, source.top, source.right, band.bottom)
+    strap(drawing, band, side(loads.ring_pins, "ring", "bottom"), True)
 
     # GNDA: driver sources joined, then down between the second stage's resistors to a bus going left
     join_buses(drawing, [met1(drivers.pins[key], "s") for key in ("first_in", "second_in", "third_in")])
@@ -334,15 +344,16 @@ def draw(sizes):
         drawing.wire("met2", [(center_x(low), center_y(low)), (center_x(high), center_y(high))])
         return low, high
 
-    # O1: first driver to first load, down to rsecond_in and cfirst, across to the pseudo-resistor
+    # O1: first driver to first load, down to rsecond_in and cfirst, left to the pseudo-resistor's source
     drain = met1(drivers.pins["first_in"], "d")
     low, _ = pads(drain, met1(loads.pins["first_load"], "d"), drain.right - PAD / 2)
     drawing.wire("met2", [(center_x(low), center_y(low)), (center_x(o1_head), center_y(low)),
                           (center_x(o1_head), center_y(o1_head))])
-    bus_a = met1(island.pins["pseudo"], "a")
-    pad = drawing.pad(bus_a, bus_a.left + PAD / 2)
-    drawing.wire("met2", [(center_x(pad), center_y(pad)), (center_x(pad), center_y(low)),
-                          (center_x(low), center_y(low))])
+    sources = join(drawing, met1(drivers.pins["replica"], "s"), met1(drivers.pins["pseudo"], "s"))
+    start = drawing.pad(sources, sources.right - PAD / 2)
+    end = drawing.pad(drain, drain.left + PAD / 2)
+    drawing.wire("met2", [(center_x(start), center_y(start)), (center_x(start), center_y(end)),
+                          (center_x(end), center_y(end))])
 
     # O2: second driver to second load, down to the junction of rsecond_fb and rthird_in
     drain = met1(drivers.pins["second_in"], "d")
@@ -355,15 +366,34 @@ def draw(sizes):
     drawing.wire("met2", [(center_x(low), center_y(low)), (center_x(out_head), center_y(low)),
                           (center_x(out_head), center_y(out_head))])
 
-    # A1: first driver's gate and the pseudo-resistor's other end to the head of rs
+    # A1: the pseudo-resistor's drain joins the first driver's gate bar in met1 and drops to the head of rs
     gate = met1(drivers.pins["first_in"], "g")
-    pad = drawing.gate_pad(gate, gate.left + PAD / 2, "bottom")
-    drawing.wire("met2", [(center_x(pad), center_y(pad)), (center_x(pad), center_y(a1_stack)),
-                          (center_x(a1_stack), center_y(a1_stack))])
-    bus_b = met1(island.pins["pseudo"], "b")
-    pad = drawing.pad(bus_b, bus_b.right - PAD / 2)
-    drawing.wire("met2", [(center_x(pad), center_y(pad)), (center_x(pad), center_y(a1_stack)),
-                          (center_x(a1_stack), center_y(a1_stack))])
+    lower, upper = max(pseudo_drain.bottom, gate.bottom), min(pseudo_drain.top, gate.top)
+    if upper - lower < WIDTH["met1"] - 1e-9:
+        raise RecordError("the pseudo-resistor's drain and the first driver's gate bar no longer face each other")
+    box(top, "met1", pseudo_drain.right, lower, gate.left, upper)
+    pad = drawing.pad(pseudo_drain, center_x(a1_stack))
+    drawing.wire("met2", [(center_x(pad), center_y(pad)), (center_x(pad), center_y(a1_stack))])
+
+    # GPR: replica diode, both gates and the replica source's drain
+    join(drawing, met1(drivers.pins["replica"], "g"), met1(drivers.pins["pseudo"], "g"))
+    drain, gate = met1(drivers.pins["replica"], "d"), met1(drivers.pins["replica"], "g")
+    x_gpr = grid(max(drain.left, gate.left) + PAD / 2)
+    low = drawing.pad(drain, x_gpr)
+    high = drawing.gate_pad(gate, x_gpr, "top")
+    drawing.wire("met2", [(x_gpr, center_y(low)), (x_gpr, center_y(high))])
+    bus = met1(supply.pins["replica_source"], "d")
+    if not bus.bottom + PAD / 2 <= center_y(low) <= bus.top - PAD / 2:
+        raise RecordError("the replica source's drain no longer reaches the level of the replica's drain")
+    pad = drawing.via("met1", "met2", bus.left, round(center_y(low) - PAD / 2, 4), bus.right,
+                      round(center_y(low) + PAD / 2, 4))
+    drawing.wire("met2", [(center_x(pad), center_y(low)), (x_gpr, center_y(low))])
+
+    # VB_PR on the replica source's gate bar, grown away from its source bus
+    gate = met1(supply.pins["replica_source"], "g")
+    y = center_y(gate)
+    vb_pr = drawing.via("met1", "met2", round(gate.left - GATE_REACH, 4), round(y - PAD / 2, 4), gate.right,
+                        round(y + PAD / 2, 4))
 
     # A2 and A3: gates straight down to their stacks
     for key, stack in (("second_in", a2_stack), ("third_in", a3_stack)):
@@ -385,7 +415,7 @@ def draw(sizes):
     # ------------------------------------------------------------------
 
     inner = kdb.DBox()
-    for part in (loads.box, drivers.box, island.box, chain_extent(row, x0, heads_top), rs_box.moved(rs_x, rs_y),
+    for part in (loads.box, drivers.box, supply.box, chain_extent(row, x0, heads_top), rs_box.moved(rs_x, rs_y),
                  cc.plate, cfirst.plate, in_landing, *(cap.plate for cap, _ in stage_caps.values())):
         inner += part
     bus_y = round(s_stack.bottom - BUS_GAP - PAD / 2, 4)
@@ -415,11 +445,18 @@ def draw(sizes):
     drawing.port("met2", "IN", pin_in)
     drawing.port("met2", "OUT", pin_out)
     drawing.port("met2", "VB_SH", gates[0])
+    drawing.port("met2", "VB_PR", vb_pr)
     drawing.port("met1", "VDDA", side(loads.ring_pins, "ring", "left"))
     drawing.port("met2", "GNDA", gnda)
     drawing.port("met1", "VSS", left_band)
-    drawing.parts.update(loads=loads, drivers=drivers, pseudo=island, substrate=substrate)
+    drawing.parts.update(loads=loads, drivers=drivers, supply=supply, substrate=substrate)
     return drawing
+
+
+def join(drawing, first, second):
+    """Two level bars joined in met1 across the gap between them, returned as one box."""
+    join_buses(drawing, [first, second])
+    return first + second
 
 
 def gap(first, second):
