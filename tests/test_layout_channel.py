@@ -8,7 +8,8 @@ from layout_helpers import (CHANNEL_RECORD, Generator, assert_ports_on_metal, as
                             region)
 
 GENERATOR = Generator("channel", CHANNEL_RECORD)
-PORTS = {"IN", "CAL", "SHOUT", "VB_BLEED", "VB_LOAD", "VB_CASC", "VB_SF", "VB_SH", "VDDA", "GNDA", "VSS"}
+PORTS = {"IN", "CAL", "SHOUT", "VB_BLEED", "VB_LOAD", "VB_CASC", "VB_SF", "VB_SH", "VB_PR", "VDDA", "GNDA",
+         "VSS"}
 
 
 # ----------------------------------------------------------------------------
@@ -62,7 +63,8 @@ def test_shapes_on_grid(drawn):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("item", ["devices.in.w", "passives.cf.l", "shaper.capacitors.cal.w",
-                                  "shaper.devices.first_load.l", "shaper.resistors.rthird_fb.l"])
+                                  "shaper.devices.first_load.l", "shaper.devices.replica_source.w",
+                                  "shaper.resistors.rthird_fb.l"])
 def test_missing_size_named(tmp_path, item):
     assert_refused(GENERATOR.run(tmp_path, GENERATOR.changed(item, drop=True)), item)
 

@@ -202,6 +202,7 @@ def draw(sizes):
         "VB_CASC":  port(front, "VB_CASC"),
         "VB_SF":    port(front, "VB_SF"),
         "VB_SH":    port(back, "VB_SH", shift),
+        "VB_PR":    port(back, "VB_PR", shift),
         "VDDA":     ("met2", vdda),
         "GNDA":     ("met2", gnda),
         "VSS":      ("met1", vss),
