@@ -16,7 +16,7 @@ The CR of the shaping is the preamplifier's own decay, Rf Cf = 2.8 ns (200 kΩ a
 1.1 Cells
 ---------
 
-The preamp, shaper and channel cells are drawn from the sizing record and pass DRC, LVS and extraction (signoff run signoff/frontend.toml). Their sizes are listed below (make layout).
+The preamp, shaper and channel cells are drawn from the sizing record and pass DRC, LVS and extraction (signoff run signoff/frontend.toml). Their outlines are listed below (make layout).
 
 =========  ===================  ============
 Cell       Width × height       Area
@@ -26,6 +26,8 @@ preamp     29.61 × 27.62        817.8
 shaper     27.81 × 20.32        565.1
 channel    59.32 × 27.62        1638.4
 =========  ===================  ============
+
+In the shaper, the loads are placed in a VDDA ring along the top and the drivers in a p+ ring on VSS under their right end. The pseudo-resistor and its replica are placed at the left end of the driver row, in the same ring, and the pseudo-resistor's drain meets the first driver's gate bar in metal 1 above the head of rs. GPR runs only across the replica and over to the replica source, which stands upright in a VDDA ring of its own left of the drivers, clear of IN, S and the second and third stages. These devices fill the space under the loads left of the drivers, so they add nothing to the shaper's outline. The channel labels VB_PR on the shaper's pad on the replica source's gate, as it does VB_SH on the load gates.
 
 1.2 Runs
 --------
