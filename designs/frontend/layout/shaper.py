@@ -200,7 +200,7 @@ def draw(sizes):
     loads = Block([(key, devices[key], 0.0) for key in ("first_load", "second_load", "third_load")], n_ring("loads"))
     drivers = Block([(key, devices[key], 0.0) for key in DRIVERS],
                     lambda width, height: tap_ring(layout, f"{CELL}_drivers", "p", width, height))
-    supply = Block([("replica_source", source_device, 0.0)], n_ring("replica_source"))
+    supply = Block([("replica_source", source_device, 0.0)], n_ring("source_well"))
 
     # loads on top, the drivers under their right end, the replica source to their left
     loads.place(drawing, 0.0, 0.0)
