@@ -301,7 +301,7 @@ The noise bench also holds each of the six bias lines with 1 nF. Without these c
 
 signoff run signoff/frontend.toml measures the extracted channel with the benches of section 5. The predictions of make size are given beside each figure for the schematic and, for the peaking time, once more with the wiring allowance of section 2.7.
 
-The figures of sections 6 and 7 were measured on the channel drawn with the unbiased PMOS pair, and the predictions beside them are those of that design. They must be measured again once the biased pseudo-resistor is drawn. Section 2.4 gives the predicted enc_250 of both designs.
+The figures below are those of the run of 2026-12-22 on the channel drawn with the biased pseudo-resistor of section 2.4.
 
 6.1 Peaking time
 ----------------
@@ -313,21 +313,21 @@ Corner         VDDA (V)  250 fF     250 fF     250 fF     500 fF     500 fF     
                          model      wired      extracted  model      wired      extracted
                          (ns)       (ns)       (ns)       (ns)       (ns)       (ns)
 =============  ========  =========  =========  =========  =========  =========  =========
-tt             1.62      5.55       6.51       7.27       6.17       7.26       7.91
-tt             1.8       5.45       6.40       7.18       6.06       7.13       7.80
-ss_hot         1.62      6.62       7.65       8.49       7.35       8.53       9.29
-ss_hot         1.8       6.52       7.54       8.39       7.23       8.40       9.17
-ss_cold        1.62      6.19       7.09       7.85       6.84       7.87       8.53
-ss_cold        1.8       6.06       6.94       7.74       6.68       7.70       8.40
-ff_cold        1.62      4.59       5.45       6.13       5.10       6.07       6.61
-ff_cold        1.8       4.49       5.34       6.05       4.99       5.94       6.51
-fs_cold        1.62      6.17       7.05       7.51       6.79       7.81       8.14
-fs_cold        1.8       6.03       6.90       7.41       6.62       7.63       8.01
-ss_hot_lowrc   1.62      5.19       6.19       7.01       5.81       6.93       7.64
-ss_hot_lowrc   1.8       5.10       6.10       6.92       5.70       6.82       7.55
+tt             1.62      5.56       6.52       7.31       6.19       7.28       7.95
+tt             1.8       5.47       6.41       7.22       6.08       7.15       7.84
+ss_hot         1.62      6.64       7.67       8.55       7.37       8.56       9.34
+ss_hot         1.8       6.55       7.56       8.45       7.25       8.42       9.22
+ss_cold        1.62      6.21       7.11       7.88       6.86       7.89       8.57
+ss_cold        1.8       6.08       6.96       7.78       6.70       7.72       8.44
+ff_cold        1.62      4.60       5.46       6.15       5.11       6.08       6.63
+ff_cold        1.8       4.51       5.35       6.07       5.00       5.95       6.54
+fs_cold        1.62      6.18       7.07       7.54       6.81       7.83       8.18
+fs_cold        1.8       6.05       6.91       7.44       6.64       7.65       8.05
+ss_hot_lowrc   1.62      5.21       6.21       7.05       5.83       6.95       7.69
+ss_hot_lowrc   1.8       5.12       6.12       6.97       5.73       6.84       7.60
 =============  ========  =========  =========  =========  =========  =========  =========
 
-The wiring allowance adds 0.85 to 1.18 ns to the schematic prediction, and the extracted channel peaks 0.33 to 0.85 ns after the wired prediction. Part of that difference is the 4 fC pulse, which peaks 0.19 to 0.31 ns after the 1 fC pulse at the crossings of section 7. The spread over the corners follows Rf Cf, which runs from 2.0 ns at low R and C to 3.9 ns at high R and C (klover-sizer charge preamplifier, section 1.2), so the high R and C corners peak latest.
+The wiring allowance adds 0.84 to 1.19 ns to the schematic prediction, and the extracted channel peaks 0.35 to 0.89 ns after the wired prediction. Part of that difference is the 4 fC pulse, which peaks 0.19 to 0.31 ns after the 1 fC pulse at the crossings of section 7. The spread over the corners follows Rf Cf, which runs from 2.0 ns at low R and C to 3.9 ns at high R and C (klover-sizer charge preamplifier, section 1.2), so the high R and C corners peak latest.
 
 6.2 Gain, linearity and calibration
 -----------------------------------
@@ -339,23 +339,23 @@ Corner         VDDA (V)  Gain        Gain        Nonlinearity  Calibration
                          predicted   extracted   (%)           ratio
                          (mV/fC)     (mV/fC)
 =============  ========  ==========  ==========  ============  ============
-tt             1.62      72.7        61.5        0.44          1.055
-tt             1.8       74.4        63.0        0.49          1.055
-ss_hot         1.62      68.6        58.8        0.22          1.239
-ss_hot         1.8       69.9        60.1        0.25          1.239
-ss_cold        1.62      77.4        66.9        0.20          1.240
-ss_cold        1.8       80.1        69.2        0.26          1.239
-ff_cold        1.62      74.2        62.3        0.75          0.892
-ff_cold        1.8       76.4        64.1        0.85          0.893
-fs_cold        1.62      75.3        66.4        0.13          1.241
-fs_cold        1.8       78.2        69.5        0.13          1.239
-ss_hot_lowrc   1.62      66.0        53.2        0.65          0.892
-ss_hot_lowrc   1.8       67.9        54.8        0.73          0.892
+tt             1.62      72.1        61.7        0.46          1.055
+tt             1.8       73.8        63.1        0.52          1.055
+ss_hot         1.62      68.3        59.1        0.25          1.237
+ss_hot         1.8       69.6        60.3        0.28          1.237
+ss_cold        1.62      76.8        66.9        0.22          1.238
+ss_cold        1.8       79.4        69.2        0.29          1.237
+ff_cold        1.62      73.1        62.2        0.76          0.893
+ff_cold        1.8       75.3        64.0        0.86          0.894
+fs_cold        1.62      74.5        66.3        0.09          1.239
+fs_cold        1.8       77.4        69.4        0.15          1.237
+ss_hot_lowrc   1.62      65.5        53.4        0.68          0.893
+ss_hot_lowrc   1.8       67.4        54.9        0.76          0.893
 =============  ========  ==========  ==========  ============  ============
 
-The extracted channel gives 11 to 19 % less charge gain than the prediction, most at the low R and C corners. The prediction has no wiring allowance for the gain, and the schematic lies only 1.9 % under it at tt (section 8.1), so the loss comes from the layout. At 53.2 to 69.5 mV/fC the 0.7 fC threshold lies 37 to 49 mV above the baseline.
+The extracted channel gives 10 to 18 % less charge gain than the prediction, most at the low R and C corners. The prediction has no wiring allowance for the gain, and the schematic lies only 1.9 % under it at tt (section 8.1), so the loss comes from the layout. At 53.2 to 69.5 mV/fC the 0.7 fC threshold lies 37 to 49 mV above the baseline.
 
-The nonlinearity from 0.5 fC to 4 fC is 0.85 % at most.
+The nonlinearity from 0.5 fC to 4 fC is 0.86 % at most.
 
 The calibration ratio is the amplitude of the 50 mV CAL step, 1 fC on the nominal 20 fF, over that of the exact 1 fC. It follows the MIM corner, so a CAL step misstates the charge by -11 to +24 %. The kit gives cal 19.98, 23.64 and 16.72 fF at typical, high and low C (make size), and the extracted ratios correspond to about 1.1 fF more at each of them, which points at extracted capacitance between CAL and IN beside the MIM. The schematic gives a ratio of 1.001 at tt and 1.8 V (benches/frontend/pulse.sp as tests/test_channel.py runs it).
 
@@ -369,23 +369,23 @@ Corner         VDDA (V)  250 fF     250 fF,     250 fF      500 fF     500 fF,  
                          model Rf   Rf at       extracted   model Rf   Rf at       extracted
                          (e-)       temp (e-)   (e-)        (e-)       temp (e-)   (e-)
 =============  ========  =========  ==========  ==========  =========  ==========  ==========
-tt             1.62      300.2      300.2       311.8       442.8      442.8       439.2
-tt             1.8       295.3      295.3       306.9       435.6      435.6       432.1
-ss_hot         1.62      318.7      323.6       337.7       463.9      470.2       469.1
-ss_hot         1.8       314.3      319.2       333.3       457.4      463.6       462.7
-ss_cold        1.62      244.5      240.2       254.9       354.2      348.8       355.3
-ss_cold        1.8       240.0      235.7       251.1       347.6      342.3       350.6
-ff_cold        1.62      276.5      270.9       280.9       410.3      403.0       399.1
-ff_cold        1.8       270.8      265.3       275.6       402.0      394.8       391.2
-fs_cold        1.62      246.2      241.8       251.1       355.4      350.2       347.3
-fs_cold        1.8       240.8      236.5       247.0       347.5      342.3       342.5
-ss_hot_lowrc   1.62      363.9      370.7       379.7       542.1      551.3       538.2
-ss_hot_lowrc   1.8       358.8      365.5       374.4       535.4      544.5       531.1
+tt             1.62      310.7      310.7       326.4       452.7      452.7       455.9
+tt             1.8       305.5      305.5       321.4       445.0      445.0       448.6
+ss_hot         1.62      330.2      335.4       353.1       474.2      480.7       486.1
+ss_hot         1.8       325.7      330.8       348.5       467.3      473.8       479.4
+ss_cold        1.62      254.4      249.7       267.1       363.0      357.2       368.9
+ss_cold        1.8       249.4      244.7       263.1       355.8      350.1       363.8
+ff_cold        1.62      286.2      280.3       294.4       420.1      412.5       415.0
+ff_cold        1.8       280.2      274.3       288.8       411.2      403.7       406.8
+fs_cold        1.62      256.7      252.0       264.1       365.1      359.5       361.6
+fs_cold        1.8       250.8      246.1       259.5       356.4      350.8       356.2
+ss_hot_lowrc   1.62      374.1      381.2       396.0       552.3      561.7       557.5
+ss_hot_lowrc   1.8       368.6      375.6       390.5       544.9      554.3       550.0
 =============  ========  =========  ==========  ==========  =========  ==========  ==========
 
-The noise bench takes the noise of Rf and of the shaper's resistors at the corner temperature, so it is compared with the prediction at temperature. The extracted enc_250 lies 2.4 to 6.6 % above it, most at ss_cold, and enc_500 lies between 2.5 % below and 2.4 % above it.
+The noise bench takes the noise of Rf and of the shaper's resistors at the corner temperature, so it is compared with the prediction at temperature. The extracted enc_250 lies 3.9 to 7.5 % above it, most at ss_cold and 1.8 V, and enc_500 lies between 0.8 % below and 3.9 % above it.
 
-At tt and 1.8 V the sizing gives 249 e- of the 295 e- at 250 fF to the preamplifier's own sources and 159 e- to the shaper's, added in quadrature (make size). The largest shaper sources are the inputs of the first and third stages with 76 and 71 e-, and each of the five resistor chains gives 40 to 49 e-.
+At tt and 1.8 V the sizing gives 248 e- of the 305 e- at 250 fF to the preamplifier's own sources and 178 e- to the shaper's, added in quadrature (make size). The largest shaper sources are the pseudo-resistor with 78 e- and the inputs of the first and third stages with 75 and 72 e-, and each of the five resistor chains gives 41 to 49 e-.
 
 6.4 Rows
 --------
@@ -395,9 +395,9 @@ The binding rows that the channel benches measure are listed below with their wo
 =============  ==============  ===========  ===========================  ==========
 Row            Limit           Worst        Where                        Spare
 =============  ==============  ===========  ===========================  ==========
-peaking_time   at most 10 ns   9.285 ns     ss_hot, 500 fF, 1.62 V       0.715 ns
-enc_250        at most 400 e-  379.7 e-     ss_hot_lowrc, 1.62 V         20.3 e-
-nonlinearity   at most 5 %     0.85 %       ff_cold, 1.8 V               4.15 %
+peaking_time   at most 10 ns   9.337 ns     ss_hot, 500 fF, 1.62 V       0.663 ns
+enc_250        at most 400 e-  396.0 e-     ss_hot_lowrc, 1.62 V         4.0 e-
+nonlinearity   at most 5 %     0.86 %       ff_cold, 1.8 V               4.14 %
 =============  ==============  ===========  ===========================  ==========
 
 The preamplifier's phase_margin_500 is met with 63.9° at worst (klover-sizer charge preamplifier, section 6). The rows charge_gain, calibration_ratio and enc_500 are reported without a limit. The rows supply_current and threshold_dispersion wait for the discriminator and stand on signoff/pending, so the spec stage of the run ends OPEN.
@@ -416,20 +416,20 @@ sf_hot          sf       typ     85           184.7      14.04
 
 The study runs on copies of the extracted netlists in which every xhigh_po segment (Rf and the shaper's resistors) is shortened by 0.924 for 85 °C, because the combined models leave the resistor's temperature coefficient out, and the probe's Rf above is drawn at that length. The noise bench reads its replicas at the drawn length and scales them for 85 °C itself, so its Rf element is 157.1 kΩ at ff_hot_lowrc and 184.8 kΩ at sf_hot, the same as the scaled circuit.
 
-The figures at the crossings are listed below (designs/frontend/studies/crossings.py). The peaking time is the later of 1 fC and 4 fC. The study has not been run since the benches' bias diodes took literal sizes (klover-sizer design review findings, finding H2), so these figures still hold the earlier bias.
+The figures at the crossings are listed below (designs/frontend/studies/crossings.py). The peaking time is the later of 1 fC and 4 fC. The run of 2026-12-22 gave the figures below.
 
 ==============  ========  =========  =========  =========  ===========  =========  ============
 Crossing        VDDA (V)  Peaking    Peaking    Gain       Calibration  ENC at     Nonlinearity
                           250 fF     500 fF     (mV/fC)    ratio        250 fF     (%)
                           (ns)       (ns)                               (e-)
 ==============  ========  =========  =========  =========  ===========  =========  ============
-ff_hot_lowrc    1.62      6.52       7.08       45.9       0.892        392.4      0.57
-ff_hot_lowrc    1.8       6.44       6.98       47.0       0.893        386.2      0.62
-sf_hot          1.62      7.49       8.18       50.8       1.055        369.4      0.56
-sf_hot          1.8       7.40       8.07       51.9       1.055        364.2      0.61
+ff_hot_lowrc    1.62      6.60       7.17       46.1       0.893        413.3      0.59
+ff_hot_lowrc    1.8       6.52       7.08       47.2       0.894        406.5      0.64
+sf_hot          1.62      7.54       8.22       51.1       1.055        385.3      0.59
+sf_hot          1.8       7.44       8.11       52.1       1.055        379.9      0.64
 ==============  ========  =========  =========  =========  ===========  =========  ============
 
-The preamplifier loop keeps 72.8 to 74.4° of phase margin at 500 fF and 69.4 to 71.3° at 250 fF. No figure at either crossing fails its row. The ENC of 392.4 e- at ff_hot_lowrc and 1.62 V is the highest of any run in this document and lies 7.6 e- under the limit of enc_250. The charge gain of 45.9 mV/fC there puts the 0.7 fC threshold 32 mV above the baseline. The full study over every crossing stands on signoff/pending as study:corner_crossings.
+The preamplifier loop keeps 71.9 to 74.4° of phase margin at 500 fF and 68.5 to 71.3° at 250 fF. The ENC at 250 fF of the ff_hot_lowrc crossing, 413.3 e- at 1.62 V and 406.5 e- at 1.8 V, lies over the 400 e- of enc_250. It was 392.4 e- with the unbiased pseudo-resistor pair, and the biased pseudo-resistor of section 2.4 adds its kT/C noise (klover-sizer design review findings, finding 23). The locked corners, which the row judges, keep 4.0 e-, and the crossing stands on signoff/pending as study:crossing_enc_250. The charge gain of 46.1 mV/fC there puts the 0.7 fC threshold 32 mV above the baseline. The full study over every crossing stands on signoff/pending as study:corner_crossings.
 
 8. Agreement with simulation
 ============================
@@ -482,7 +482,7 @@ The supply_current row, at most 150 µA over every supply pin, is measured by a 
 9.4 Noise margin
 ----------------
 
-The enc_250 row keeps 20.3 e- to its 400 e- at ss_hot_lowrc and 1.62 V on the extracted channel, and 7.6 e- at the ff_hot_lowrc crossing. At ss_cold and 1.8 V the extracted ENC at 250 fF lies 6.6 % above the prediction at temperature, which is more than the 5 % that make check-sizing allows at tt. The margin also depends on the bias cell's filter (section 9.2) and on the discriminator load (section 9.1). The biased pseudo-resistor raises the predicted enc_250 by about 10 e- at every corner (section 2.4). On the schematic at tt and 1.8 V it adds 93 e- in quadrature (305.9 to 319.8 e-, make check-sizing). Added in the same way to the extracted 379.7 e- at ss_hot_lowrc and 1.62 V, it would give about 391 e- and leave 9 e- to the limit, so the enc_250 row must be measured again on the redrawn channel before the margin is known.
+The enc_250 row keeps 4.0 e- to its 400 e- at ss_hot_lowrc and 1.62 V on the extracted channel, and the ff_hot_lowrc crossing reads 13.3 e- over it (section 7). The biased pseudo-resistor of the first stage takes 16.3 e- of the margin there (379.7 to 396.0 e-), against about 10 e- predicted (section 2.4). On the schematic at tt and 1.8 V it adds 93 e- in quadrature against 78 e- in the model, so make check-sizing reads the ENC 4.7 % over the prediction, near its 5 %. At ss_cold and 1.8 V the extracted ENC at 250 fF lies 7.5 % above the prediction at temperature. The margin also depends on the bias cell's filter (section 9.2) and on the discriminator load (section 9.1), so the bias filters of the next cells have no noise to spare.
 
 9.5 Resistors in the combined models
 ------------------------------------

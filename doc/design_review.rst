@@ -146,8 +146,8 @@ The table below holds the faults that were found in the plan or the kit while th
    * - 23
      - The shaper's first stage is held by an unbiased pseudo-resistor pair (two 0.42/0.5 µm PMOS in their own well). After a supply ramp of 10 µs from 0 V with the input held at 0.6 V and gmin of 1e-18 S, A1 and O1 still read 0.622 V and 1.635 V at 3 s at tt, against an operating point of 0.678 V and 0.679 V, so SHOUT sits at its rail for seconds after power-up. At ss_hot, where the junctions leak more, they are settled by 0.1 s (python designs/frontend/studies/shaper_startup.py --corner tt and --corner ss_hot).
      - high
-     - Open. A biased NMOS pseudo-resistor (1/1 µm, body on VSS) from A1 to O1, whose gate a replica diode (2/0.5 µm) on O1 holds from VB_PR through a 0.42/4 µm PMOS as in the discriminator, brings A1 and O1 within 0.01 mV of their operating point by 1 ms after the ramp at every locked corner and both supplies, slowest at ss_cold (O1 still 948 mV off at 0.1 ms at 1.8 V). It is not adopted yet, because it moves the pseudo-resistor's noise into the discriminator's band. The pseudo-resistor puts sqrt(kT/C) of about 0.91 mV rms on O1 whatever its resistance (5 fF across it, 28 e- at A1). The unbiased pair keeps that noise below 1 Hz, but a resistance that settles in 1 ms (about 0.64 GOhm at tt, a corner near 60 kHz) puts it above the discriminator's high-pass corner (341 Hz at tt), and a trial sizing with it in the nodal model raised enc_250 at tt and 1.8 V from 295.3 to 304.1 e-, with 77 e- from the pseudo-resistor (the trial was not kept). A reset switch across the feedback capacitor fails on its own. An NMOS switch puts a junction to VSS on A1, which the unbiased pair cannot feed, so the operating point moves to A1 0.287 V and O1 1.731 V at tt. A PMOS switch in the pair's own well leaves O1 26 mV low after RST falls and drifting away (−27.1 mV at 3 ms), and a dummy of the same width halves that to −16.9 mV with the same drift, because only femtoamperes flow through the pair (python designs/frontend/studies/shaper_startup.py --variant drawn, nmos_switch, pmos_switch, pmos_dummy and biased, with --corner and --vdd). The cure still to be tried is a pseudo-resistor that conducts strongly only far from balance, or a larger feedback capacitor that lowers the kT/C part, with the ENC rows and the start-up bench judged together.
-     - The shaper start-up bench of issue 15, listed under unbuilt:startup until a cure is drawn and the bench exists.
+     - The first stage is held by a biased NMOS pseudo-resistor (1/1 µm, body on VSS) from A1 to O1, whose gate a replica diode (2/0.5 µm, two fingers) holds one VGS above O1, fed with 0.1 nA from VB_PR through a 0.42/4 µm PMOS as in the discriminator. After the ramp A1 always lies 0.8 to 1.2 V under O1, where the pseudo-resistor conducts exponentially, and O1 meets A1 within 1 mV by 0.17 ms at every corner and supply on the extracted shaper. The cure costs noise. The pseudo-resistor's kT/C on the 5 fF feedback capacitor (about 0.9 mV rms on O1) lies below its corner of about 50 kHz at tt, and the shaper is DC coupled from O1 on, so it reaches SHOUT whatever the resistance as long as that corner stays above the 1 kHz where ENC is integrated. The predicted enc_250 rises from 295.3 to 305.5 e- at tt and 1.8 V, and the extracted channel reads 396.0 e- at ss_hot_lowrc and 1.62 V against 379.7 e- with the unbiased pair. At the ff_hot_lowrc crossing, outside the locked corners, it reads 413.3 e- against 392.4 e-, over the 400 e- of the row, which stays on signoff/pending as study:crossing_enc_250. Other cures were tried and recorded (designs/frontend/studies/shaper_startup.py with --i-pseudo, --pr-w, --pr-l, --rep-w and --c-first-side, each at every corner and supply). A replica current of 20 pA settles by 0.38 ms and costs 9.1 e-, 10 pA by 0.77 ms and 7.7 e-, and 4 pA leaves O1 151 mV off at 1 ms at tt. A pseudo-resistor of 1/4 µm with a replica of 6/0.5 µm costs 11.0 e- at 0.1 nA and takes 1.4 ms at 20 pA. A first feedback capacitor of 10 fF halves the gain (74.4 to 47.0 mV/fC) and costs 57 e-. A reset switch fails on its own. An NMOS switch puts a junction to VSS on A1, and the operating point moves to A1 0.287 V and O1 1.731 V at tt. A PMOS switch in the pair's well left O1 26 mV low after RST fell and drifting away, and 16.9 mV with a dummy.
+     - benches/frontend/startup_shaper.sp on the extracted shaper at every corner and supply, as the rows shaper_startup_offset (O1 against A1 at 1 ms, 0.489 mV at worst at ss_hot_lowrc and 1.62 V, where junction leakage through the pseudo-resistor holds it) and shaper_startup_time (0.172 ms at worst at ss_cold and 1.62 V) of signoff run signoff/frontend.toml of 2026-12-22. tests/test_startup_shaper.py runs the bench on the schematic at every corner and shows that without the replica current O1 is still 1150 mV off at 1 ms. The enc_250 row judges the noise, with 4.0 e- to spare.
    * - 24
      - The discriminator sized for its offset alone (a 4 µA tail and a mirror load of 12 × 1.5 µm on each side) did not fire on 1 fC over a 0.7 fC threshold. On the schematic channel at tt the DIN pulse stays over that threshold for about 3.5 ns, and in that time O1 rose from 0.357 to 0.495 V at 1.8 V, against about 0.75 V where the second stage trips. The load's gates put about 170 fF on D1 against a load gm of 31 µS, and O1 had to climb the pair's whole VDS on a few microamperes. The cell fired from 1.4 fC at 1.62 V and 1.8 fC at 1.8 V, and OUT fell 12 ns after a 3 fC pulse.
      - high

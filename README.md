@@ -39,11 +39,11 @@ designs/frontend/sizing.py runs the sizing of each cell in signal order and writ
 
 ## Shaper and channel
 
-designs/frontend/shaper.py sizes the CR-RC² shaper that follows the preamplifier (a capacitive-gain first stage held by an NMOS pseudo-resistor biased from VB_PR, then two RC stages) and predicts the channel's peaking time, gain, ENC and supply current with the preamplifier in one nodal model. The channel cell places the preamplifier, the shaper and the 20 fF calibration capacitor. benches/frontend/pulse.sp, noise.sp and linearity.sp measure the channel at SHOUT, and `make check-sizing` compares their figures at tt with the sizing. `python designs/frontend/studies/crossings.py` runs the short forms of these benches and the loop bench at two corners outside the locked list. doc/channel_datasheet.rst gives the design and its figures.
+designs/frontend/shaper.py sizes the CR-RC² shaper that follows the preamplifier (a capacitive-gain first stage held by an NMOS pseudo-resistor biased from VB_PR, then two RC stages) and predicts the channel's peaking time, gain, ENC and supply current with the preamplifier in one nodal model. The channel cell places the preamplifier, the shaper and the 20 fF calibration capacitor. benches/frontend/pulse.sp, noise.sp and linearity.sp measure the channel at SHOUT, and `make check-sizing` compares their figures at tt with the sizing. benches/frontend/startup_shaper.sp ramps the supply from 0 V with the input held and measures how O1 of the first stage settles onto A1. `python designs/frontend/studies/crossings.py` runs the short forms of these benches and the loop bench at two corners outside the locked list. doc/channel_datasheet.rst gives the design and its figures.
 
 ## Discriminator
 
-designs/frontend/disc.py sizes the AC-coupled discriminator after the shaper: a coupling capacitor onto DIN, a pseudo-resistor biased from a replica diode and a reset switch on RST that hold DIN at VBL, an NMOS pair with a mirror load against VTH, a second stage and an inverter on VDDD that drives OUT. The input pair is sized from the mismatch coefficients for an offset of 0.1 fC or less at the lowest gain of the threshold corners, and `make check-sizing` compares its offset spread with 200 fixed-seed pairs and its current with the schematic netlist. benches/frontend/startup_disc.sp ramps the supplies from 0 V and measures how DIN settles. doc/disc_datasheet.rst gives the sizes and figures. The cell is drawn by designs/frontend/layout/disc.py and signed off with its start-up rows.
+designs/frontend/disc.py sizes the AC-coupled discriminator after the shaper: a coupling capacitor onto DIN, a pseudo-resistor biased from a replica diode and a reset switch on RST that hold DIN at VBL, an NMOS pair with a mirror load against VTH, a second stage and an inverter on VDDD that drives OUT. The input pair is sized from the mismatch coefficients for an offset of 0.1 fC or less at the lowest gain of the threshold corners, and `make check-sizing` compares its offset spread with 200 fixed-seed pairs, its current with the schematic netlist, and the delay of 1 fC and 3 fC over a 0.7 fC threshold, which the sizing predicts from the tables, with the cell's own transient. `python designs/frontend/studies/disc_firing.py` runs it on the channel's pulse at every corner. benches/frontend/startup_disc.sp ramps the supplies from 0 V and measures how DIN settles. doc/disc_datasheet.rst gives the sizes and figures. The cell is drawn by designs/frontend/layout/disc.py and signed off with its start-up rows.
 
 ## Sign-off
 
