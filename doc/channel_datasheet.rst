@@ -142,7 +142,7 @@ ss_hot_lowrc   1.62      363.9         374.1
 ss_hot_lowrc   1.8       358.8         368.6
 =============  ========  ============  ============
 
-The worst prediction, 374.1 e- at ss_hot_lowrc and 1.62 V, lies 25.9 e- under the 400 e- of enc_250.
+The worst prediction, 374.1 e- at ss_hot_lowrc and 1.62 V, lies 25.9 e- under the 400 e- of enc_250. The extracted channel reads 396.0 e- there (section 6.3), and 413.3 e- at the ff_hot_lowrc crossing, over the limit (section 7).
 
 2.5 Gain and swing
 ------------------

@@ -180,16 +180,16 @@ The least spare is 33.1 mV of load headroom at fs_cold and 1.62 V.
 
 make check-sizing compares the record with the schematic netlists (build/netlist/preamp.spice for the preamplifier). The operating-point decks of the preamplifier, the channel and the discriminator run at every locked corner and at both supplies. They compare id, gm and vgs of every preamplifier and shaper device and of the discriminator's pair, load, tail and sink, and the supply current of each cell. The pulse and loop benches and the ENC deck behind the ideal CR-RC² run at tt and both supplies. Every line passes.
 
-The worst operating-point line of each group over every corner and supply is listed below (make check-sizing). Every vgs line lies within 0.1 %.
+The worst operating-point line of each group over every corner and supply is listed below (make check-sizing). Every vgs line lies within 0.3 %. The three devices of the shaper's pseudo-resistor carry picoamperes and have no lines.
 
-=====================  =====  ==================  ================  ========  ===========
-Group                  Lines  Worst line          Where             Off       Tolerance
-=====================  =====  ==================  ================  ========  ===========
-preamplifier devices   216    sf.id               fs_cold, 1.62 V   -0.5 %    2 %
-shaper devices         216    shaper.third_in.id  ff_cold, 1.8 V    -0.7 %    2 %
-discriminator devices  144    disc.tail.id        ss_cold, 1.62 V   -0.3 %    2 %
-supply currents        36     channel.idd_ua      ff_cold, 1.8 V    -0.5 %    3 %
-=====================  =====  ==================  ================  ========  ===========
+=====================  =====  ==================  ===================  ========  ===========
+Group                  Lines  Worst line          Where                Off       Tolerance
+=====================  =====  ==================  ===================  ========  ===========
+preamplifier devices   216    sf.id               fs_cold, 1.62 V      -0.5 %    2 %
+shaper devices         216    shaper.third_in.id  ss_hot_lowrc, 1.8 V  -0.8 %    2 %
+discriminator devices  144    disc.in.gm          ss_cold, 1.62 V      +1.2 %    2 %
+supply currents        36     disc.idd_ua         ss_cold, 1.62 V      -0.7 %    3 %
+=====================  =====  ==================  ===================  ========  ===========
 
 The figures of the whole preamplifier at tt are compared below. The idd_ua line is the preamplifier's own supply current, which lies at most 0.4 % low over every corner (ff_cold, 1.8 V). The predicted gain-bandwidth of 3.20 GHz at 1.62 V and 3.48 GHz at 1.8 V has no direct measure in simulation and is not compared.
 
