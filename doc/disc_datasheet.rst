@@ -90,7 +90,7 @@ make check-sizing samples the offset of 200 pairs with their loads and tails, ea
 5.1 Delay
 ---------
 
-The delay runs from DIN crossing VTH to OUT crossing VDDD/2, for 1 fC and for 3 fC with VTH 0.7 fC of the predicted DIN gain above VBL. make size predicts it from the device tables alone. DIN is the predicted 1 fC SHOUT pulse behind the 250 fF detector, scaled by the charge and the coupling. TAIL, D1, O1, O2 and OUT are stepped in time at 5 ps on the large-signal currents of M1 to M9 and on their Cdd, Cgg, Cgs and Cdb at each step's bias, with the gate-drain capacitances of M4, M6, M8 and M9 coupling the nodes that swing against each other. Below the tables' lowest VDS of 0.1 V a device's current is its forward less its reverse current, so O1 rests where M2 in triode carries the mirror's current. The tables' device has two fingers that share one drain, so the drain junction of a device with one finger (M6 and the inverter) is doubled. The record splits the delay into three parts: from the crossing to the trip (O1 reaching D1), the second stage (O2 falling to VDDD/2) and the inverter (OUT rising to VDDD/2). A pulse that does not fire has no delay, and the record gives the reason.
+The delay runs from DIN crossing VTH to OUT crossing VDDD/2, for 1 fC and for 3 fC with VTH 0.7 fC of the predicted DIN gain above VBL. make size predicts it from the device tables alone. DIN is the predicted 1 fC SHOUT pulse behind the 250 fF detector, scaled by the charge and the coupling. TAIL, D1, O1, O2 and OUT are stepped in time at 5 ps on the large-signal currents of M1 to M9 and on their Cdd, Cgg, Cgs and Cdb at each step's bias, with the gate-drain capacitances of M4, M6, M8 and M9 coupling the nodes that swing against each other. Below the tables' lowest VDS of 0.1 V a device's current is its forward less its reverse current, so O1 rests where M2 in triode carries the mirror's current. The tables' device has two fingers that share one drain, so the drain junction of a device with one finger (M6 and the inverter) is doubled. The record splits the delay into three parts: from the crossing to the trip (O1 reaching D1), the second stage (O2 falling to VDDD/2) and the inverter (OUT rising to VDDD/2). A pulse that does not fire has no delay, the record gives the reason, and make size fails with it as a shortfall.
 
 designs/frontend/check/disc_delay.sp drives IN of the schematic netlist with the predicted pulse of the record (401 points at 0.1 ns), 1 fC from 5 ns and 3 fC from 105 ns, after RST has set DIN on VBL, with gmin of 1e-18 S. make check-sizing compares both delays at tt and both supplies within the 10 % peaking-time tolerance, and a pulse that leaves OUT low fails its line. The following table gives the predicted figures of make size and the simulated figures of ``klover-sizer check frontend`` on this sizing.
 

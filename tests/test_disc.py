@@ -83,11 +83,13 @@ def test_pair_offset_agrees_with_pelgrom_from_one_sampled_size(record):
 
 
 # ----------------------------------------------------------------------------
-# Rules of the coupling node and the offset
+# Rules of the coupling node, the firing and the offset
 # ----------------------------------------------------------------------------
 
 def figures(**changes):
-    found = {"high_pass_hz": 500.0, "coupling": disc.RATIO / (disc.RATIO + 1), "offset_fc": 0.05}
+    found = {"high_pass_hz": 500.0, "coupling": disc.RATIO / (disc.RATIO + 1), "offset_fc": 0.05,
+             "delay_parts": {name: {"delay_ns": 2.0} for name in disc.DELAY_CHARGES}}
+    found.update({name: 2.0 for name in disc.DELAY_CHARGES})
     found.update(changes)
     return found
 
@@ -121,7 +123,15 @@ def test_offset_rule_holds_at_the_threshold_corners_only():
     assert len(disc.shortfalls("ss_cold@1.8", "ss_cold", high)) == 1
 
 
-@pytest.mark.parametrize("missing", ["high_pass_hz", "coupling", "offset_fc"])
+@pytest.mark.parametrize("name", sorted(disc.DELAY_CHARGES))
+def test_a_charge_that_does_not_fire_is_a_shortfall(name):
+    found = figures(**{name: None})
+    found["delay_parts"][name] = {"delay_ns": None, "reason": "O1 comes closest to D1 at 0.6 V"}
+    short = disc.shortfalls("ss_hot@1.8", "ss_hot", found)
+    assert len(short) == 1 and "no fire" in str(short[0]) and name in str(short[0]) and "0.6 V" in str(short[0])
+
+
+@pytest.mark.parametrize("missing", ["high_pass_hz", "coupling", "offset_fc", *sorted(disc.DELAY_CHARGES)])
 def test_a_missing_figure_fails(missing):
     found = figures()
     del found[missing]

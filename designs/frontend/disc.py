@@ -440,9 +440,22 @@ class Shortfall:
         return f"disc {self.item} at {self.key}: {-self.margin:.4g}, at most {-self.needed:.4g}"
 
 
+class NoFire(Shortfall):
+    """A charge of DELAY_CHARGES that the comparator does not fire on, at one corner and supply."""
+
+    def __init__(self, key, name, reason):
+        self.key, self.item, self.margin, self.needed, self.reason = key, name, -1.0, 0.0, reason
+
+    def __str__(self):
+        return f"disc {self.item} at {self.key}: no fire, {self.reason}"
+
+
 def shortfalls(key, corner, found):
-    """The rules of the coupling node at every corner, and the offset at the threshold corners."""
+    """The rules of the coupling node and the firing at every corner, and the offset at the threshold corners."""
     short = []
+    for name in DELAY_CHARGES:
+        if found[name] is None:
+            short.append(NoFire(key, name, found["delay_parts"][name]["reason"]))
     if found["high_pass_hz"] > HIGH_PASS_LIMIT:
         short.append(Shortfall(key, "high-pass corner (Hz)", found["high_pass_hz"], HIGH_PASS_LIMIT))
     if found["coupling"] < RATIO / (RATIO + 1) - 0.02:
