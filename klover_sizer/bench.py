@@ -2,9 +2,13 @@
 # bench.py  own runs of the signoff benches
 # ============================================================================
 
+import re
 from pathlib import Path
 
 from . import spice
+
+XHIGH_PO = re.compile(r"(sky130_fd_pr__res_xhigh_po_0p35\s+(?:\S+\s*=\s*\S+\s+)*?l\s*=\s*)([0-9.]+(?:e-?[0-9]+)?)(?=\s|$)",
+                      re.I | re.M)
 
 
 def assemble(deck, corner, vdd, includes=(), netlists=()):
@@ -29,3 +33,27 @@ def simulate(deck, corner, vdd, folder, includes=(), netlists=()):
     """Run a bench at one corner and supply and return what it printed."""
     text = assemble(deck, corner, vdd, includes, netlists)
     return spice.printed(spice.run(text, folder, name=Path(deck).stem))
+
+
+def scaled_resistors(text, factor):
+    """A netlist's text with the length of every xhigh_po segment times factor, and their count.
+
+    The body of a segment is nearly all of its value (its heads are about 0.5 % of a 20 kOhm
+    segment), so the value scales with the length to within 0.1 %; the body's capacitance to the
+    substrate scales with it as well.
+    """
+    if not factor > 0:
+        raise spice.SpiceError(f"resistor factor {factor}: not a positive number")
+    count = 0
+
+    def scaled(match):
+        nonlocal count
+        count += 1
+        return f"{match[1]}{float(match[2]) * factor:.6g}"
+
+    text = XHIGH_PO.sub(scaled, text)
+    instances = sum(1 for line in text.splitlines()
+                    if line[:1] in "xX" and re.search(r"\ssky130_fd_pr__res_xhigh_po_0p35(\s|$)", line, re.I))
+    if count != instances:
+        raise spice.SpiceError(f"{instances} xhigh_po segments, of which {count} have a plain length to scale")
+    return text, count

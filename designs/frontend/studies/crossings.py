@@ -14,6 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from klover_sizer import bench, spice  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "designs/frontend"))
+from conditions import rf_temperature_factor  # noqa: E402
+
 PARAMS = ROOT / "build/sizing/frontend_params.spice"
 BENCHES = ROOT / "benches/frontend"
 
@@ -24,31 +27,16 @@ CROSSINGS = [
     spice.Corner("sf_hot", "sf", 1.62, 85.0),
 ]
 
-# xhigh_po segments are scaled by hand for the coefficient that the combined models leave out
-RF_SCALE = {85.0: 0.924, -40.0: 1.11}
-
-RUNS = [
-    ("pulse",     "250f", ("peak_1fc_ns", "peak_4fc_ns", "gain_mv_fc", "cal_ratio")),
-    ("pulse",     "500f", ("peak_1fc_ns", "peak_4fc_ns")),
-    ("noise",     "250f", ("enc_e", "rf_ohm")),
-    ("linearity", "250f", ("nl_pct",)),
-    ("loop",      "500f", ("pm_deg",)),
-    ("loop",      "250f", ("pm_deg",)),
-]
-
 
 def scaled_netlist(netlist, corner, folder):
-    """A copy of a netlist with every xhigh_po segment's body scaled for the corner's temperature.
+    """A copy of a netlist with every xhigh_po segment scaled to the corner's temperature.
 
     The noise bench reads its replicas from the unscaled sizes and scales them itself.
     """
-    scale = RF_SCALE.get(corner.temp, 1.0)
-
-    def scaled(match):
-        return f"{match[1]}{float(match[2]) * scale:.4g}"
-
-    text, count = re.subn(r"(sky130_fd_pr__res_xhigh_po_0p35\s+l\s*=\s*)([0-9.]+)", scaled, Path(netlist).read_text(),
-                          flags=re.I)
+    try:
+        text, count = bench.scaled_resistors(Path(netlist).read_text(), rf_temperature_factor(corner.temp))
+    except spice.SpiceError as error:
+        raise SystemExit(f"crossings: {netlist}: {error}") from None
     if not count:
         raise SystemExit(f"crossings: {netlist} holds no xhigh_po segment")
     folder.mkdir(parents=True, exist_ok=True)
@@ -59,7 +47,7 @@ def scaled_netlist(netlist, corner, folder):
 
 def passive_probe(corner, folder):
     """Rf of four scaled segments and Cf as the corner loads them."""
-    scale = RF_SCALE.get(corner.temp, 1.0)
+    scale = rf_temperature_factor(corner.temp)
     segments = [f"xr{index} r{index} {'0' if index == 3 else f'r{index + 1}'} 0 "
                 f"sky130_fd_pr__res_xhigh_po_0p35 l={{l_rf * {scale}}}" for index in range(4)]
     lines = ["* passives at the crossing", spice.header(corner), PARAMS.read_text(), "vr r0 0 0.1", *segments,
