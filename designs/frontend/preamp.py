@@ -19,13 +19,16 @@ DEVICES = {
     #            kind       gm/ID        L
     "in":    dict(kind="n", gm_id=21.0, l=0.15),
     "casc":  dict(kind="n", gm_id=14.0, l=0.15),
-    "bleed": dict(kind="p", gm_id=8.0,  l=1.0),
+    "bleed": dict(kind="p", gm_id=6.0,  l=2.0),
     "load":  dict(kind="p", gm_id=14.5, l=0.25),
     "sf":    dict(kind="n", gm_id=21.5, l=0.15),
     "sink":  dict(kind="n", gm_id=8.0,  l=1.0),
 }
 
-I_IN = 35e-6
+# The input current is set by enc_250 at 85 C with the low R corner, where the resistors' coefficient
+# shortens Rf Cf and the shaper's constants and the input's series noise weighs most. The load
+# keeps 30 uA, so the bleed takes the rest at a low gm/ID to keep its own noise down.
+I_IN = 50e-6
 I_LOAD = 30e-6
 I_SF = 14e-6
 I_BLEED = I_IN - I_LOAD

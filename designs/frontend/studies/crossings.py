@@ -27,6 +27,15 @@ CROSSINGS = [
     spice.Corner("sf_hot", "sf", 1.62, 85.0),
 ]
 
+RUNS = [
+    ("pulse",     "250f", ("peak_1fc_ns", "peak_4fc_ns", "gain_mv_fc", "cal_ratio")),
+    ("pulse",     "500f", ("peak_1fc_ns", "peak_4fc_ns")),
+    ("noise",     "250f", ("enc_e", "rf_ohm")),
+    ("linearity", "250f", ("nl_pct",)),
+    ("loop",      "500f", ("pm_deg",)),
+    ("loop",      "250f", ("pm_deg",)),
+]
+
 
 def scaled_netlist(netlist, corner, folder):
     """A copy of a netlist with every xhigh_po segment scaled to the corner's temperature.
