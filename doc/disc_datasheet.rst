@@ -33,7 +33,7 @@ VSS       supply    substrate
 3. Devices
 ==========
 
-The devices as sized at tt and 1.8 V by make size are listed below. The input pair is the smallest of 3 µm fingers whose offset, with the load's, stays within 90 % of 0.1 fC at the lowest SHOUT gain of the threshold corners (68.6 mV/fC at ss_hot and 1.62 V), which is 5.61 mV at DIN. The mirror load is of fixed size, two fingers of 1 × 0.5 µm, so that its gates put little capacitance on D1, and it keeps the pair's VDS at 0.12 V at ss_cold and 1.62 V.
+The devices as sized at tt and 1.8 V by make size are listed below. The input pair is the smallest of 3 µm fingers whose offset, with the load's, stays within 90 % of 0.1 fC at the lowest SHOUT gain of the threshold corners (69.9 mV/fC at ss_hot and 1.62 V), which is 5.72 mV at DIN. The mirror load is of fixed size, two fingers of 1 × 0.5 µm, so that its gates put little capacitance on D1, and it keeps the pair's VDS at 0.12 V at ss_cold and 1.62 V.
 
 =========  =====  ======  ======  =======  ==========================================
 Device     Kind   W (µm)  L (µm)  Fingers  Function
@@ -59,99 +59,99 @@ Cc is a 14.74 µm square MIM of 442 fF, ten times the 44.2 fF that DIN has to gr
 4. Predicted figures
 ====================
 
-The figures below are predicted by make size at every corner and supply. The offset is the input offset of the pair and its load, σ in mV and in fC at the gain that DIN receives. The coupling is the share of the SHOUT pulse that reaches DIN. The tail follows a step on one gate of the pair by half, so half of that gate's Cgs is bootstrapped in the coupling, while Cc is sized on the whole Cgg. The current is the discriminator's own, and the total adds the preamplifier and the shaper.
+The figures below are predicted by make size of 2026-12-23 at every corner and supply. The offset is the input offset of the pair and its load, σ in mV and in fC at the gain that DIN receives. The coupling is the share of the SHOUT pulse that reaches DIN. The tail follows a step on one gate of the pair by half, so half of that gate's Cgs is bootstrapped in the coupling, while Cc is sized on the whole Cgg. The current is the discriminator's own, and the total adds the preamplifier and the shaper.
 
 =================  ===========  ==========  ========  ===========  ========  ========  ========
 Corner             Offset (mV)  Offset      Coupling  High-pass    R of the  Current   Channel
                                 (fC)                  corner (Hz)  pseudo-R  (µA)      total
                                                                    (MOhm)              (µA)
 =================  ===========  ==========  ========  ===========  ========  ========  ========
-tt@1.62            4.60         0.068       0.933     314          1068      24.14     104.2
-tt@1.8             4.49         0.065       0.936     315          1068      24.18     106.2
-ss_hot@1.62        4.57         0.071       0.936     234          1438      23.94     105.6
-ss_hot@1.8         4.50         0.069       0.937     234          1438      23.98     107.3
-ss_cold@1.62       4.57         0.064       0.925     514          647       23.79     100.8
-ss_cold@1.8        4.32         0.058       0.935     520          647       23.84     102.8
-ff_cold@1.62       4.62         0.067       0.927     519          643       24.24     101.7
-ff_cold@1.8        4.44         0.062       0.935     523          643       24.30     104.0
-fs_cold@1.62       4.43         0.063       0.933     540          621       23.64     100.8
-fs_cold@1.8        4.38         0.060       0.935     542          621       23.69     103.0
-ss_hot_lowrc@1.62  4.57         0.074       0.936     234          1438      23.94     105.6
-ss_hot_lowrc@1.8   4.50         0.071       0.937     234          1438      23.98     107.3
+tt@1.62            4.60         0.066       0.933     314          1068      24.14     119.2
+tt@1.8             4.49         0.063       0.936     315          1068      24.18     121.2
+ss_hot@1.62        4.57         0.070       0.936     234          1438      23.94     120.6
+ss_hot@1.8         4.50         0.068       0.937     234          1438      23.98     122.3
+ss_cold@1.62       4.57         0.062       0.925     514          647       23.79     115.7
+ss_cold@1.8        4.32         0.057       0.935     520          647       23.84     117.8
+ff_cold@1.62       4.62         0.065       0.927     519          643       24.24     116.7
+ff_cold@1.8        4.44         0.061       0.935     523          643       24.30     119.0
+fs_cold@1.62       4.43         0.062       0.933     540          621       23.64     115.7
+fs_cold@1.8        4.38         0.059       0.935     542          621       23.69     118.0
+ss_hot_lowrc@1.62  4.57         0.071       0.936     234          1438      23.94     120.6
+ss_hot_lowrc@1.8   4.50         0.068       0.937     234          1438      23.98     122.3
 =================  ===========  ==========  ========  ===========  ========  ========  ========
 
-The largest offset is 0.074 fC at ss_hot_lowrc and 1.62 V, against the 0.1 fC held by the sizing. Of the 4.49 mV at tt and 1.8 V, the pair takes 2.21 mV and the load 3.91 mV. The highest corner is 542 Hz at fs_cold and 1.8 V. The channel's total stays at 107.3 µA or less, against the 150 µA of supply_current.
+The largest offset is 0.071 fC at ss_hot_lowrc and 1.62 V, against the 0.1 fC held by the sizing. Of the 4.49 mV at tt and 1.8 V, the pair takes 2.21 mV and the load 3.91 mV. The highest corner is 542 Hz at fs_cold and 1.8 V. The channel's total stays at 122.3 µA or less (ss_hot and ss_hot_lowrc at 1.8 V), against the 150 µA of supply_current.
 
 5. Predicted against simulated
 ==============================
 
-make check-sizing samples the offset of 200 pairs with their loads and tails, each with its own draw of the kit's mismatch models, as unity-gain buffers in one operating-point run with a fixed seed, and compares the spread with the prediction at 25 %. At tt and 1.8 V the run of 2026-12-22 gave 4.41 mV against 4.49 mV predicted (4.41 against 4.60 mV at 1.62 V). It also runs designs/frontend/check/disc_op.sp on the cell's netlist with DIN under VTH at every locked corner and both supplies. That deck compares id, gm and vgs of the pair, the load, the tail and the sink within 2 %, and the current from VDDA and VDDD within 3 %. At tt and 1.8 V it gave 24.11 µA against 24.18 µA predicted, and over every corner the current lies at most 0.7 % low (ss_cold, 1.62 V). The worst device line is given with those of the other cells in the preamplifier's datasheet (klover-sizer charge preamplifier, section 5). designs/frontend/check/disc_step.sp, a 40 mV step at IN, runs at tt and gave a coupling of 0.968 against 0.937 predicted at 1.8 V (5 % allowed, as for a charge gain). Most of the difference is the 10 fF of wiring that the prediction holds and the schematic lacks. tests/test_disc.py compares the coupling with the capacitive divider of a hand gate capacitance, the high-pass corner with C over the conductance of the pseudo-resistor from its own operating point in ngspice, and the pair's offset with Pelgrom's law scaled from the spread sampled at 4 × 1 µm.
+make check-sizing samples the offset of 200 pairs with their loads and tails, each with its own draw of the kit's mismatch models, as unity-gain buffers in one operating-point run with a fixed seed, and compares the spread with the prediction at 25 %. At tt and 1.8 V the run of 2026-12-23 gave 4.41 mV against 4.49 mV predicted (4.41 against 4.60 mV at 1.62 V). It also runs designs/frontend/check/disc_op.sp on the cell's netlist with DIN under VTH at every locked corner and both supplies. That deck compares id, gm and vgs of the pair, the load, the tail and the sink within 2 %, and the current from VDDA and VDDD within 3 %. At tt and 1.8 V it gave 24.11 µA against 24.18 µA predicted, and over every corner the current lies at most 0.7 % low (ss_cold, 1.62 V). The worst device line is given with those of the other cells in the preamplifier's datasheet (klover-sizer charge preamplifier, section 5). designs/frontend/check/disc_step.sp, a 40 mV step at IN, runs at tt and gave a coupling of 0.968 against 0.937 predicted at 1.8 V (5 % allowed, as for a charge gain). Most of the difference is the 10 fF of wiring that the prediction holds and the schematic lacks. tests/test_disc.py compares the coupling with the capacitive divider of a hand gate capacitance, the high-pass corner with C over the conductance of the pseudo-resistor from its own operating point in ngspice, and the pair's offset with Pelgrom's law scaled from the spread sampled at 4 × 1 µm.
 
 5.1 Delay
 ---------
 
 The delay runs from DIN crossing VTH to OUT crossing VDDD/2, for 1 fC and for 3 fC with VTH 0.7 fC of the predicted DIN gain above VBL. make size predicts it from the device tables alone. DIN is the predicted 1 fC SHOUT pulse behind the 250 fF detector, scaled by the charge and the coupling. TAIL, D1, O1, O2 and OUT are stepped in time at 5 ps on the large-signal currents of M1 to M9 and on their Cdd, Cgg, Cgs and Cdb at each step's bias, with the gate-drain capacitances of M4, M6, M8 and M9 coupling the nodes that swing against each other. Below the tables' lowest VDS of 0.1 V a device's current is its forward less its reverse current, so O1 rests where M2 in triode carries the mirror's current. The tables' device has two fingers that share one drain, so the drain junction of a device with one finger (M6 and the inverter) is doubled. The record splits the delay into three parts: from the crossing to the trip (O1 reaching D1), the second stage (O2 falling to VDDD/2) and the inverter (OUT rising to VDDD/2). A pulse that does not fire has no delay, the record gives the reason, and make size fails with it as a shortfall.
 
-designs/frontend/check/disc_delay.sp drives IN of the schematic netlist with the predicted pulse of the record (401 points at 0.1 ns), 1 fC from 5 ns and 3 fC from 105 ns, after RST has set DIN on VBL, with gmin of 1e-18 S. make check-sizing compares both delays at tt and both supplies within the 10 % peaking-time tolerance, and a pulse that leaves OUT low fails its line. The following table gives the predicted figures of make size and the simulated figures of ``klover-sizer check frontend`` on this sizing.
+designs/frontend/check/disc_delay.sp drives IN of the schematic netlist with the predicted pulse of the record (401 points at 0.1 ns), 1 fC from 5 ns and 3 fC from 105 ns, after RST has set DIN on VBL, with gmin of 1e-18 S. make check-sizing compares both delays at tt and both supplies within the 10 % peaking-time tolerance, and a pulse that leaves OUT low fails its line. The following table gives the predicted figures of make size and the simulated figures of ``klover-sizer check frontend`` (make check-sizing of 2026-12-23) on this sizing.
 
 ==========  ==========  ==========  =======  ==========  ==========  =======
 Supply (V)  1 fC pred.  1 fC sim.   Error    3 fC pred.  3 fC sim.   Error
 ==========  ==========  ==========  =======  ==========  ==========  =======
-1.62        1.97 ns     2.00 ns     +1.8 %   1.52 ns     1.62 ns     +7.0 %
-1.8         2.24 ns     2.28 ns     +1.4 %   1.70 ns     1.79 ns     +5.2 %
+1.62        1.95 ns     1.98 ns     +1.8 %   1.50 ns     1.61 ns     +7.2 %
+1.8         2.22 ns     2.25 ns     +1.3 %   1.68 ns     1.77 ns     +5.4 %
 ==========  ==========  ==========  =======  ==========  ==========  =======
 
-At 1 fC and tt the second stage takes about half of the delay (1.08 of 2.24 ns at 1.8 V), because the 5 µA sink alone pulls O2 down once M6 turns off. The 3 fC delay is predicted 5 to 7 % short. With the drain of M6 taken from the two-finger table the miss was 14 %.
+At 1 fC and tt the second stage takes about half of the delay (1.07 of 2.22 ns at 1.8 V), because the 5 µA sink alone pulls O2 down once M6 turns off. The 3 fC delay is predicted 5 to 7 % short. With the drain of M6 taken from the two-finger table the miss was 14 %.
 
-The predicted delay at every corner is listed below (make size of 2026-12-22). Every corner fires on both charges. The firing study of section 8 on the schematic channel, whose DIN pulse is simulated rather than predicted, gives delays 3 to 15 % longer, most at ss_cold and 1.62 V.
+The predicted delay at every corner is listed below (make size of 2026-12-23). Every corner fires on both charges. The firing study of section 8 on the schematic channel, whose DIN pulse is simulated rather than predicted, gives delays 3 to 16 % longer, most at 1.62 V at ff_cold and ss_cold.
 
 =================  =========  =========  =========  =========
 Corner             1 fC at    1 fC at    3 fC at    3 fC at
                    1.62 V     1.8 V      1.62 V     1.8 V
 =================  =========  =========  =========  =========
-tt                 1.97 ns    2.24 ns    1.52 ns    1.70 ns
-ss_hot             2.16 ns    2.59 ns    1.64 ns    1.88 ns
-ss_cold            2.28 ns    2.13 ns    1.64 ns    1.67 ns
-ff_cold            1.82 ns    1.95 ns    1.38 ns    1.53 ns
-fs_cold            1.94 ns    2.26 ns    1.51 ns    1.70 ns
-ss_hot_lowrc       2.11 ns    2.54 ns    1.60 ns    1.81 ns
+tt                 1.95 ns    2.22 ns    1.50 ns    1.68 ns
+ss_hot             2.14 ns    2.56 ns    1.63 ns    1.86 ns
+ss_cold            2.26 ns    2.11 ns    1.63 ns    1.66 ns
+ff_cold            1.80 ns    1.92 ns    1.36 ns    1.51 ns
+fs_cold            1.92 ns    2.24 ns    1.50 ns    1.69 ns
+ss_hot_lowrc       2.08 ns    2.50 ns    1.58 ns    1.79 ns
 =================  =========  =========  =========  =========
 
 6. Layout and sign-off
 ======================
 
-designs/frontend/layout/disc.py draws the cell from the project's primitives at 56.3 × 24.6 µm. The input pair and the mirror load are each drawn A B B A in one row with a dummy at each end. The pseudo-resistor and its replica sit in a deep n-well pocket whose p-well ring is on VBL and whose n-well ring is on VDDA. The three digital PMOS share one n-well on VDDD at the bottom edge, with a VSS ring between it and the pair. Cc has IN on its metal-3 plate and DIN on its metal-4 plate, and DIN runs on metal 4 to the pair's gates, the pseudo-resistor and the reset switch. signoff run signoff/frontend.toml --only drc,lvs,pex passes the cell (17 devices and 11 ports match).
+designs/frontend/layout/disc.py draws the cell from the project's primitives at 56.3 × 24.6 µm. The input pair and the mirror load are each drawn A B B A in one row with a dummy at each end. The pseudo-resistor and its replica sit in a deep n-well pocket whose p-well ring is on VBL and whose n-well ring is on VDDA. The three digital PMOS share one n-well on VDDD at the bottom edge, with a VSS ring between it and the pair. Cc has IN on its metal-3 plate and DIN on its metal-4 plate, and DIN runs on metal 4 to the pair's gates, the pseudo-resistor and the reset switch. signoff run signoff/frontend.toml of 2026-12-23 passes the cell in DRC, LVS and extraction (17 devices and 11 ports match).
 
 7. Start-up
 ===========
 
-benches/frontend/startup_disc.sp ramps VDDA, VDDD and VBL from 0 V in 10 µs with IN held, holds RST high for the first 20 µs and runs with gmin of 1e-18 S. It prints the distance of DIN from VBL at 1 ms and the last time DIN is 0.5 mV off. On the extracted cell (signoff run signoff/frontend.toml, every corner and supply) the distance at 1 ms is 0.085 to 0.209 mV, worst at tt and 1.62 V, and DIN settles within 0.43 to 0.56 ms, latest at tt and 1.62 V. The rows disc_startup_offset (0.5 mV) and disc_startup_time (1 ms) hold them in signoff. tests/test_startup_disc.py runs the same bench on the schematic netlist at every corner, and shows that without the reset DIN is still 2.7 mV off at 1 ms at tt.
+benches/frontend/startup_disc.sp ramps VDDA, VDDD and VBL from 0 V in 10 µs with IN held, holds RST high for the first 20 µs and runs with gmin of 1e-18 S. It prints the distance of DIN from VBL at 1 ms and the last time DIN is 0.5 mV off. On the extracted cell (signoff run signoff/frontend.toml of 2026-12-23, every corner and supply) the distance at 1 ms is 0.085 to 0.209 mV, worst at tt and 1.62 V, and DIN settles within 0.43 to 0.56 ms, latest at tt and 1.62 V. The rows disc_startup_offset (0.5 mV) and disc_startup_time (1 ms) hold them in signoff. tests/test_startup_disc.py runs the same bench on the schematic netlist at every corner, and shows that without the reset DIN has not settled at 1 ms. With RST held low, the bench on the schematic netlist at tt and 1.8 V (run of 2026-12-23) leaves DIN 4.38 mV off at 1 ms and still 2.74 mV off at 1.2 ms.
 
 8. Firing on the channel's pulse
 ================================
 
-designs/frontend/studies/disc_firing.py runs the schematic channel with the discriminator on SHOUT at every locked corner and both supplies, on 250 fF with the benches' bias diodes. It first reads the DIN gain from a 1 fC pulse, sets VTH − VBL to 0.7 fC of it, and then measures the delay from DIN crossing VTH to OUT crossing VDD/2 for 1 fC and 3 fC, the release from DIN falling under VTH to OUT falling, and the least charge that fires, by a bisection between 0.7 and 1.6 fC to 0.01 fC. The table below gives the run of 2026-12-22.
+designs/frontend/studies/disc_firing.py runs the schematic channel with the discriminator on SHOUT at every locked corner and both supplies, on 250 fF with the benches' bias diodes. It first reads the DIN gain from a 1 fC pulse, sets VTH − VBL to 0.7 fC of it, and then measures the delay from DIN crossing VTH to OUT crossing VDD/2 for 1 fC and 3 fC, the release from DIN falling under VTH to OUT falling, and the least charge that fires, by a bisection between 0.7 and 1.6 fC to 0.01 fC. The table below gives the run of ``designs/frontend/studies/disc_firing.py --jobs 3`` of 2026-12-23 on the schematic netlists of this sizing.
 
 =================  ==========  ===========  =======  =======  ========  ========  ========
 Corner             DIN gain    Threshold    Delay    Delay    Release   Release   Least
                    (mV/fC)     (mV)         1 fC     3 fC     1 fC      3 fC      charge
                                             (ns)     (ns)     (ns)      (ns)      (fC)
 =================  ==========  ===========  =======  =======  ========  ========  ========
-tt@1.62            71.6        50.1         2.07     1.66     3.32      3.72      0.81
-tt@1.8             74.2        51.9         2.33     1.80     2.80      3.06      0.85
-ss_hot@1.62        67.8        47.5         2.26     1.78     3.83      4.15      0.79
-ss_hot@1.8         69.5        48.6         2.68     1.97     3.32      3.63      0.84
-ss_cold@1.62       73.7        51.6         2.58     1.88     4.36      4.76      0.81
-ss_cold@1.8        79.0        55.3         2.23     1.79     3.29      3.32      0.79
-ff_cold@1.62       70.3        49.2         2.01     1.58     3.03      3.37      0.83
-ff_cold@1.8        76.3        53.4         2.03     1.65     2.39      2.54      0.85
-fs_cold@1.62       74.3        52.0         2.04     1.64     3.54      3.63      0.78
-fs_cold@1.8        76.9        53.8         2.35     1.80     3.10      3.13      0.81
-ss_hot_lowrc@1.62  65.5        45.8         2.23     1.75     3.15      3.36      0.85
-ss_hot_lowrc@1.8   68.6        48.0         2.66     1.92     2.47      2.90      0.92
+tt@1.62            74.5        52.2         2.04     1.66     3.29      3.69      0.81
+tt@1.8             77.4        54.2         2.29     1.79     2.79      3.04      0.85
+ss_hot@1.62        70.6        49.4         2.23     1.76     3.80      4.12      0.79
+ss_hot@1.8         72.0        50.4         2.63     1.96     3.29      3.59      0.84
+ss_cold@1.62       76.6        53.7         2.58     1.88     4.31      4.69      0.81
+ss_cold@1.8        81.5        57.0         2.20     1.77     3.25      3.28      0.79
+ff_cold@1.62       74.1        51.9         2.00     1.58     2.98      3.34      0.84
+ff_cold@1.8        80.3        56.2         2.00     1.63     2.33      2.51      0.86
+fs_cold@1.62       77.2        54.0         2.01     1.63     3.51      3.58      0.78
+fs_cold@1.8        79.4        55.6         2.32     1.78     3.06      3.09      0.81
+ss_hot_lowrc@1.62  69.7        48.8         2.18     1.73     3.06      3.32      0.85
+ss_hot_lowrc@1.8   72.7        50.9         2.59     1.90     2.36      2.87      0.92
 =================  ==========  ===========  =======  =======  ========  ========  ========
 
-The cell fires on 1 fC at every corner and supply, at worst 2.68 ns after DIN crosses the threshold (ss_hot, 1.8 V). The least firing charge lies 0.08 to 0.22 fC above the 0.7 fC threshold, highest at ss_hot_lowrc and 1.8 V, because O1 must climb from its rest near TAIL to D1 while the pulse stays over the threshold for about 3 ns. That climb is the pair's VDS, which grows with the supply, so 1.8 V is the slower supply at every corner. OUT falls within 4.8 ns after a 3 fC pulse drops under the threshold, which leaves the 20 ns of double_pulse to the shape of the pulse itself.
+The cell fires on 1 fC at every corner and supply, at worst 2.63 ns after DIN crosses the threshold (ss_hot, 1.8 V). The least firing charge lies 0.08 to 0.22 fC above the 0.7 fC threshold, highest at ss_hot_lowrc and 1.8 V, because O1 must climb from its rest near TAIL to D1 while the pulse stays over the threshold, which a 1 fC pulse does for only 2.7 to 4.9 ns in the traces of this run (least at ss_hot_lowrc and ff_cold, 1.8 V). That climb is the pair's VDS, which grows with the supply, and 1.8 V gives the longer delay at every corner except ss_cold and ff_cold. At those two corners the second stage and the inverter are slower at 1.62 V (1.84 against 1.19 ns at ss_cold in make size), so 1.62 V is the slower supply at ss_cold and both supplies give 2.00 ns at ff_cold. OUT falls within 4.7 ns after a 3 fC pulse drops under the threshold, which leaves the 20 ns of double_pulse to the shape of the pulse itself.
 
 9. Known limits
 ===============
