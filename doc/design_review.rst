@@ -19,12 +19,12 @@ The findings below are those of the Design review of the plan (sections 1 to 11)
    * - 1
      - Preamplifier headroom at 1.62 V. Rf holds OUT at the input VGS, so the PMOS load keeps only VDDA minus two VGS, which falls to 0.05 to 0.10 V at ss and -40 °C with the reference sizes and pushes the load into triode.
      - high
-     - The follower has its own pocket with its body on its source, and the load is a short PMOS near weak inversion (36/0.25 µm at gm/ID 14.5). designs/frontend/sizing.py sizes every device from the gm/ID tables and holds VDDA - VGS(in) - VGS(sf) >= VSD,sat(load) + 0.1 V and 50 mV of saturation margin for every device at every corner of the limits file and at both supplies, and stops naming the device and corner where it cannot. The budget closes with the DC feedback from OUT at all six corners, with 33.1 mV to spare on the load headroom at fs_cold and 1.62 V (from make size). The bleed no longer carries most of the input current (finding 13).
+     - The follower has its own pocket with its body on its source, and the load is a short PMOS near weak inversion (36/0.25 µm at gm/ID 14.5). designs/frontend/sizing.py sizes every device from the gm/ID tables and holds VDDA - VGS(in) - VGS(sf) >= VSD,sat(load) + 0.1 V and 50 mV of saturation margin for every device at every corner of the limits file and at both supplies, and stops naming the device and corner where it cannot. The budget closes with the DC feedback from OUT at all six corners, with 30.7 mV to spare on the load headroom at fs_cold and 1.62 V (from make size of 2026-12-23). The bleed no longer carries most of the input current (finding 13).
      - tests/test_headroom.py and tests/test_sizing.py (a follower at 100 uA fails on the OUT level at ss_hot@1.62, and a load at gm/ID 8 and L = 1 µm fails first on the load headroom at fs_cold@1.62). The quiescent and pulse benches of the channel at ss_cold and 1.62 V come with the shaper (step 4).
    * - 2
      - Phase margin at 500 fF with Rf inside the loop. The feedback factor lags between its pole near 1.4 MHz and zero near 57 MHz, which costs about 15° with the reference's gain-bandwidth.
      - high
-     - The sizing predicts the loop with Rf in the feedback factor at every corner and both detector capacitances, by a nodal model of the preamplifier built from the tables (klover_sizer/network.py), with the stated 15 fF shaper load at OUT and once more with the wiring of the drawn layout (finding 14). The cascode carries most of the input current so that the pole at X stays near 1.7 GHz (finding 13). On the extracted cell the worst phase margin is 63.9° at 500 fF and 61.5° at 250 fF, both at ss_hot_lowrc and 1.8 V (signoff run signoff/frontend.toml).
+     - The sizing predicts the loop with Rf in the feedback factor at every corner and both detector capacitances, by a nodal model of the preamplifier built from the tables (klover_sizer/network.py), with the stated 15 fF shaper load at OUT and once more with the wiring of the drawn layout (finding 14). The cascode carries most of the input current so that the pole at X stays near 1.7 GHz (finding 13). On the extracted cell the worst phase margin is 62.95° at 500 fF and 60.66° at 250 fF, both at ss_hot_lowrc and 1.8 V (signoff run signoff/frontend.toml of 2026-12-23).
      - benches/frontend/loop.sp (Tian probe between FB and IN) with phase_margin_500 and phase_margin_250 at every corner and supply, the phase margin lines of make check-sizing (within 0.4° of the sizing at tt), and tests/test_sizing.py (the loop against a hand model of two nodes, the follower and beta(s), within 15 % in crossover and 5° in margin).
    * - 3
      - The loop cannot be broken in the flat extracted netlist, because Cf and Rf sit inside the cell and IN is one net.
@@ -90,17 +90,17 @@ The table below holds the faults that were found in the plan or the kit while th
      - The kit's combined model set, which signoff loads, gives the body of sky130_fd_pr__res_xhigh_po as a voltage-dependent expression without a temperature coefficient, so a segment reads the same at -40, 27 and 85 °C (50.01, 50.02 and 50.00 kOhm for a 50 kOhm segment). The older ngspice set applies the coefficient, and its generic call gives +11.0 % at -40 °C and -7.6 % at 85 °C against 27 °C (R4). Every corner figure that depends on Rf (the Rf Cf decay, the loop's feedback zero and the Rf noise) and on the shaper's resistors is therefore simulated at the room-temperature value.
      - medium
      - Not mended in the kit. The sizing computes Rf at each corner temperature by hand from the older set's ratios and budgets the loop and the noise with it. The noise bench scales its noise-only elements for Rf and the shaper's resistors by the same ratios at the corner's temperature, read from the deck.
-     - The sizing record holds, beside each figure, the phase margin and ENC with Rf at its corner temperature by hand (pm_500_rf_temp_deg, enc_250_rf_temp_e). At ss_hot_lowrc and 1.8 V the hand Rf lowers the predicted margin at 500 fF from 72.9° to 70.4° without wiring and from 64.3° to 61.8° with it (make size), so the 63.9° measured there stands for about 61.4° of the real resistor. The simulated rows still see the room-temperature Rf.
+     - The sizing record holds, beside each figure, the phase margin and ENC with Rf at its corner temperature by hand (pm_500_rf_temp_deg, enc_250_rf_temp_e). At ss_hot_lowrc and 1.8 V the hand Rf lowers the predicted margin at 500 fF from 71.9° to 69.4° without wiring and from 63.6° to 61.1° with it (make size), so the 62.95° measured there stands for about 60.5° of the real resistor. The loop and pulse rows see the room-temperature resistors. The row enc_250_tempco runs the noise bench with every segment of the extracted channel scaled to its corner temperature.
 
    * - 13
      - A bleed that feeds most of the input current starves the cascode. With 35 of 40 uA in the bleed, the cascode ran at 4.7 uA and the pole at X fell to about 230 MHz, which cost about 14° at the crossover, and the loop had 31° of margin at 500 fF on the schematic (benches/frontend/loop.sp at tt).
      - high
-     - The tool-sized preamplifier biases the cascode for 30 of the 35 uA and the bleed for 5 uA (27 of 32 uA through the benches' mirrors at tt and 1.8 V, from make size), so the pole at X lies near 1.7 GHz. The short load (L = 0.25 µm) then sets an open-loop gain of about 50, which keeps the dominant pole at 56 to 67 MHz and costs the preamplifier about half of its 1/Cf charge gain (37 mV/fC at tt, 1.8 V, on the extracted cell).
+     - The tool-sized preamplifier biases the cascode for 30 of the 50 uA and the bleed for 20 uA (27.1 of 47.1 uA through the benches' mirrors at tt and 1.8 V, from make size), so the pole at X stays high. The short load (L = 0.25 µm) then sets an open-loop gain of 60 to 77, which keeps the dominant pole at 58 to 86 MHz and costs the preamplifier about 45 % of its 1/Cf charge gain (39.8 mV/fC at tt, 1.8 V, on the extracted cell, signoff run signoff/frontend.toml of 2026-12-23).
      - phase_margin_500 and phase_margin_250 on the extracted cell, and the charge gain in make check-sizing and the preamp_gain row.
    * - 14
      - The drawn layout adds about 20 fF at X (mostly to GNDA), 8 fF at Y, 17 fF at OUT and 6 fF at IN, which took 7 to 9° of phase margin from the schematic's figure.
      - high
-     - The sizing predicts the margins once more with this wiring to AC ground, read from the extracted netlist of the same floorplan, and the sizes were chosen on that figure. At ss_hot_lowrc and 1.8 V it predicts 64.3° against 63.9° measured on the extracted cell at 500 fF (benches/frontend/loop.sp, run of 2026-12-22).
+     - The sizing predicts the margins once more with this wiring to AC ground, read from the extracted netlist of the same floorplan, and the sizes were chosen on that figure. At ss_hot_lowrc and 1.8 V it predicts 63.6° against 62.95° measured on the extracted cell at 500 fF (benches/frontend/loop.sp in signoff run signoff/frontend.toml of 2026-12-23).
      - pm_500_wired_deg and pm_250_wired_deg in the sizing record against the phase margin rows (klover-sizer charge preamplifier, section 6).
    * - 15
      - A small-signal model that takes the tables' cdb as the drain's capacitance to the body puts 15 to 45 % too much capacitance on each drain, because the model's drain-body and drain-source transcapacitances differ in saturation. It also leaves out the lag of the drain current (the kit's models put 40 % of the channel charge on the drain), which was worth 2 to 3° at 100 MHz in this loop.
@@ -112,22 +112,22 @@ The table below holds the faults that were found in the plan or the kit while th
      - A pseudo-resistor of two diode-connected PMOS in the VDDA well, across the shaper's first stage, lets the well's junction leakage lift the middle node and A1 to VDDA, and the operating point of the schematic put A1 at 1.8 V and O1 at 3 mV.
      - high
      - The two PMOS sit in a well of their own on the middle node P1, with gate and source on P1 and the drains on A1 and O1 (designs/frontend/layout/shaper.py keeps the well 1.27 µm from the loads' well). A1 and O1 then settle together at the first stage's VGS (0.679 V at tt and 1.8 V).
-     - LVS of shaper and channel (the well is the body of both devices), and the channel benches, whose SHOUT baseline sits at 0.684 V at tt and 1.8 V on the schematic against 0.685 V predicted (make size and an operating point of benches/frontend/pulse.sp, run of 2026-12-22).
+     - The pair has since been replaced by the biased NMOS pseudo-resistor of finding 23, whose body is VSS. The channel's SHOUT baseline sits at 0.685 V at tt and 1.8 V on the schematic against 0.685 V predicted (make size and benches/frontend/pulse.sp in tests/test_channel.py, runs of 2026-12-23).
    * - 17
      - The drawn channel slowed the shaped pulse by about 1.4 ns against the schematic (POUT carries 22 fF of wiring, A1 to A3 4 to 7 fF each, and the wiring across each feedback capacitor adds 18 to 21 % of its design value). With the first shaping time constant of 1.2 ns the extracted channel peaked at 11.06 ns at ss_hot, 500 fF and 1.62 V.
      - high
-     - The shaping time constant is 0.7 ns, the feedback MIMs are drawn smaller by the wiring across them, and the sizing predicts the peaking time once more with the extracted wiring (peaking_500_wired_ns). The extracted channel now peaks at 9.285 ns at worst, at ss_hot, 500 fF and 1.62 V (signoff run signoff/frontend.toml of 2026-12-22).
+     - The shaping time constant is 0.7 ns, the feedback MIMs are drawn smaller by the wiring across them, and the sizing predicts the peaking time once more with the extracted wiring (peaking_500_wired_ns). The extracted channel now peaks at 8.99 ns at worst, at ss_hot, 500 fF and 1.62 V (signoff run signoff/frontend.toml of 2026-12-23).
      - The peaking_time row on the extracted channel at every corner, supply and detector capacitance.
    * - 18
      - Pseudo-resistor devices of 1 × 1 µm add their capacitance across the first stage's 5 fF feedback capacitor and took 15 % of the channel's gain (63.2 against 74.4 mV/fC predicted without them).
      - medium
      - The devices are of the least width and a short length (0.42 × 0.5 µm), and klover_sizer/network.py models them with their capacitances from the 1 µm table.
-     - The gain line of make check-sizing (within 1.9 % at tt, run of 2026-12-22).
+     - The gain line of make check-sizing (within 0.1 % at tt, make check-sizing of 2026-12-23).
    * - 19
      - The combined models give the shaper's xhigh_po resistors no thermal noise either (R1), and each chain is worth 40 to 60 e- of the channel's ENC at tt, so the noise bench would read about 10 % low without them.
      - medium
      - benches/frontend/noise.sp adds a noise-only element across each shaper resistor chain, with the chain's value read from a replica at the corner and scaled by hand for the temperature, as it does for Rf.
-     - The ENC line of make check-sizing against the sizing's prediction, which carries every resistor's noise (within 3.6 % at tt, run of 2026-12-22).
+     - The ENC line of make check-sizing against the sizing's prediction, which carries every resistor's noise (4.7 % over the prediction at tt and 1.8 V against 5 % allowed, make check-sizing of 2026-12-23).
    * - 20
      - The benches bias the channel from diode-connected kit devices fed by ideal currents. Their noise reaches the channel through the mirrors and raises ENC at 250 fF from 306.1 to 346.6 e- at tt on the schematic, which at the worst corner would pass the 400 e- of enc_250.
      - high
@@ -142,17 +142,22 @@ The table below holds the faults that were found in the plan or the kit while th
      - The plan holds the high-pass corner of DIN below 1 kHz at every corner and asks DIN to settle within 0.5 mV of VBL in 1 ms. A biased pseudo-resistor pair (an NMOS and a PMOS of 0.42/8 µm, each gate held by a 0.42/1 µm replica diode carrying 0.136 nA from VBL) on 275 fF gives 303, 598 and 844 MOhm at -40, 27 and 85 °C, so a corner of 1907 Hz at -40 °C, and settles from 0.3 V off in 0.48 to 0.50 ms at -40 °C but 1.22 to 1.58 ms at 85 °C (python designs/frontend/studies/pseudo_settle.py, tt, gmin 1e-18 S). Below about 2 UT the settling is the linear tail of the small-signal time constant, so the two rules leave a window of about 1.25 in resistance against a spread of 2.8 over temperature at a fixed bias current.
      - high
      - The discriminator sets DIN to VBL with a reset switch during a power-up pulse from VDDD, and sizes the pseudo-resistor for a corner below 1 kHz at the corner of least resistance, so that after the pulse it only holds DIN against leakage. A bias current that rises with temperature is the other way out, and is not planned.
-     - benches/frontend/startup_disc.sp on the extracted disc cell at every corner and supply, as the rows disc_startup_offset and disc_startup_time of signoff run signoff/frontend.toml (0.209 mV and 0.564 ms at worst, both at tt and 1.62 V, run of 2026-12-22).
+     - benches/frontend/startup_disc.sp on the extracted disc cell at every corner and supply, as the rows disc_startup_offset and disc_startup_time of signoff run signoff/frontend.toml (0.209 mV and 0.564 ms at worst, both at tt and 1.62 V, run of 2026-12-23).
    * - 23
      - The shaper's first stage is held by an unbiased pseudo-resistor pair (two 0.42/0.5 µm PMOS in their own well). After a supply ramp of 10 µs from 0 V with the input held at 0.6 V and gmin of 1e-18 S, A1 and O1 still read 0.622 V and 1.635 V at 3 s at tt, against an operating point of 0.678 V and 0.679 V, so SHOUT sits at its rail for seconds after power-up. At ss_hot, where the junctions leak more, they are settled by 0.1 s (python designs/frontend/studies/shaper_startup.py --corner tt and --corner ss_hot).
      - high
-     - The first stage is held by a biased NMOS pseudo-resistor (1/1 µm, body on VSS) from A1 to O1, whose gate a replica diode (2/0.5 µm, two fingers) holds one VGS above O1, fed with 0.1 nA from VB_PR through a 0.42/4 µm PMOS as in the discriminator. After the ramp A1 always lies 0.8 to 1.2 V under O1, where the pseudo-resistor conducts exponentially, and O1 meets A1 within 1 mV by 0.17 ms at every corner and supply on the extracted shaper. The cure costs noise. The pseudo-resistor's kT/C on the 5 fF feedback capacitor (about 0.9 mV rms on O1) lies below its corner of about 50 kHz at tt, and the shaper is DC coupled from O1 on, so it reaches SHOUT whatever the resistance as long as that corner stays above the 1 kHz where ENC is integrated. The predicted enc_250 rises from 295.3 to 305.5 e- at tt and 1.8 V, and the extracted channel reads 396.0 e- at ss_hot_lowrc and 1.62 V against 379.7 e- with the unbiased pair. At the ff_hot_lowrc crossing, outside the locked corners, it reads 413.3 e- against 392.4 e-, over the 400 e- of the row, which stays on signoff/pending as study:crossing_enc_250. Other cures were tried and recorded (designs/frontend/studies/shaper_startup.py with --i-pseudo, --pr-w, --pr-l, --rep-w and --c-first-side, each at every corner and supply). A replica current of 20 pA settles by 0.38 ms and costs 9.1 e-, 10 pA by 0.77 ms and 7.7 e-, and 4 pA leaves O1 151 mV off at 1 ms at tt. A pseudo-resistor of 1/4 µm with a replica of 6/0.5 µm costs 11.0 e- at 0.1 nA and takes 1.4 ms at 20 pA. A first feedback capacitor of 10 fF halves the gain (74.4 to 47.0 mV/fC) and costs 57 e-. A reset switch fails on its own. An NMOS switch puts a junction to VSS on A1, and the operating point moves to A1 0.287 V and O1 1.731 V at tt. A PMOS switch in the pair's well left O1 26 mV low after RST fell and drifting away, and 16.9 mV with a dummy.
-     - benches/frontend/startup_shaper.sp on the extracted shaper at every corner and supply, as the rows shaper_startup_offset (O1 against A1 at 1 ms, 0.489 mV at worst at ss_hot_lowrc and 1.62 V, where junction leakage through the pseudo-resistor holds it) and shaper_startup_time (0.172 ms at worst at ss_cold and 1.62 V) of signoff run signoff/frontend.toml of 2026-12-22. tests/test_startup_shaper.py runs the bench on the schematic at every corner and shows that without the replica current O1 is still 1150 mV off at 1 ms. The enc_250 row judges the noise, with 4.0 e- to spare.
+     - The first stage is held by a biased NMOS pseudo-resistor (1/1 µm, body on VSS) from A1 to O1, whose gate a replica diode (2/0.5 µm, two fingers) holds one VGS above O1, fed with 0.1 nA from VB_PR through a 0.42/4 µm PMOS as in the discriminator. After the ramp A1 always lies 0.8 to 1.2 V under O1, where the pseudo-resistor conducts exponentially, and O1 meets A1 within 1 mV by 0.17 ms at every corner and supply on the extracted shaper. The cure costs noise. The pseudo-resistor's kT/C on the 5 fF feedback capacitor (about 0.9 mV rms on O1) lies below its corner of about 50 kHz at tt, and the shaper is DC coupled from O1 on, so it reaches SHOUT whatever the resistance as long as that corner stays above the 1 kHz where ENC is integrated. With the 35 uA input of that time the predicted enc_250 rose from 295.3 to 305.5 e- at tt and 1.8 V, and the extracted channel read 396.0 e- at ss_hot_lowrc and 1.62 V against 379.7 e- with the unbiased pair (finding 25 gives today's input). Other cures were tried and recorded (designs/frontend/studies/shaper_startup.py with --i-pseudo, --pr-w, --pr-l, --rep-w and --c-first-side, each at every corner and supply). A replica current of 20 pA settles by 0.38 ms and costs 9.1 e-, 10 pA by 0.77 ms and 7.7 e-, and 4 pA leaves O1 151 mV off at 1 ms at tt. A pseudo-resistor of 1/4 µm with a replica of 6/0.5 µm costs 11.0 e- at 0.1 nA and takes 1.4 ms at 20 pA. A first feedback capacitor of 10 fF halves the gain (74.4 to 47.0 mV/fC) and costs 57 e-. A reset switch fails on its own. An NMOS switch puts a junction to VSS on A1, and the operating point moves to A1 0.287 V and O1 1.731 V at tt. A PMOS switch in the pair's well left O1 26 mV low after RST fell and drifting away, and 16.9 mV with a dummy.
+     - benches/frontend/startup_shaper.sp on the extracted shaper at every corner and supply, as the rows shaper_startup_offset (O1 against A1 at 1 ms, 0.489 mV at worst at ss_hot_lowrc and 1.62 V, where junction leakage through the pseudo-resistor holds it) and shaper_startup_time (0.172 ms at worst at ss_cold and 1.62 V) of signoff run signoff/frontend.toml of 2026-12-23. tests/test_startup_shaper.py runs the bench on the schematic at every corner and shows that without the replica current O1 is still 1150 mV off at 1 ms. The enc_250 and enc_250_tempco rows judge the noise (370.7 and 379.2 e- at worst, signoff run signoff/frontend.toml of 2026-12-23).
    * - 24
      - The discriminator sized for its offset alone (a 4 µA tail and a mirror load of 12 × 1.5 µm on each side) did not fire on 1 fC over a 0.7 fC threshold. On the schematic channel at tt the DIN pulse stays over that threshold for about 3.5 ns, and in that time O1 rose from 0.357 to 0.495 V at 1.8 V, against about 0.75 V where the second stage trips. The load's gates put about 170 fF on D1 against a load gm of 31 µS, and O1 had to climb the pair's whole VDS on a few microamperes. The cell fired from 1.4 fC at 1.62 V and 1.8 fC at 1.8 V, and OUT fell 12 ns after a 3 fC pulse.
      - high
-     - The tail carries 20 µA, the mirror load is two fingers of 1 × 0.5 µm, and the second stage's PMOS is one finger of the load's size at the load's current density (5 µA), so it trips where O1 meets D1 and loads O1 with a single gate. The offset rose from 2.6 to 4.5 mV (0.074 fC at worst, against 0.1 fC) and the current from 8 to 24 µA. The cell now fires on 1 fC at every corner and supply, at worst 2.68 ns after DIN crosses the threshold, and from 0.78 to 0.92 fC.
-     - designs/frontend/studies/disc_firing.py on the schematic channel (klover-sizer discriminator, section 8), and the delay, offset and current lines of make check-sizing (delay at tt predicted 2.24 ns against 2.28 ns on the cell at 1.8 V).
+     - The tail carries 20 µA, the mirror load is two fingers of 1 × 0.5 µm, and the second stage's PMOS is one finger of the load's size at the load's current density (5 µA), so it trips where O1 meets D1 and loads O1 with a single gate. The offset rose from 2.6 to 4.5 mV (0.071 fC at worst, against 0.1 fC) and the current from 8 to 24 µA. The schematic cell now fires on 1 fC at every corner and supply, at worst 2.63 ns after DIN crosses the threshold, and from 0.78 to 0.92 fC (designs/frontend/studies/disc_firing.py of 2026-12-23).
+     - designs/frontend/studies/disc_firing.py on the schematic channel (klover-sizer discriminator, section 8), and the delay, offset and current lines of make check-sizing (delay at tt predicted 2.22 ns against 2.25 ns on the cell at 1.8 V, make check-sizing of 2026-12-23).
+   * - 25
+     - enc_250 read 405.4 e- at ss_hot_lowrc, 1.62 V, with every xhigh_po segment at its 85 °C value.
+     - medium
+     - Input current 50 µA, bleed 20 µA at L = 2 µm.
+     - Row enc_250_tempco (379.2 e- at worst).
 
 3. Second review of the plan
 ============================
@@ -207,7 +212,7 @@ The rows below hold the five faults that a reading of the amended plan, with one
      - Rf spans 170 to 230 kOhm and Cf 11.6 to 16.75 fF over the R and C corners, so the feedback zero spans 41 to 81 MHz, and the worst phase margin lies at ss devices with low R and C at 85 °C, which the first four corners did not hold.
      - high
      - The crossing is locked as ss_hot_lowrc, so every row runs there in CI. Study decks load the R and C parameter files apart from the devices and print Rf and Cf.
-     - The phase_margin_500 row at ss_hot_lowrc, the worst corner of the row (63.9° at 1.8 V on the extracted cell, signoff run signoff/frontend.toml of 2026-12-22). The preamp_gain and preamp_rise rows run there too.
+     - The phase_margin_500 row at ss_hot_lowrc, the worst corner of the row (62.95° at 1.8 V on the extracted cell, signoff run signoff/frontend.toml of 2026-12-23). The preamp_gain and preamp_rise rows run there too.
    * - R3
      - A trim at 1.8 V puts the whole supply error on one side at 1.62 V, where 1 % of output change is 2.3 to 3.6 °C and 0.18 mV of amplifier offset is 1 °C.
      - high
@@ -217,11 +222,11 @@ The rows below hold the five faults that a reading of the amended plan, with one
      - The kit finding first quoted the older set's fixed-width subcircuit (64.0, 57.7 and 53.4 kOhm), where its generic call gives 81.7, 73.6 and 68.0 kOhm at -40, 27 and 85 °C. A budget on 57.7 kOhm would draw Rf 27 % long, and the missing coefficient hides about 1.9° of phase margin at 85 °C.
      - medium
      - Rf is budgeted with +11.0 % at -40 °C and -7.6 % at 85 °C, and the sizing aims for 62° at the 85 °C corners.
-     - The sizing record's Rf per corner, and the phase margin rows at ss_hot (80.9° at 500 fF and 1.8 V) and ss_hot_lowrc (63.9°) on the extracted cell (benches/frontend/loop.sp, run of 2026-12-22). Finding 12 is corrected with the shaper (step 4).
+     - The sizing record's Rf per corner, and the phase margin rows at ss_hot (78.7° at 500 fF and 1.8 V) and ss_hot_lowrc (62.95°) on the extracted cell (benches/frontend/loop.sp in signoff run signoff/frontend.toml of 2026-12-23). Finding 12 is corrected with the shaper (step 4).
    * - R5
      - The NMOS threshold is higher at fs than at ss, so the least headroom lies at fs and -40 °C. The first-cut sizes stop there with "load headroom at fs_cold@1.62: 82.1 mV of margin, 100 mV needed".
      - high
-     - fs_cold is a locked corner. The tool-sized load (36/0.25 µm at 30 uA) leaves 33.1 mV to spare at fs_cold and 1.62 V (make size of 2026-12-22).
+     - fs_cold is a locked corner. The tool-sized load (36/0.25 µm at 30 uA) leaves 30.7 mV to spare at fs_cold and 1.62 V (make size of 2026-12-23).
      - tests/test_sizing.py (a load at gm/ID 8 and L = 1 µm fails first at fs_cold@1.62 and never at 1.8 V) and tests/test_headroom.py (a load 1 mV past the limit at fs_cold).
 
 5. Review of the discriminator and bias amendments
@@ -241,8 +246,8 @@ The findings below are those of the review of the discriminator and bias amendme
    * - D0
      - A comparator held against a global VTH would carry the shaper's baseline spread (8.26 mV rms at SHOUT) and gain spread together with its own offset.
      - high
-     - The discriminator is AC coupled. Cc (14.16 µm MIM, 409 fF) takes SHOUT to DIN, DIN is held at VBL and compared with VTH. designs/frontend/disc.py sizes the input pair for an offset of 0.1 fC or less at the lowest SHOUT gain of the threshold corners, and predicts 2.62 to 2.70 mV, or 0.036 to 0.042 fC (make size).
-     - The offset line of make check-sizing against 200 fixed-seed pairs in one operating-point run (2.61 mV sampled against 2.64 mV predicted at tt and 1.8 V), tests/test_disc.py (Pelgrom against one sampled size) and tests/test_check.py (a factor of 2 and √2 too low fail). The threshold bench on the extracted channel waits for issue 17.
+     - The discriminator is AC coupled. Cc (14.74 µm MIM, 442 fF) takes SHOUT to DIN, DIN is held at VBL and compared with VTH. designs/frontend/disc.py sizes the input pair for an offset of 0.1 fC or less at the lowest SHOUT gain of the threshold corners, and predicts 4.32 to 4.62 mV, or 0.057 to 0.071 fC (make size of 2026-12-23).
+     - The offset line of make check-sizing against 200 fixed-seed pairs in one operating-point run (4.41 mV sampled against 4.49 mV predicted at tt and 1.8 V, make check-sizing of 2026-12-23), tests/test_disc.py (Pelgrom against one sampled size) and tests/test_check.py (a factor of 2 and √2 too low fail). The threshold bench on the extracted channel waits for issue 17.
    * - D1
      - A bias filter sized by its corner alone takes the channel's gain through the mirrored device's Cgd.
      - high
@@ -267,7 +272,7 @@ The findings below are those of the review of the discriminator and bias amendme
      - DIN takes seconds to settle, and the default gmin hides it.
      - medium
      - DIN is joined to VBL by a reset switch on RST at power-up (finding 22), and held afterwards by a pseudo-resistor biased from a replica diode, predicted at 621 MOhm to 1.44 GOhm, a corner of 253 to 585 Hz (make size).
-     - tests/test_disc.py (the corner against C over the simulated conductance of the pseudo-resistor). The disc start-up rows hold DIN within 0.203 mV of VBL at 1 ms and settle it within 0.58 ms on the extracted cell at every corner (signoff run signoff/frontend.toml); the shaper start-up bench is not built yet (unbuilt:startup).
+     - tests/test_disc.py (the corner against C over the simulated conductance of the pseudo-resistor). The disc start-up rows hold DIN within 0.209 mV of VBL at 1 ms and settle it within 0.564 ms on the extracted cell at every corner (signoff run signoff/frontend.toml of 2026-12-23). The shaper's start-up rows are given in finding 23.
 
 6. Device tables against held-out points
 ========================================
