@@ -49,8 +49,8 @@ The findings below are those of the Design review of the plan (sections 1 to 11)
    * - 7
      - Halving the input width raises ENC by only 15 to 19 %, which stays under the 400 e- of enc_250, so that row cannot catch the fault.
      - medium
-     - The sizing check compares the ENC of the built netlist with the sized prediction at 5 %. A tighter project ENC row is not adopted, because it would be tuned to the fault. The sized input (66/0.15 µm at 35 uA) sits near its capacitive match at 6 ns, so halving it moves ENC far less than the plan expected. At the worst corner, ss_hot_lowrc at 1.62 V, ENC behind the ideal CR-RC² goes from 341.9 e- to 327.8 e- at 250 fF (-4.1 %) and from 554.4 e- to 557.0 e- at 500 fF (designs/frontend/check/half_width.py, run with the benches' earlier bias diodes of finding H2). enc_250 alone could not have caught the fault, because the halved input stays under 400 e- at every corner and is even lower than the full one. The check at tt sees ENC 1.0 to 1.1 % under its prediction at 250 fF and 3.7 to 3.9 % over it at 500 fF, inside the 5 % line. The check therefore also compares the thermal and the flicker part of the input device's ENC (finding D3), and the halved input moves its flicker part by +31.8 to +38.3 %.
-     - input_half_width on make check-sizing with says = "FAIL enc_" is caught on enc_in_flicker_250_e and enc_in_flicker_500_e at both supplies (signoff run signoff/frontend.toml --only faults). The same patch is also caught as input_half_width_gm on the check's in.gm line (-6.6 % at tt and -6.1 to -8.5 % over the locked corners).
+     - The sizing check compares the ENC of the built netlist with the sized prediction at 5 %. A tighter project ENC row is not adopted, because it would be tuned to the fault. The sized input (96/0.15 µm at 50 uA) sits above its capacitive match at 6 ns and 250 fF, so halving it lowers the ENC. At the worst corner, ss_hot_lowrc at 1.62 V, ENC behind the ideal CR-RC² goes from 307.7 e- to 285.0 e- at 250 fF (-7.4 %) and from 477.8 e- to 468.7 e- at 500 fF (designs/frontend/check/half_width.py of 2026-12-23). enc_250 alone could not have caught the fault, because the halved input stays under 400 e- at every corner and is even lower than the full one. The check at tt sees ENC 4.5 to 4.6 % under its prediction at 250 fF and 1.1 to 1.2 % over it at 500 fF, inside the 5 % line. The check therefore also compares the thermal and the flicker part of the input device's ENC (finding D3), and the halved input moves its flicker part by +26.9 to +35.1 % (make check-sizing on a copy with the patch, 2026-12-23).
+     - input_half_width on make check-sizing with says = "FAIL enc_" is caught on enc_in_flicker_250_e and enc_in_flicker_500_e at both supplies (signoff run signoff/frontend.toml --only faults). The same patch is also caught as input_half_width_gm on the check's in.gm line (-6.4 % at tt and -5.8 to -8.3 % over the locked corners).
    * - 8
      - With the deep n-well removed from a preamplifier whose NMOS all sit in pockets, the GNDA tap becomes the substrate contact and LVS still matches.
      - low
