@@ -50,7 +50,7 @@ The findings below are those of the Design review of the plan (sections 1 to 11)
      - Halving the input width raises ENC by only 15 to 19 %, which stays under the 400 e- of enc_250, so that row cannot catch the fault.
      - medium
      - The sizing check compares the ENC of the built netlist with the sized prediction at 5 %. A tighter project ENC row is not adopted, because it would be tuned to the fault. The sized input (96/0.15 µm at 50 uA) sits above its capacitive match at 6 ns and 250 fF, so halving it lowers the ENC. At the worst corner, ss_hot_lowrc at 1.62 V, ENC behind the ideal CR-RC² goes from 307.7 e- to 285.0 e- at 250 fF (-7.4 %) and from 477.8 e- to 468.7 e- at 500 fF (designs/frontend/check/half_width.py of 2026-12-23). enc_250 alone could not have caught the fault, because the halved input stays under 400 e- at every corner and is even lower than the full one. The check at tt sees ENC 4.5 to 4.6 % under its prediction at 250 fF and 1.1 to 1.2 % over it at 500 fF, inside the 5 % line. The check therefore also compares the thermal and the flicker part of the input device's ENC (finding D3), and the halved input moves its flicker part by +26.9 to +35.1 % (make check-sizing on a copy with the patch, 2026-12-23).
-     - input_half_width on make check-sizing with says = "FAIL enc_" is caught on enc_in_flicker_250_e and enc_in_flicker_500_e at both supplies (signoff run signoff/frontend.toml --only faults). The same patch is also caught as input_half_width_gm on the check's in.gm line (-6.4 % at tt and -5.8 to -8.3 % over the locked corners).
+     - input_half_width on make check-sizing with says = ``"FAIL enc_"`` is caught on enc_in_flicker_250_e and enc_in_flicker_500_e at both supplies (signoff run signoff/frontend.toml --only faults). The same patch is also caught as input_half_width_gm on the check's in.gm line (-6.4 % at tt and -5.8 to -8.3 % over the locked corners).
    * - 8
      - With the deep n-well removed from a preamplifier whose NMOS all sit in pockets, the GNDA tap becomes the substrate contact and LVS still matches.
      - low
@@ -87,7 +87,7 @@ The table below holds the faults that were found in the plan or the kit while th
      - Fix
      - Covered by
    * - 12
-     - The kit's combined model set, which signoff loads, gives the body of sky130_fd_pr__res_xhigh_po as a voltage-dependent expression without a temperature coefficient, so a segment reads the same at -40, 27 and 85 °C (50.01, 50.02 and 50.00 kOhm for a 50 kOhm segment). The older ngspice set applies the coefficient, and its generic call gives +11.0 % at -40 °C and -7.6 % at 85 °C against 27 °C (R4). Every corner figure that depends on Rf (the Rf Cf decay, the loop's feedback zero and the Rf noise) and on the shaper's resistors is therefore simulated at the room-temperature value.
+     - The kit's combined model set, which signoff loads, gives the body of sky130_fd_pr__res_xhigh_po as a voltage-dependent expression, and ngspice applies neither the card's temperature coefficient (tc1 = -1.47e-3 - 5e-7·rs, tc2 = 2.7e-6) nor thermal noise to such a body, so a segment reads the same at -40, 27 and 85 °C (50.01, 50.02 and 50.00 kOhm for a 50 kOhm segment). The older ngspice set applies the coefficient, and its generic call gives +11.0 % at -40 °C and -7.6 % at 85 °C against 27 °C (R4). Every corner figure that depends on Rf (the Rf Cf decay, the loop's feedback zero and the Rf noise) and on the shaper's resistors is therefore simulated at the room-temperature value.
      - medium
      - Not mended in the kit. The sizing computes Rf at each corner temperature by hand from the older set's ratios and budgets the loop and the noise with it. The noise bench scales its noise-only elements for Rf and the shaper's resistors by the same ratios at the corner's temperature, read from the deck.
      - The sizing record holds, beside each figure, the phase margin and ENC with Rf at its corner temperature by hand (pm_500_rf_temp_deg, enc_250_rf_temp_e). At ss_hot_lowrc and 1.8 V the hand Rf lowers the predicted margin at 500 fF from 71.9° to 69.4° without wiring and from 63.6° to 61.1° with it (make size), so the 62.95° measured there stands for about 60.5° of the real resistor. The loop and pulse rows see the room-temperature resistors. The row enc_250_tempco runs the noise bench with every segment of the extracted channel scaled to its corner temperature.
@@ -124,7 +124,7 @@ The table below holds the faults that were found in the plan or the kit while th
      - The devices are of the least width and a short length (0.42 × 0.5 µm), and klover_sizer/network.py models them with their capacitances from the 1 µm table.
      - The gain line of make check-sizing (within 0.1 % at tt, make check-sizing of 2026-12-23).
    * - 19
-     - The combined models give the shaper's xhigh_po resistors no thermal noise either (R1), and each chain is worth 40 to 60 e- of the channel's ENC at tt, so the noise bench would read about 10 % low without them.
+     - ngspice gives the shaper's xhigh_po resistors no thermal noise either (R1), and each chain is worth 40 to 60 e- of the channel's ENC at tt, so the noise bench would read about 10 % low without them.
      - medium
      - benches/frontend/noise.sp adds a noise-only element across each shaper resistor chain, with the chain's value read from a replica at the corner and scaled by hand for the temperature, as it does for Rf.
      - The ENC line of make check-sizing against the sizing's prediction, which carries every resistor's noise (4.7 % over the prediction at tt and 1.8 V against 5 % allowed, make check-sizing of 2026-12-23).
@@ -204,7 +204,7 @@ The rows below hold the five faults that a reading of the amended plan, with one
      - Fix
      - Covered by
    * - R1
-     - The combined models give xhigh_po no thermal noise. Four segments of 6.81 µm read 200.1 kOhm and 3.85 nV/√Hz at 1 MHz, against 57.6 nV/√Hz for an ideal 200 kOhm (tests/cases/rf_noise.sp at tt). On the extracted preamplifier at tt and 1.8 V with 250 fF, OUT carries 15.1 nV/√Hz at 1 MHz with the kit's Rf and 59.3 nV/√Hz with the segments made ideal (tests/cases/preamp_rf_noise.sp), so the missing part is 57.4 nV/√Hz, which is 4kT/Rf through Rf. Left out, this would make the signed-off ENC read about 100 to 135 e- low.
+     - ngspice gives the combined card's xhigh_po body no thermal noise. Four segments of 6.81 µm read 200.1 kOhm and 3.85 nV/√Hz at 1 MHz, against 57.6 nV/√Hz for an ideal 200 kOhm (tests/cases/rf_noise.sp at tt). On the extracted preamplifier at tt and 1.8 V with 250 fF, OUT carries 15.1 nV/√Hz at 1 MHz with the kit's Rf and 59.3 nV/√Hz with the segments made ideal (tests/cases/preamp_rf_noise.sp), so the missing part is 57.4 nV/√Hz, which is 4kT/Rf through Rf. Left out, this would make the signed-off ENC read about 100 to 135 e- low.
      - high
      - Every noise deck adds Rf's noise at IN as a noise-only element (an ideal resistor of Rf's corner value with a noiseless VCCS of -1/R), and the leakage's shot noise the same way.
      - tests/test_rf_noise.py compares both decks with 4kT/R by hand and fails once the kit's Rf gives more than 10 % of 4kT/R, so that the added element is dropped when the kit is mended. The noise bench and the sizing check's ENC line come with the shaper and the tool-sized preamplifier (steps 3 and 4).

@@ -20,7 +20,8 @@ Port      Kind      Function
 IN        analog    shaper output SHOUT, the bottom plate of Cc
 VTH       analog    global threshold voltage
 VBL       analog    global baseline of DIN, 1.0 V
-RST       digital   power-on reset from the periphery, high joins DIN to VBL
+RST       digital   power-on reset from the periphery, high joins DIN to VBL, held
+                    high in the pixel until 0.3 ms after the supply ramp (section 7)
 VB_DISC   bias      gate line of the tail (20 µA) and the second-stage sink (5 µA)
 VB_PR     bias      gate line of the PMOS that feeds the replica diode (0.1 nA)
 OUT       digital   high while DIN lies above VTH
@@ -127,10 +128,12 @@ designs/frontend/layout/disc.py draws the cell from the project's primitives at 
 
 benches/frontend/startup_disc.sp ramps VDDA, VDDD and VBL from 0 V in 10 µs with IN held, holds RST high for the first 20 µs and runs with gmin of 1e-18 S. It prints the distance of DIN from VBL at 1 ms and the last time DIN is 0.5 mV off. On the extracted cell (signoff run signoff/frontend.toml of 2026-12-23, every corner and supply) the distance at 1 ms is 0.085 to 0.209 mV, worst at tt and 1.62 V, and DIN settles within 0.43 to 0.56 ms, latest at tt and 1.62 V. The rows disc_startup_offset (0.5 mV) and disc_startup_time (1 ms) hold them in signoff. tests/test_startup_disc.py runs the same bench on the schematic netlist at every corner, and shows that without the reset DIN has not settled at 1 ms. With RST held low, the bench on the schematic netlist at tt and 1.8 V (run of 2026-12-23) leaves DIN 4.38 mV off at 1 ms and still 2.74 mV off at 1.2 ms.
 
+These figures are of the cell alone, with IN held. In the pixel the shaper's first stage settles after a reset of 20 µs has ended, and the step it makes at SHOUT passes Cc and pulls DIN off VBL. The pixel therefore needs RST held high until 0.3 ms after the supply ramp has ended. This is a condition of use, not a measured figure of this datasheet.
+
 8. Firing on the channel's pulse
 ================================
 
-designs/frontend/studies/disc_firing.py runs the schematic channel with the discriminator on SHOUT at every locked corner and both supplies, on 250 fF with the benches' bias diodes. It first reads the DIN gain from a 1 fC pulse, sets VTH − VBL to 0.7 fC of it, and then measures the delay from DIN crossing VTH to OUT crossing VDD/2 for 1 fC and 3 fC, the release from DIN falling under VTH to OUT falling, and the least charge that fires, by a bisection between 0.7 and 1.6 fC to 0.01 fC. The table below gives the run of ``designs/frontend/studies/disc_firing.py --jobs 3`` of 2026-12-23 on the schematic netlists of this sizing.
+The figures of this section are those of the schematic cell. designs/frontend/studies/disc_firing.py runs the schematic channel with the discriminator on SHOUT at every locked corner and both supplies, on 250 fF with the benches' bias diodes. It first reads the DIN gain from a 1 fC pulse, sets VTH − VBL to 0.7 fC of it, and then measures the delay from DIN crossing VTH to OUT crossing VDD/2 for 1 fC and 3 fC, the release from DIN falling under VTH to OUT falling, and the least charge that fires, by a bisection between 0.7 and 1.6 fC to 0.01 fC. The table below gives the run of ``designs/frontend/studies/disc_firing.py --jobs 3`` of 2026-12-23 on the schematic netlists of this sizing.
 
 =================  ==========  ===========  =======  =======  ========  ========  ========
 Corner             DIN gain    Threshold    Delay    Delay    Release   Release   Least
@@ -151,9 +154,11 @@ ss_hot_lowrc@1.62  69.7        48.8         2.18     1.73     3.06      3.32    
 ss_hot_lowrc@1.8   72.7        50.9         2.59     1.90     2.36      2.87      0.92
 =================  ==========  ===========  =======  =======  ========  ========  ========
 
-The cell fires on 1 fC at every corner and supply, at worst 2.63 ns after DIN crosses the threshold (ss_hot, 1.8 V). The least firing charge lies 0.08 to 0.22 fC above the 0.7 fC threshold, highest at ss_hot_lowrc and 1.8 V, because O1 must climb from its rest near TAIL to D1 while the pulse stays over the threshold, which a 1 fC pulse does for only 2.7 to 4.9 ns in the traces of this run (least at ss_hot_lowrc and ff_cold, 1.8 V). That climb is the pair's VDS, which grows with the supply, and 1.8 V gives the longer delay at every corner except ss_cold and ff_cold. At those two corners the second stage and the inverter are slower at 1.62 V (1.84 against 1.19 ns at ss_cold in make size), so 1.62 V is the slower supply at ss_cold and both supplies give 2.00 ns at ff_cold. OUT falls within 4.7 ns after a 3 fC pulse drops under the threshold, which leaves the 20 ns of double_pulse to the shape of the pulse itself.
+The schematic cell fires on 1 fC at every corner and supply, at worst 2.63 ns after DIN crosses the threshold (ss_hot, 1.8 V). The least firing charge lies 0.08 to 0.22 fC above the 0.7 fC threshold, highest at ss_hot_lowrc and 1.8 V, because O1 must climb from its rest near TAIL to D1 while the pulse stays over the threshold, which a 1 fC pulse does for only 2.7 to 4.9 ns in the traces of this run (least at ss_hot_lowrc and ff_cold, 1.8 V). That climb is the pair's VDS, which grows with the supply, and 1.8 V gives the longer delay at every corner except ss_cold and ff_cold. At those two corners the second stage and the inverter are slower at 1.62 V (1.84 against 1.19 ns at ss_cold in make size), so 1.62 V is the slower supply at ss_cold and both supplies give 2.00 ns at ff_cold. OUT falls within 4.7 ns after a 3 fC pulse drops under the threshold, which leaves the 20 ns of double_pulse to the shape of the pulse itself.
+
+The drawn cell, extracted, is slower. Its wiring on O2, D1 and O1 about doubles the delay from DIN crossing VTH to OUT, and with VTH − VBL at 0.7 fC of the DIN gain it does not fire on 1 fC at ss_hot_lowrc and 1.8 V. A one-off run of the same study on the extracted channel and disc netlists (2026-12-23, not part of the committed study) gave a 1 fC delay of 4.88 ns and a least firing charge of 0.97 fC at tt and 1.8 V, and no firing on 1 fC with a least firing charge of 1.12 fC at ss_hot_lowrc and 1.8 V.
 
 9. Known limits
 ===============
 
-The least firing charge stands about 0.1 to 0.2 fC over the threshold (section 8), which moves the mean of the threshold bench's qth but not its spread. The high-pass corner and the pseudo-resistor come from the tables at VSB = 0, which the pocket gives, and the replica's current of 0.1 nA lies far down the tables' weak-inversion range. The channel does not yet hold the discriminator (issue 16).
+The least firing charge of the schematic cell stands 0.1 to 0.2 fC over the threshold, and that of the drawn cell higher (section 8). This moves the mean of the threshold bench's qth but not its spread. The high-pass corner and the pseudo-resistor come from the tables at VSB = 0, which the pocket gives, and the replica's current of 0.1 nA lies far down the tables' weak-inversion range. The discriminator is drawn and signed off as its own cell, and the channel cell does not hold it yet.

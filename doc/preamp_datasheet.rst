@@ -218,7 +218,7 @@ The four enc_in lines compare the thermal and the flicker part of the input devi
 6. Loop and pulse at every corner
 =================================
 
-signoff run signoff/frontend.toml of 2026-12-23 measures the extracted cell with the benches' bias, the 20 nA leakage and 15 fF at OUT. The loop bench (benches/frontend/loop.sp) breaks the loop with a Tian probe between FB and IN, and the pulse bench (benches/frontend/preamp_pulse.sp) injects 1 fC in 0.5 ns on 250 fF. The predictions of make size are given for the schematic model, with the wiring allowance, and with the wiring allowance and Rf at its corner temperature. The extracted cell holds the kit's Rf, which has no temperature coefficient (section 8.4), so it is compared with the wired column.
+signoff run signoff/frontend.toml of 2026-12-23 measures the extracted cell with the benches' bias, the 20 nA leakage and 15 fF at OUT. The loop bench (benches/frontend/loop.sp) breaks the loop with a Tian probe between FB and IN, and the pulse bench (benches/frontend/preamp_pulse.sp) injects 1 fC in 0.5 ns on 250 fF. The predictions of make size are given for the schematic model, with the wiring allowance, and with the wiring allowance and Rf at its corner temperature. The extracted cell holds the kit's Rf, whose temperature coefficient ngspice does not apply (section 8.4), so it is compared with the wired column.
 
 The phase margin at 500 fF, the binding row phase_margin_500 of at least 60°, is listed below.
 
@@ -363,7 +363,7 @@ The charge gain of the preamplifier is 37 to 42 mV/fC on the extracted cell (sig
 8.2 Half-width input fault
 --------------------------
 
-The input_half_width fault (the input at 48 µm in 16 fingers) moves the whole ENC too little for the ENC lines of make check-sizing. At 250 fF the sized input lies above its capacitive match at 6 ns, so a narrower input loses more noise through its smaller capacitance than it gains through its lower gm, and at 500 fF the two about cancel. Against the full width, designs/frontend/check/half_width.py (section 7) shows the ENC at 1.62 V moving by -4.8 to -7.4 % at 250 fF, most at ss_hot_lowrc, and by -1.9 to +1.0 % at 500 fF, rising only at ss_cold and fs_cold. make check-sizing with the fault applied sees -4.5 to -4.6 % at 250 fF and +1.1 to +1.2 % at 500 fF against the prediction at tt, inside its 5 %. The input's flicker part moves by +26.9 to +35.1 % (section 7.1), so the fault fails enc_in_flicker_250_e and enc_in_flicker_500_e, and also in.gm (-6.4 % at tt and -5.8 to -8.3 % over the corners), in.vgs (+5.3 % at tt and +3.9 to +6.3 % over the corners), gain_mv_fc (+5.5 % at both supplies), fc_250_hz (+18.8 and +19.1 %) and fc_500_hz (+10.3 and +10.9 %). The signoff run signoff/frontend.toml of 2026-12-23 catches it both as input_half_width (FAIL enc_) and as input_half_width_gm (FAIL in.gm).
+The input_half_width fault (the input at 48 µm in 16 fingers) moves the whole ENC too little for the ENC lines of make check-sizing. At 250 fF the sized input lies above its capacitive match at 6 ns, so a narrower input loses more noise through its smaller capacitance than it gains through its lower gm, and at 500 fF the two about cancel. Against the full width, designs/frontend/check/half_width.py (section 7) shows the ENC at 1.62 V moving by -4.8 to -7.4 % at 250 fF, most at ss_hot_lowrc, and by -1.9 to +1.0 % at 500 fF, rising only at ss_cold and fs_cold. make check-sizing with the fault applied sees -4.5 to -4.6 % at 250 fF and +1.1 to +1.2 % at 500 fF against the prediction at tt, inside its 5 %. The input's flicker part moves by +26.9 to +35.1 % (section 7.1), so the fault fails enc_in_flicker_250_e and enc_in_flicker_500_e, and also in.gm (-6.4 % at tt and -5.8 to -8.3 % over the corners), in.vgs (+5.3 % at tt and +3.9 to +6.3 % over the corners), gain_mv_fc (+5.5 % at both supplies), fc_250_hz (+18.8 and +19.1 %) and fc_500_hz (+10.3 and +10.9 %). The signoff run signoff/frontend.toml of 2026-12-23 catches it both as input_half_width (``FAIL enc_``) and as input_half_width_gm (FAIL in.gm).
 
 8.3 Wiring allowance
 --------------------
@@ -373,4 +373,4 @@ The wiring allowance of section 1.4 was read from the extracted netlist of an ea
 8.4 Rf in the combined models
 -----------------------------
 
-The combined models give sky130_fd_pr__res_xhigh_po no temperature coefficient and no thermal noise. The sizing scales Rf by hand to 1.110 of its model value at -40 °C and 0.924 at 85 °C, the ratios of the older model set, for the figures marked "Rf at temp". Every noise deck adds the noise of Rf at IN as a noise-only element (an ideal resistor of the corner value cancelled by a noiseless VCCS of -1/R), and the shot noise of the leakage the same way. The extracted margins at the hot and cold corners are therefore measured with Rf at its room-temperature value. With the wiring allowance and Rf at 85 °C, ss_hot_lowrc at 1.8 V is predicted at 61.1° for phase_margin_500 and at 58.6° for phase_margin_250, which is under the 60° of that stretch row, where the extracted cell reads 60.7° (make size, signoff run signoff/frontend.toml of 2026-12-23).
+The combined card gives the body of sky130_fd_pr__res_xhigh_po a temperature coefficient (tc1 = -1.47e-3 - 5e-7·rs and tc2 = 2.7e-6, about 1.18 at -40 °C and 0.86 at 85 °C against 27 °C), but ngspice applies neither it nor the thermal noise to the body, because the body's value depends on its voltage. The figures take the older model set's ratios instead. The sizing scales Rf by hand to 1.110 of its model value at -40 °C and 0.924 at 85 °C for the figures marked "Rf at temp". Every noise deck adds the noise of Rf at IN as a noise-only element (an ideal resistor of the corner value cancelled by a noiseless VCCS of -1/R), and the shot noise of the leakage the same way. The extracted margins at the hot and cold corners are therefore measured with Rf at its room-temperature value. With the wiring allowance and Rf at 85 °C, ss_hot_lowrc at 1.8 V is predicted at 61.1° for phase_margin_500 and at 58.6° for phase_margin_250, which is under the 60° of that stretch row, where the extracted cell reads 60.7° (make size, signoff run signoff/frontend.toml of 2026-12-23).

@@ -34,7 +34,7 @@ def test_kit_string_reads_200_kohm(printed):
 
 
 def test_kit_rf_is_still_noiseless(printed):
-    # The combined models give xhigh_po no thermal noise, so every noise deck adds it at IN.
+    # ngspice gives the combined card's xhigh_po body no thermal noise, so every noise deck adds it at IN.
     # Once the kit gives more than 10 % of 4kT/R, that added element counts Rf twice and must go.
     share = (printed["vn_kit"] / thermal(printed["r_kit"])) ** 2
     assert share < 0.1, f"kit Rf gives {100 * share:.0f} % of 4kT/R: drop the noise-only Rf of the noise decks"

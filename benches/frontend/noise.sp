@@ -81,9 +81,9 @@ cdisc shout gnda {c_disc}
 * Noise-only elements
 * ----------------------------------------------------------------------------
 * Each ideal resistor is cancelled by a VCCS of -1/R, which leaves its noise and
-* no admittance. The combined models give xhigh_po no thermal noise and an
-* ngspice current source has no shot noise, so Rf and the leakage are added at
-* IN, and each shaper resistor across its own ends.
+* no admittance. ngspice gives the voltage-dependent xhigh_po body of the
+* combined card no thermal noise and a current source no shot noise, so Rf and
+* the leakage are added at IN, and each shaper resistor across its own ends.
 rn_rf  in gnda {r_rf}
 gn_rf  in gnda in gnda {-1 / r_rf}
 rn_sh  in gnda {r_shot}
@@ -108,8 +108,10 @@ xdut in cal shout vb_bleed vb_load vb_casc vb_sf vb_sh vb_pr vdda gnda vss chann
 op
 let celsius = v(temp_c)
 
-* xhigh_po has no temperature coefficient in the combined models, so the
-* replicas are scaled by hand: +11.0 % at -40 C and -7.6 % at 85 C
+* ngspice applies none of the combined card's xhigh_po coefficient to the
+* voltage-dependent body, so the replicas are scaled by the older set's ratios:
+* +11.0 % at -40 C and -7.6 % at 85 C. The circuit's own resistors stay at
+* their 27 C value here (noise_tempco.py scales them too).
 if celsius < 27
   let factor = 1 + 0.110 * (27 - celsius) / 67
 else

@@ -51,7 +51,8 @@ I_REPLICA = 0.1e-9
 # xhigh_po temperature
 # ----------------------------------------------------------------------------
 
-# combined models give xhigh_po no temperature coefficient; its ratio to 27 C from the older set
+# ngspice applies none of the combined card's xhigh_po coefficient to the voltage-dependent body;
+# the ratio to 27 C comes from the older set
 RF_TEMPERATURE = ((-40.0, 1.110), (27.0, 1.0), (85.0, 0.924))
 
 
