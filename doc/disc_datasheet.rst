@@ -1,6 +1,6 @@
-================================
-Discriminator datasheet
-================================
+=====================================
+klover-sizer discriminator
+=====================================
 
 1. Design
 =========
