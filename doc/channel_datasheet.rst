@@ -16,15 +16,15 @@ The CR of the shaping is the preamplifier's own decay, Rf Cf = 2.8 ns (200 kΩ a
 1.1 Cells
 ---------
 
-The preamp, shaper and channel cells are drawn from the sizing record and pass DRC, LVS and extraction (signoff run signoff/frontend.toml). Their outlines are listed below (make layout).
+The preamp, shaper and channel cells are drawn from the sizing record and pass DRC, LVS and extraction (signoff run signoff/frontend.toml of 2026-12-23). Their outlines are listed below (make layout).
 
 =========  ===================  ============
 Cell       Width × height       Area
            (µm)                 (µm²)
 =========  ===================  ============
-preamp     29.61 × 27.62        817.8
+preamp     33.91 × 27.62        936.6
 shaper     27.81 × 20.32        565.1
-channel    59.32 × 27.62        1638.4
+channel    63.62 × 27.62        1757.2
 =========  ===================  ============
 
 In the shaper, the loads are placed in a VDDA ring along the top and the drivers in a p+ ring on VSS under their right end. The pseudo-resistor and its replica are placed at the left end of the driver row, in the same ring, and the pseudo-resistor's drain meets the first driver's gate bar in metal 1 above the head of rs. GPR runs only across the replica and over to the replica source, which stands upright in a VDDA ring of its own left of the drivers, clear of IN, S and the second and third stages. These devices fill the space under the loads left of the drivers, so they add nothing to the shaper's outline. The channel labels VB_PR on the shaper's pad on the replica source's gate, as it does VB_SH on the load gates.
@@ -43,14 +43,20 @@ make size                                     shaper sizes, operating points, sw
                                               build/sizing/frontend.json)
 make check-sizing                             predicted against simulated on the schematic netlists, the
                                               operating points and supply currents at every corner and
-                                              supply and the pulse and noise figures at tt
+                                              supply and the pulse and noise figures at tt, run of
+                                              2026-12-23
 make layout                                   the drawn cells and their sizes
 signoff run signoff/frontend.toml             DRC, LVS, extraction and the channel benches on the extracted
-                                              cells at every corner and supply
-designs/frontend/studies/crossings.py         short forms of the benches at two corner crossings
+                                              cells at every corner and supply, run of 2026-12-23
+designs/frontend/studies/crossings.py         short forms of the benches at two corner crossings and at
+                                              ss_hot_lowrc and ss_cold, with every xhigh_po segment scaled
+                                              to the corner temperature (--jobs 6 --locked ss_hot_lowrc
+                                              ss_cold, run of 2026-12-23)
 designs/frontend/studies/shaper_startup.py    A1 and O1 of the shaper after a supply ramp from 0 V
 tests/test_channel.py                         the pulse and noise benches on the schematic at tt and 1.8 V,
                                               and hand values of the peaking time and ENC
+benches/frontend/noise.sp, one-off run        ENC of the schematic channel at tt and 1.8 V with the six 1 nF
+                                              of the bias lines removed, run of 2026-12-23
 ============================================  ==============================================================
 
 2. Design choices
@@ -101,9 +107,9 @@ The resistor sizes give the number of segments and the length of each. The metal
 2.3 Shaping time constant
 -------------------------
 
-The RC² time constant of 0.7 ns is set by the peaking_time row, at most 10 ns after layout. A first design at 1.2 ns peaked at 11.06 ns on the extracted channel at ss_hot, 500 fF and 1.62 V. The drawn channel slowed the pulse by about 1.4 ns against the schematic, because POUT carries 22 fF of wiring, A1 to A3 carry 4 to 7 fF each and more wiring lies across each feedback capacitor (finding 17). At 0.7 ns, with the feedback capacitors drawn smaller, the same corner peaks at 9.285 ns (signoff run signoff/frontend.toml), which leaves 0.715 ns to the limit at the slowest corner.
+The RC² time constant of 0.7 ns is set by the peaking_time row, at most 10 ns after layout. A first design at 1.2 ns peaked at 11.06 ns on the extracted channel at ss_hot, 500 fF and 1.62 V. The drawn channel slowed the pulse by about 1.4 ns against the schematic, because POUT carries 22 fF of wiring, A1 to A3 carry 4 to 7 fF each and more wiring lies across each feedback capacitor (klover-sizer design review findings, finding 17). At 0.7 ns, with the feedback capacitors drawn smaller, the same corner peaks at 8.99 ns (signoff run signoff/frontend.toml of 2026-12-23). It is the slowest of the locked corners and lies 1.01 ns under the limit.
 
-The shorter constant costs noise, because the series noise grows as the shaping shortens, and the shaper's own sources add to it (section 6.3). With 0.7 ns enc_250 keeps 20 e- to its limit at the worst corner, so the constant is no shorter than the peaking row needs.
+The shorter constant costs noise, because the series noise grows as the shaping shortens, and the shaper's own sources add to it (section 6.3). With 0.7 ns, enc_250 keeps 29.3 e- to its limit at the worst corner and enc_250_tempco 20.8 e-, so the constant is no shorter than the peaking row needs.
 
 2.4 First stage
 ---------------
@@ -122,39 +128,40 @@ replica_source  pfet_01v8  0.42    4       1        GPR, VB_PR, VDDA, VDDA
 
 At balance the pseudo-resistor has no VDS. In weak inversion its channel then conducts Isat (1 - exp(-VDS/UT)), so its conductance is Isat/UT, 1.57 nS at tt and 1.0 to 3.4 nS over the corners (make size). Its noise is the shot noise of both directions, 4qIsat, which equals the thermal noise of that conductance. The sizing reads Isat and the capacitances at VDS = 0.1 V, the lowest VDS of the tables, and shares the channel capacitance equally between A1 and O1.
 
-The pseudo-resistor replaces an unbiased pair of 0.42/0.5 µm PMOS in a well of their own. The pair sat so far in weak inversion that it took seconds to bring A1 to O1 after power-up (klover-sizer design review findings, finding 23). With the biased NMOS, O1 settles to 0.1 mV within 0.134 ms after a 10 µs supply ramp at every corner and supply (designs/frontend/studies/shaper_startup.py --corner all --vdd all, run with gmin of 1e-18 S). The price is noise. At tt and 1.8 V the pseudo-resistor gives 77.5 e- to enc_250, its replica 5.5 e- and the replica source 3.2 e-, added in quadrature, and the predicted enc_250 rises from 295.3 to 305.5 e- (make size). The predicted enc_250 of each case is listed below.
+The pseudo-resistor replaces an unbiased pair of 0.42/0.5 µm PMOS in a well of their own. The pair sat so far in weak inversion that it took seconds to bring A1 to O1 after power-up (klover-sizer design review findings, finding 23). With the biased NMOS, O1 settles to 0.1 mV within 0.134 ms after a 10 µs supply ramp at every corner and supply (designs/frontend/studies/shaper_startup.py --corner all --vdd all, run with gmin of 1e-18 S). The price is noise. At tt and 1.8 V the pseudo-resistor gives 75.5 e- to enc_250, its replica 5.3 e- and the replica source 3.1 e-, 75.7 e- together in quadrature, and without them the predicted enc_250 of 286.2 e- would be 276.1 e- (make size). The share of the three devices and the predicted enc_250 at each corner are listed below (make size, with the kit's Rf). The comparison with the PMOS pair was made on the 35 µA input of that time and is kept in finding 23.
 
-=============  ========  ============  ============
-Corner         VDDA (V)  PMOS pair     Biased NMOS
-                         (e-)          (e-)
-=============  ========  ============  ============
-tt             1.62      300.2         310.7
-tt             1.8       295.3         305.5
-ss_hot         1.62      318.7         330.2
-ss_hot         1.8       314.3         325.7
-ss_cold        1.62      244.5         254.4
-ss_cold        1.8       240.0         249.4
-ff_cold        1.62      276.5         286.2
-ff_cold        1.8       270.8         280.2
-fs_cold        1.62      246.2         256.7
-fs_cold        1.8       240.8         250.8
-ss_hot_lowrc   1.62      363.9         374.1
-ss_hot_lowrc   1.8       358.8         368.6
-=============  ========  ============  ============
+=============  ========  ============  ============  ============
+Corner         VDDA (V)  Three         enc_250       enc_250
+                         devices       without them  predicted
+                         (e-)          (e-)          (e-)
+=============  ========  ============  ============  ============
+tt             1.62      76.7          279.0         289.3
+tt             1.8       75.7          276.1         286.2
+ss_hot         1.62      84.0          298.6         310.2
+ss_hot         1.8       83.2          296.0         307.4
+ss_cold        1.62      68.6          225.9         236.1
+ss_cold        1.8       67.1          223.2         233.1
+ff_cold        1.62      69.4          254.1         263.4
+ff_cold        1.8       68.3          251.0         260.1
+fs_cold        1.62      70.9          227.6         238.4
+fs_cold        1.8       69.1          224.3         234.7
+ss_hot_lowrc   1.62      81.4          338.4         348.1
+ss_hot_lowrc   1.8       80.0          335.2         344.6
+=============  ========  ============  ============  ============
 
-The worst prediction, 374.1 e- at ss_hot_lowrc and 1.62 V, lies 25.9 e- under the 400 e- of enc_250. The extracted channel reads 396.0 e- there (section 6.3), and 413.3 e- at the ff_hot_lowrc crossing, over the limit (section 7).
+The three devices add 9.1 to 11.6 e- to the prediction. The worst prediction is 348.1 e- at ss_hot_lowrc and 1.62 V, 51.9 e- under the 400 e- of enc_250, and 354.7 e- with Rf at its corner temperature. The extracted channel reads 370.7 e- there, and 379.2 e- with every resistor at 85 °C (enc_250_tempco, section 6.3). The ff_hot_lowrc crossing reads 390.7 e- (section 7).
 
 2.5 Gain and swing
 ------------------
 
-The channel gain is chosen near 70 mV/fC at the discriminator input, recomputed for this design from the preamplifier's charge gain of about 40 mV/fC at POUT and the stage gains of 3, 1.71 and 1.43, less what the shaping takes from the peak. At 70 mV/fC the 0.7 fC threshold sits about 49 mV above the baseline, and 4 fC stays within the swing of every stage. The sizing predicts 65.5 to 79.4 mV/fC at 250 fF over the corners and supplies (make size), which places the 0.7 fC threshold 46 to 56 mV above the baseline. The extracted channel gives less (section 6.2).
+The channel gain is chosen near 70 mV/fC at the discriminator input, recomputed for this design from the preamplifier's charge gain of about 40 mV/fC at POUT and the stage gains of 3, 1.71 and 1.43, less what the shaping takes from the peak. At 70 mV/fC the 0.7 fC threshold sits about 49 mV above the baseline, and 4 fC stays within the swing of every stage. The sizing predicts 68.7 to 81.1 mV/fC at 250 fF over the corners and supplies (make size), which places the 0.7 fC threshold 48 to 57 mV above the baseline. The extracted channel gives less (section 6.2).
 
-For 4 fC on 250 fF the sizing predicts O1 to rise by 0.24 to 0.26 V, O2 to fall by 0.25 to 0.29 V and SHOUT to rise by 0.26 to 0.32 V over the corners and supplies (make size). It keeps VDS - VDS,sat of every stage device at 50 mV or more at the far end of these swings, and A1 at least 50 mV above the VDS,sat of first_in, and it stops and names the device and the corner where one of them fails. tests/test_shaper.py shows a second stage gain of 5.7 (rsecond_fb of 400 kΩ) stopping the sizing on second_in at ss_hot_lowrc and 1.8 V.
+For 4 fC on 250 fF the sizing predicts O1 to rise by 0.25 to 0.28 V, O2 to fall by 0.26 to 0.29 V and SHOUT to rise by 0.27 to 0.32 V over the corners and supplies (make size). It keeps VDS - VDS,sat of every stage device at 50 mV or more at the far end of these swings, and A1 at least 50 mV above the VDS,sat of first_in, and it stops and names the device and the corner where one of them fails. tests/test_shaper.py shows a second stage gain of 5.7 (rsecond_fb of 400 kΩ) stopping the sizing on second_in at ss_hot_lowrc and 1.8 V.
 
 2.6 Supply current
 ------------------
 
-The shaper draws 20 µA in its first stage and 8 µA in each of the other two, 36.0 µA at tt and 1.8 V and 35.7 to 36.1 µA over the corners (make size). With the preamplifier the channel is predicted at 82.0 µA at tt and 1.8 V and at 77.0 to 83.3 µA over the corners, without the bias diodes of the benches. In the benches the diode that sets VB_SH carries a further 20 µA.
+The shaper draws 20 µA in its first stage and 8 µA in each of the other two, 36.0 µA at tt and 1.8 V and 35.7 to 36.1 µA over the corners (make size). With the preamplifier the channel is predicted at 97.0 µA at tt and 1.8 V and at 91.9 to 98.3 µA over the corners, without the bias diodes of the benches. In the benches the diode that sets VB_SH carries a further 20 µA. With the discriminator's own current added, the sizing predicts 121.2 µA at tt and 1.8 V and 122.3 µA at worst (Discriminator datasheet, section 4).
 
 2.7 Prediction
 --------------
@@ -163,7 +170,7 @@ designs/frontend/shaper.py solves the shaper's operating point at every corner a
 
 The channel is then one nodal model (klover_sizer/network.py) of the preamplifier and the shaper, with the detector at IN and 20 fF at SHOUT. The peaking time and gain come from 1 fC in a 0.5 ns box. The ENC is the output noise at SHOUT from 1 kHz to 10 GHz over the peak that one electron gives, with the noise of every device and resistor, Rf and the leakage, and with the bias nodes decoupled. It is given with the kit's Rf and once more with Rf at its corner temperature (klover-sizer charge preamplifier, section 8.4). The pseudo-resistor enters as its conductance with its noise and capacitances (section 2.4), and the replica and the replica source as table devices with their noise.
 
-The peaking time is predicted a second time with the wiring of the drawn channel added (peaking_250_wired_ns, peaking_500_wired_ns). The allowance below was read from the extracted channel. It replaces the preamplifier's own allowance at X, Y, OUT and IN.
+The peaking time is predicted a second time with the wiring of the drawn channel added (peaking_250_wired_ns, peaking_500_wired_ns). The allowance below was read from the extracted channel of an earlier floorplan and has not been read again since the preamplifier's input current was raised to 50 µA. It replaces the preamplifier's own allowance at X, Y, OUT and IN.
 
 ===============  ===================  ============
 Node             Placed               Wiring (fF)
@@ -285,6 +292,10 @@ benches/frontend/pulse.sp            1 fC at 2 ns, 4 fC at 102 ns and   peaking_
                                                                         amplitude)
 benches/frontend/noise.sp            noise of SHOUT from 1 kHz to       enc_e (rms noise over the
                                      10 GHz and 1 fC in a transient     peak of one electron)
+benches/frontend/noise_tempco.py     noise.sp on a copy of the          enc_e with every resistor at
+                                     extracted channel with every       the corner temperature
+                                     xhigh_po segment scaled to the
+                                     corner temperature
 benches/frontend/linearity.sp        0.5, 1, 1.5, 2, 3 and 4 fC,        nl_pct (largest deviation
                                      100 ns apart                       from a least-squares line,
                                                                         over the 4 fC amplitude)
@@ -294,14 +305,16 @@ benches/frontend/loop.sp             preamplifier loop (klover-sizer    pm_deg
 
 The combined models give xhigh_po no thermal noise, and an ngspice current source has no shot noise. The noise bench therefore adds noise-only elements for Rf and the leakage at IN and for each shaper resistor chain across its own ends. Each is an ideal resistor cancelled by a noiseless VCCS of -1/R. The values are read in the run from replicas of the drawn segments at the corner and scaled by hand by +11.0 % at -40 °C and -7.6 % at 85 °C (findings 12 and 19).
 
-The noise bench also holds each of the six bias lines with 1 nF. Without these capacitors the noise of the bench's bias diodes reaches the channel through the mirrors, and the ENC at 250 fF reads 346.6 e- against 306.1 e- at tt and 1.8 V on the schematic (finding 20). The 1 nF stands for the filter of the bias cell, which is not built yet. The bias cell must filter its lines at least as well.
+The circuit of noise.sp keeps the kit's room-temperature resistors, so the charge gain that divides its noise is that of 27 °C. benches/frontend/noise_tempco.py runs noise.sp on a copy of the extracted channel in which every xhigh_po segment, Rf and the shaper's alike, is scaled by the same ratios as the noise-only elements, 0.924 at 85 °C and 1.110 at -40 °C, so that gain and noise are taken at one temperature. It gives the row enc_250_tempco, which signoff holds to the 400 e- of enc_250. At tt the two rows read the same.
+
+The noise bench also holds each of the six bias lines with 1 nF, because without these capacitors the noise of the bench's bias diodes reaches the channel through the mirrors (section 9.2). The 1 nF stands for the filter of the bias cell, which is not built yet.
 
 6. Measured figures
 ===================
 
 signoff run signoff/frontend.toml measures the extracted channel with the benches of section 5. The predictions of make size are given beside each figure for the schematic and, for the peaking time, once more with the wiring allowance of section 2.7.
 
-The figures below are those of the run of 2026-12-22 on the channel drawn with the biased pseudo-resistor of section 2.4.
+The figures below are those of the run of 2026-12-23 on the channel with the 50 µA input of the preamplifier (klover-sizer design review findings, finding 25).
 
 6.1 Peaking time
 ----------------
@@ -313,21 +326,21 @@ Corner         VDDA (V)  250 fF     250 fF     250 fF     500 fF     500 fF     
                          model      wired      extracted  model      wired      extracted
                          (ns)       (ns)       (ns)       (ns)       (ns)       (ns)
 =============  ========  =========  =========  =========  =========  =========  =========
-tt             1.62      5.56       6.52       7.31       6.19       7.28       7.95
-tt             1.8       5.47       6.41       7.22       6.08       7.15       7.84
-ss_hot         1.62      6.64       7.67       8.55       7.37       8.56       9.34
-ss_hot         1.8       6.55       7.56       8.45       7.25       8.42       9.22
-ss_cold        1.62      6.21       7.11       7.88       6.86       7.89       8.57
-ss_cold        1.8       6.08       6.96       7.78       6.70       7.72       8.44
-ff_cold        1.62      4.60       5.46       6.15       5.11       6.08       6.63
-ff_cold        1.8       4.51       5.35       6.07       5.00       5.95       6.54
-fs_cold        1.62      6.18       7.07       7.54       6.81       7.83       8.18
-fs_cold        1.8       6.05       6.91       7.44       6.64       7.65       8.05
-ss_hot_lowrc   1.62      5.21       6.21       7.05       5.83       6.95       7.69
-ss_hot_lowrc   1.8       5.12       6.12       6.97       5.73       6.84       7.60
+tt             1.62      5.39       6.29       7.13       5.92       6.92       7.67
+tt             1.8       5.32       6.20       7.06       5.83       6.82       7.59
+ss_hot         1.62      6.45       7.41       8.32       7.06       8.15       8.99
+ss_hot         1.8       6.38       7.32       8.25       6.96       8.04       8.90
+ss_cold        1.62      6.01       6.83       7.66       6.53       7.47       8.22
+ss_cold        1.8       5.91       6.72       7.58       6.40       7.33       8.12
+ff_cold        1.62      4.45       5.25       6.02       4.88       5.77       6.42
+ff_cold        1.8       4.38       5.17       5.95       4.79       5.67       6.35
+fs_cold        1.62      6.00       6.81       7.37       6.50       7.43       7.89
+fs_cold        1.8       5.89       6.69       7.29       6.36       7.28       7.79
+ss_hot_lowrc   1.62      5.06       6.00       6.89       5.58       6.63       7.44
+ss_hot_lowrc   1.8       4.98       5.92       6.82       5.50       6.54       7.36
 =============  ========  =========  =========  =========  =========  =========  =========
 
-The wiring allowance adds 0.84 to 1.19 ns to the schematic prediction, and the extracted channel peaks 0.35 to 0.89 ns after the wired prediction. Part of that difference is the 4 fC pulse, which peaks 0.19 to 0.31 ns after the 1 fC pulse at the crossings of section 7. The spread over the corners follows Rf Cf, which runs from 2.0 ns at low R and C to 3.9 ns at high R and C (klover-sizer charge preamplifier, section 1.2), so the high R and C corners peak latest.
+The wiring allowance adds 0.79 to 1.09 ns to the schematic prediction, and the extracted channel peaks 0.46 to 0.93 ns after the wired prediction. Part of that difference is the 4 fC pulse, which peaks 0.20 to 0.33 ns after the 1 fC pulse in the run of section 7. The spread over the corners follows Rf Cf, which runs from 2.0 ns at low R and C to 3.9 ns at high R and C (klover-sizer charge preamplifier, section 1.2), so the high R and C corners peak latest.
 
 6.2 Gain, linearity and calibration
 -----------------------------------
@@ -339,97 +352,125 @@ Corner         VDDA (V)  Gain        Gain        Nonlinearity  Calibration
                          predicted   extracted   (%)           ratio
                          (mV/fC)     (mV/fC)
 =============  ========  ==========  ==========  ============  ============
-tt             1.62      72.1        61.7        0.46          1.055
-tt             1.8       73.8        63.1        0.52          1.055
-ss_hot         1.62      68.3        59.1        0.25          1.237
-ss_hot         1.8       69.6        60.3        0.28          1.237
-ss_cold        1.62      76.8        66.9        0.22          1.238
-ss_cold        1.8       79.4        69.2        0.29          1.237
-ff_cold        1.62      73.1        62.2        0.76          0.893
-ff_cold        1.8       75.3        64.0        0.86          0.894
-fs_cold        1.62      74.5        66.3        0.09          1.239
-fs_cold        1.8       77.4        69.4        0.15          1.237
-ss_hot_lowrc   1.62      65.5        53.4        0.68          0.893
-ss_hot_lowrc   1.8       67.4        54.9        0.76          0.893
+tt             1.62      74.6        64.0        0.62          1.055
+tt             1.8       75.8        65.1        0.66          1.055
+ss_hot         1.62      69.9        60.8        0.35          1.237
+ss_hot         1.8       70.9        61.7        0.37          1.237
+ss_cold        1.62      79.2        69.3        0.34          1.238
+ss_cold        1.8       81.1        71.0        0.40          1.237
+ff_cold        1.62      76.8        65.3        1.02          0.894
+ff_cold        1.8       78.3        66.5        1.09          0.895
+fs_cold        1.62      77.0        68.7        0.15          1.238
+fs_cold        1.8       79.2        71.1        0.21          1.237
+ss_hot_lowrc   1.62      68.7        56.2        0.91          0.894
+ss_hot_lowrc   1.8       70.2        57.4        0.97          0.894
 =============  ========  ==========  ==========  ============  ============
 
-The extracted channel gives 10 to 18 % less charge gain than the prediction, most at the low R and C corners. The prediction has no wiring allowance for the gain, and the schematic lies only 1.9 % under it at tt (section 8.1), so the loss comes from the layout. At 53.2 to 69.5 mV/fC the 0.7 fC threshold lies 37 to 49 mV above the baseline.
+The extracted channel gives 10 to 18 % less charge gain than the prediction, most at the low R and C corners. The prediction has no wiring allowance for the gain, and the schematic lies only 0.1 % under it at tt (section 8.1), so the loss comes from the layout. At 56.2 to 71.1 mV/fC the 0.7 fC threshold lies 39 to 50 mV above the baseline.
 
-The nonlinearity from 0.5 fC to 4 fC is 0.86 % at most.
+The nonlinearity from 0.5 fC to 4 fC is 1.09 % at most.
 
 The calibration ratio is the amplitude of the 50 mV CAL step, 1 fC on the nominal 20 fF, over that of the exact 1 fC. It follows the MIM corner, so a CAL step misstates the charge by -11 to +24 %. The kit gives cal 19.98, 23.64 and 16.72 fF at typical, high and low C (make size), and the extracted ratios correspond to about 1.1 fF more at each of them, which points at extracted capacitance between CAL and IN beside the MIM. The schematic gives a ratio of 1.001 at tt and 1.8 V (benches/frontend/pulse.sp as tests/test_channel.py runs it).
 
 6.3 Noise
 ---------
 
-The ENC at each corner and supply is listed below, predicted with the kit's Rf and with Rf at its corner temperature.
+The ENC at 250 fF at each corner and supply is listed below, predicted with the kit's Rf and with Rf at its corner temperature, and measured by the rows enc_250 and enc_250_tempco.
 
-=============  ========  =========  ==========  ==========  =========  ==========  ==========
-Corner         VDDA (V)  250 fF     250 fF,     250 fF      500 fF     500 fF,     500 fF
-                         model Rf   Rf at       extracted   model Rf   Rf at       extracted
-                         (e-)       temp (e-)   (e-)        (e-)       temp (e-)   (e-)
-=============  ========  =========  ==========  ==========  =========  ==========  ==========
-tt             1.62      310.7      310.7       326.4       452.7      452.7       455.9
-tt             1.8       305.5      305.5       321.4       445.0      445.0       448.6
-ss_hot         1.62      330.2      335.4       353.1       474.2      480.7       486.1
-ss_hot         1.8       325.7      330.8       348.5       467.3      473.8       479.4
-ss_cold        1.62      254.4      249.7       267.1       363.0      357.2       368.9
-ss_cold        1.8       249.4      244.7       263.1       355.8      350.1       363.8
-ff_cold        1.62      286.2      280.3       294.4       420.1      412.5       415.0
-ff_cold        1.8       280.2      274.3       288.8       411.2      403.7       406.8
-fs_cold        1.62      256.7      252.0       264.1       365.1      359.5       361.6
-fs_cold        1.8       250.8      246.1       259.5       356.4      350.8       356.2
-ss_hot_lowrc   1.62      374.1      381.2       396.0       552.3      561.7       557.5
-ss_hot_lowrc   1.8       368.6      375.6       390.5       544.9      554.3       550.0
-=============  ========  =========  ==========  ==========  =========  ==========  ==========
+=============  ========  =========  ==========  ==========  ==============
+Corner         VDDA (V)  Model Rf   Rf at       enc_250     enc_250_tempco
+                         (e-)       temp (e-)   (e-)        (e-)
+=============  ========  =========  ==========  ==========  ==============
+tt             1.62      289.3      289.3       305.8       305.8
+tt             1.8       286.2      286.2       302.9       302.9
+ss_hot         1.62      310.2      315.2       332.8       337.3
+ss_hot         1.8       307.4      312.3       330.1       334.6
+ss_cold        1.62      236.1      231.6       248.3       245.4
+ss_cold        1.8       233.1      228.6       246.2       243.2
+ff_cold        1.62      263.4      257.9       273.8       268.1
+ff_cold        1.8       260.1      254.7       270.9       265.3
+fs_cold        1.62      238.4      233.8       247.9       245.6
+fs_cold        1.8       234.7      230.2       245.3       242.8
+ss_hot_lowrc   1.62      348.1      354.7       370.7       379.2
+ss_hot_lowrc   1.8       344.6      351.1       367.4       375.8
+=============  ========  =========  ==========  ==========  ==============
 
-The noise bench takes the noise of Rf and of the shaper's resistors at the corner temperature, so it is compared with the prediction at temperature. The extracted enc_250 lies 3.9 to 7.5 % above it, most at ss_cold and 1.8 V, and enc_500 lies between 0.8 % below and 3.9 % above it.
+The ENC at 500 fF is listed below in the same way, measured by the row enc_500.
 
-At tt and 1.8 V the sizing gives 248 e- of the 305 e- at 250 fF to the preamplifier's own sources and 178 e- to the shaper's, added in quadrature (make size). The largest shaper sources are the pseudo-resistor with 78 e- and the inputs of the first and third stages with 75 and 72 e-, and each of the five resistor chains gives 41 to 49 e-.
+=============  ========  =========  ==========  ==========
+Corner         VDDA (V)  Model Rf   Rf at       enc_500
+                         (e-)       temp (e-)   (e-)
+=============  ========  =========  ==========  ==========
+tt             1.62      403.1      403.1       410.0
+tt             1.8       398.8      398.8       405.8
+ss_hot         1.62      425.5      431.4       439.7
+ss_hot         1.8       421.4      427.3       435.9
+ss_cold        1.62      320.2      315.0       327.6
+ss_cold        1.8       316.1      311.0       325.4
+ff_cold        1.62      369.7      362.8       370.2
+ff_cold        1.8       365.1      358.4       366.1
+fs_cold        1.62      322.1      317.0       324.8
+fs_cold        1.8       317.0      312.0       322.2
+ss_hot_lowrc   1.62      494.6      503.2       503.3
+ss_hot_lowrc   1.8       490.4      499.0       499.2
+=============  ========  =========  ==========  ==========
+
+The noise bench takes the noise of Rf and of the shaper's resistors at the corner temperature, so it is compared with the prediction at temperature. The extracted enc_250 lies 4.5 to 7.7 % above it, most at ss_cold and 1.8 V, and enc_500 lies 0.0 to 4.6 % above it, most at the same corner. enc_250_tempco lies 4.0 to 7.1 % above the prediction at temperature. Against enc_250 it reads 4.4 to 8.5 e- more at the hot corners, where the shorter Rf Cf and RC constants weigh the input's series noise more, and 2.3 to 5.7 e- less at the cold corners.
+
+At tt and 1.8 V the sizing gives 228 e- of the 286 e- at 250 fF to the preamplifier's own sources and 173 e- to the shaper's, added in quadrature (make size). The largest shaper sources are the pseudo-resistor with 75 e- and the inputs of the first and third stages with 73 and 70 e-, and each of the five resistor chains gives 40 to 48 e-.
 
 6.4 Rows
 --------
 
 The binding rows that the channel benches measure are listed below with their worst value.
 
-=============  ==============  ===========  ===========================  ==========
-Row            Limit           Worst        Where                        Spare
-=============  ==============  ===========  ===========================  ==========
-peaking_time   at most 10 ns   9.337 ns     ss_hot, 500 fF, 1.62 V       0.663 ns
-enc_250        at most 400 e-  396.0 e-     ss_hot_lowrc, 1.62 V         4.0 e-
-nonlinearity   at most 5 %     0.86 %       ff_cold, 1.8 V               4.14 %
-=============  ==============  ===========  ===========================  ==========
+===============  ==============  ===========  ===========================  ==========
+Row              Limit           Worst        Where                        Spare
+===============  ==============  ===========  ===========================  ==========
+peaking_time     at most 10 ns   8.990 ns     ss_hot, 500 fF, 1.62 V       1.010 ns
+enc_250          at most 400 e-  370.7 e-     ss_hot_lowrc, 1.62 V         29.3 e-
+enc_250_tempco   at most 400 e-  379.2 e-     ss_hot_lowrc, 1.62 V         20.8 e-
+nonlinearity     at most 5 %     1.09 %       ff_cold, 1.8 V               3.91 %
+===============  ==============  ===========  ===========================  ==========
 
-The preamplifier's phase_margin_500 is met with 63.9° at worst (klover-sizer charge preamplifier, section 6). The rows charge_gain, calibration_ratio and enc_500 are reported without a limit. The rows supply_current and threshold_dispersion wait for the discriminator and stand on signoff/pending, so the spec stage of the run ends OPEN.
+The preamplifier's phase_margin_500 is met with 62.95° at worst, at ss_hot_lowrc and 1.8 V (klover-sizer charge preamplifier, section 6). The rows charge_gain, calibration_ratio and enc_500 are reported without a limit. The rows supply_current and threshold_dispersion wait for the discriminator and stand on signoff/pending, so the spec stage of the run ends OPEN.
 
 7. Corner crossings
 ===================
 
-designs/frontend/studies/crossings.py runs the short forms of the pulse, noise and linearity benches on the extracted channel and the loop bench on the extracted preamplifier at two crossings outside the locked corners, at both supplies. The crossings are listed below with the Rf and Cf that the study's probe prints.
+designs/frontend/studies/crossings.py runs the short forms of the pulse, noise and linearity benches on the extracted channel and the loop bench on the extracted preamplifier at two crossings outside the locked corners, at both supplies. With --locked it runs locked corners of signoff/frontend.limits.toml in the same way. The run of 2026-12-23 (--jobs 6 --locked ss_hot_lowrc ss_cold) gives every figure of this section. Its corners are listed below with the Rf and Cf that the study's probe prints.
 
 ==============  =======  ======  ===========  =========  =========
-Crossing        Process  R, C    Temp (°C)    Rf (kΩ)    Cf (fF)
+Corner          Process  R, C    Temp (°C)    Rf (kΩ)    Cf (fF)
 ==============  =======  ======  ===========  =========  =========
 ff_hot_lowrc    ff       low     85           157.0      11.62
 sf_hot          sf       typ     85           184.7      14.04
+ss_hot_lowrc    ss       low     85           157.0      11.62
+ss_cold         ss       high    -40          255.4      16.80
 ==============  =======  ======  ===========  =========  =========
 
-The study runs on copies of the extracted netlists in which every xhigh_po segment (Rf and the shaper's resistors) is shortened by 0.924 for 85 °C, because the combined models leave the resistor's temperature coefficient out, and the probe's Rf above is drawn at that length. The noise bench reads its replicas at the drawn length and scales them for 85 °C itself, so its Rf element is 157.1 kΩ at ff_hot_lowrc and 184.8 kΩ at sf_hot, the same as the scaled circuit.
+The study runs on copies of the extracted netlists in which the length of every xhigh_po segment (Rf and the shaper's resistors) is scaled by 0.924 for 85 °C and by 1.110 for -40 °C, because the combined models leave the resistor's temperature coefficient out, and the probe's Rf above is drawn at that length. The noise bench reads its replicas at the drawn length and scales them itself, so its Rf element is 157.1 kΩ at ff_hot_lowrc and ss_hot_lowrc, 184.8 kΩ at sf_hot and 255.3 kΩ at ss_cold, the same as the scaled circuit. At the locked corners its ENC is therefore that of the row enc_250_tempco.
 
-The figures at the crossings are listed below (designs/frontend/studies/crossings.py). The peaking time is the later of 1 fC and 4 fC. The run of 2026-12-22 gave the figures below.
+The figures of the run are listed below. The peaking time is the later of 1 fC and 4 fC.
 
-==============  ========  =========  =========  =========  ===========  =========  ============
-Crossing        VDDA (V)  Peaking    Peaking    Gain       Calibration  ENC at     Nonlinearity
-                          250 fF     500 fF     (mV/fC)    ratio        250 fF     (%)
-                          (ns)       (ns)                               (e-)
-==============  ========  =========  =========  =========  ===========  =========  ============
-ff_hot_lowrc    1.62      6.60       7.17       46.1       0.893        413.3      0.59
-ff_hot_lowrc    1.8       6.52       7.08       47.2       0.894        406.5      0.64
-sf_hot          1.62      7.54       8.22       51.1       1.055        385.3      0.59
-sf_hot          1.8       7.44       8.11       52.1       1.055        379.9      0.64
-==============  ========  =========  =========  =========  ===========  =========  ============
+==============  ========  =======  =======  =======  ===========  =======  ============  =======  =======
+Corner          VDDA (V)  Peaking  Peaking  Gain     Calibration  ENC at   Nonlinearity  PM at    PM at
+                          250 fF   500 fF   (mV/fC)  ratio        250 fF   (%)           500 fF   250 fF
+                          (ns)     (ns)                           (e-)                   (°)      (°)
+==============  ========  =======  =======  =======  ===========  =======  ============  =======  =======
+ff_hot_lowrc    1.62      6.47     6.97     47.9     0.894        390.7    0.75          71.5     68.5
+ff_hot_lowrc    1.8       6.40     6.89     48.8     0.894        386.5    0.79          71.6     68.6
+sf_hot          1.62      7.35     7.93     53.0     1.055        361.7    0.76          74.0     70.7
+sf_hot          1.8       7.27     7.84     53.7     1.055        358.6    0.79          74.0     70.6
+ss_hot_lowrc    1.62      6.67     7.20     52.6     0.894        379.2    0.98          60.9     58.6
+ss_hot_lowrc    1.8       6.60     7.13     53.7     0.894        375.8    1.05          60.4     58.2
+ss_cold         1.62      8.10     8.67     72.3     1.237        245.4    0.23          87.9     78.5
+ss_cold         1.8       8.02     8.57     74.1     1.237        243.2    0.28          84.9     75.7
+==============  ========  =======  =======  =======  ===========  =======  ============  =======  =======
 
-The preamplifier loop keeps 71.9 to 74.4° of phase margin at 500 fF and 68.5 to 71.3° at 250 fF. The ENC at 250 fF of the ff_hot_lowrc crossing, 413.3 e- at 1.62 V and 406.5 e- at 1.8 V, lies over the 400 e- of enc_250. It was 392.4 e- with the unbiased pseudo-resistor pair, and the biased pseudo-resistor of section 2.4 adds its kT/C noise (klover-sizer design review findings, finding 23). The locked corners, which the row judges, keep 4.0 e-, and the crossing stands on signoff/pending as study:crossing_enc_250. The charge gain of 46.1 mV/fC there puts the 0.7 fC threshold 32 mV above the baseline. The full study over every crossing stands on signoff/pending as study:corner_crossings.
+At the two crossings the preamplifier loop keeps 71.5 to 74.0° of phase margin at 500 fF and 68.5 to 70.7° at 250 fF. At ss_hot_lowrc, with the resistors at 85 °C, it keeps 60.9° and 60.4° at 500 fF and 58.6° and 58.2° at 250 fF, at 1.62 V and 1.8 V. The last two lie under the 60° of the stretch row phase_margin_250. The phase_margin rows themselves are judged with the kit's room-temperature resistors, and read 62.95° and 60.66° at ss_hot_lowrc and 1.8 V (klover-sizer charge preamplifier, section 6).
+
+The ENC at 250 fF of the ff_hot_lowrc crossing, 390.7 e- at 1.62 V and 386.5 e- at 1.8 V, lies under the 400 e- of enc_250. The charge gain of 47.9 mV/fC there puts the 0.7 fC threshold 34 mV above the baseline. The full study over every crossing stands on signoff/pending as study:corner_crossings.
 
 8. Agreement with simulation
 ============================
@@ -437,29 +478,31 @@ The preamplifier loop keeps 71.9 to 74.4° of phase margin at 500 fF and 68.5 to
 8.1 Sizing check
 ----------------
 
-make check-sizing compares the channel figures of the record with the schematic netlist (build/netlist/channel.spice). It runs the pulse and noise benches of section 5 at 250 fF at tt and both supplies. An operating-point deck, with the bias diodes on a supply of their own, runs at every locked corner and both supplies. It compares id, gm and vgs of the six stage devices and the channel's own current at VDDA. The pseudo-resistor, its replica and the replica source are left out by name, as the discriminator's are, because they carry 0.1 nA or less and the pseudo-resistor has no VDS, and any other shaper device without a line fails the check. Their conductance and noise are checked through the gain and ENC lines. The peaking-time line compares the 1 fC peak. The channel lines at tt are listed below, and every line passes. With the PMOS pair the ENC line read +3.6 % (305.9 e- simulated at 1.8 V). The biased pseudo-resistor adds 13.9 e- to the simulated ENC at 1.8 V against 10.2 e- to the prediction, so the line now lies 0.3 % inside its tolerance. The worst operating-point line of each cell over every corner, and the preamplifier lines, are given in the preamplifier's datasheet (klover-sizer charge preamplifier, section 5).
+make check-sizing compares the channel figures of the record with the schematic netlist (build/netlist/channel.spice). It runs the pulse and noise benches of section 5 at 250 fF at tt and both supplies. An operating-point deck, with the bias diodes on a supply of their own, runs at every locked corner and both supplies. It compares id, gm and vgs of the six stage devices and the channel's own current at VDDA. The pseudo-resistor, its replica and the replica source are left out by name, as the discriminator's are, because they carry 0.1 nA or less and the pseudo-resistor has no VDS, and any other shaper device without a line fails the check. Their conductance and noise are checked through the gain and ENC lines. The peaking-time line compares the 1 fC peak. The channel lines at tt are listed below (make check-sizing of 2026-12-23), and every line passes. The ENC line lies 0.3 % inside its tolerance. Over every corner the channel's current lies at most 0.5 % under the prediction (ff_cold, 1.8 V). The worst operating-point line of each cell over every corner, and the preamplifier lines, are given in the preamplifier's datasheet (klover-sizer charge preamplifier, section 5).
 
 ====================  ======  =========  =========  =========  =========  ===========  ===========
 Figure                Unit    1.62 V     1.62 V     1.8 V      1.8 V      Worst off    Tolerance
                               predicted  simulated  predicted  simulated
 ====================  ======  =========  =========  =========  =========  ===========  ===========
-channel.peaking_ns    ns      5.56       5.74       5.47       5.65       +3.2 %       10 %
-channel.gain_mv_fc    mV/fC   72.1       72.0       73.8       73.7       -0.2 %       5 %
-channel.enc_250_e     e-      310.7      324.6      305.5      319.8      +4.7 %       5 %
-channel.idd_ua        µA      80.10      79.74      81.99      81.63      -0.4 %       3 %
+channel.peaking_ns    ns      5.390      5.565      5.320      5.493      +3.3 %       10 %
+channel.gain_mv_fc    mV/fC   74.6       74.6       75.8       75.8       -0.1 %       5 %
+channel.enc_250_e     e-      289.3      302.5      286.2      299.8      +4.7 %       5 %
+channel.idd_ua        µA      95.06      94.66      96.98      96.56      -0.4 %       3 %
 ====================  ======  =========  =========  =========  =========  ===========  ===========
 
 8.2 Hand values
 ---------------
 
-tests/test_channel.py holds the pulse and noise benches on the schematic at tt and 1.8 V to two hand values computed from the record. The hand peaking time is that of a chain of real poles driven by the 0.5 ns box. The chain holds Rf Cf (2.81 ns), the preamplifier's pole taken as its rise time over 2.2 (0.48 ns), the two RC stages as drawn on the schematic (0.56 and 0.58 ns) and the closed-loop pole of each stage amplifier (0.45, 0.21 and 0.43 ns). The further poles of the amplifiers and the loading between stages only delay the peak, so the bench must lie between 1 and 1.6 times the hand value. The hand ENC holds the input, load and bleed of the preamplifier, Rf and the leakage behind an ideal CR-RC² of half the bench's peaking time. The shaper's own noise only adds to it, so the bench must lie between 1 and 1.5 times the hand value. Both comparisons pass, with the figures below (tests/test_channel.py).
+tests/test_channel.py holds the pulse and noise benches on the schematic at tt and 1.8 V to two hand values computed from the record. The hand peaking time is that of a chain of real poles driven by the 0.5 ns box. The chain holds Rf Cf (2.81 ns), the preamplifier's pole taken as its rise time over 2.2 (0.44 ns), the two RC stages as drawn on the schematic (0.56 and 0.58 ns) and the closed-loop pole of each stage amplifier (0.45, 0.21 and 0.44 ns). The further poles of the amplifiers and the loading between stages only delay the peak, so the bench must lie between 1 and 1.6 times the hand value. The hand ENC holds the input, load and bleed of the preamplifier, Rf and the leakage behind an ideal CR-RC² of half the bench's peaking time. The shaper's own noise only adds to it, so the bench must lie between 1 and 1.5 times the hand value. The figures are listed below (tests/test_channel.py, hand values computed from the record of make size).
 
 ==========================  ==========  ==========  ========  ==========
 Figure                      Bench       Hand        Ratio     Band
 ==========================  ==========  ==========  ========  ==========
-Peaking time at 1 fC (ns)   5.65        3.95        1.43      1 to 1.6
-ENC at 250 fF (e-)          319.8       214.7       1.49      1 to 1.5
+Peaking time at 1 fC (ns)   5.49        3.92        1.40      1 to 1.6
+ENC at 250 fF (e-)          299.8       197.6       1.52      1 to 1.5
 ==========================  ==========  ==========  ========  ==========
+
+The peaking time passes. The ENC lies over its band and is a listed miss, cases:channel_hand_enc on signoff/pending, so the test is marked as an expected failure. With the 50 µA input the preamplifier's own sources are quieter, and the shaper's sources, which the hand value leaves out, weigh more (173 of the 286 e- predicted, section 6.3).
 
 9. Known limits
 ===============
@@ -472,24 +515,24 @@ Every figure of this document holds for 20 fF on SHOUT, the predicted input capa
 9.2 Bias lines
 --------------
 
-The benches bias the channel from diode-connected kit devices, and the noise bench holds the bias lines with 1 nF. Without these capacitors the ENC at 250 fF rises from 306.1 to 346.6 e- at tt and 1.8 V on the schematic (finding 20), which at the worst corner would exceed the 400 e- of enc_250. The bias cell must filter its lines at least as well as the 1 nF, and unbuilt:bias stands on signoff/pending until it exists.
+The benches bias the channel from diode-connected kit devices, and the noise bench holds the bias lines with 1 nF. Without these capacitors the ENC at 250 fF rises from 299.8 to 343.7 e- at tt and 1.8 V on the schematic (benches/frontend/noise.sp with the six 1 nF removed, one-off run of 2026-12-23), which at the worst corner would exceed the 400 e- of enc_250 (klover-sizer design review findings, finding 20). The bias cell must filter its lines at least as well as the 1 nF, and unbuilt:bias stands on signoff/pending until it exists.
 
 9.3 Supply current
 ------------------
 
-The supply_current row, at most 150 µA over every supply pin, is measured by a quiescent bench of the whole channel with its discriminator. Neither exists yet, and the row stands on signoff/pending. The channel as built draws 81.6 µA at tt and 1.8 V on the schematic (make check-sizing) and is predicted at up to 83.3 µA over the corners (make size), without the bias diodes.
+The supply_current row, at most 150 µA over every supply pin, is measured by a quiescent bench of the whole channel with its discriminator. Neither exists yet, and the row stands on signoff/pending. The channel as built draws 96.6 µA at tt and 1.8 V on the schematic (make check-sizing) and is predicted at up to 98.3 µA over the corners (make size), without the bias diodes. With the discriminator the sizing predicts up to 122.3 µA (section 2.6).
 
 9.4 Noise margin
 ----------------
 
-The enc_250 row keeps 4.0 e- to its 400 e- at ss_hot_lowrc and 1.62 V on the extracted channel, and the ff_hot_lowrc crossing reads 13.3 e- over it (section 7). The biased pseudo-resistor of the first stage takes 16.3 e- of the margin there (379.7 to 396.0 e-), against about 10 e- predicted (section 2.4). On the schematic at tt and 1.8 V it adds 93 e- in quadrature against 78 e- in the model, so make check-sizing reads the ENC 4.7 % over the prediction, near its 5 %. At ss_cold and 1.8 V the extracted ENC at 250 fF lies 7.5 % above the prediction at temperature. The margin also depends on the bias cell's filter (section 9.2) and on the discriminator load (section 9.1), so the bias filters of the next cells have no noise to spare.
+The enc_250 row keeps 29.3 e- to its 400 e- at ss_hot_lowrc and 1.62 V on the extracted channel, and enc_250_tempco, with every resistor at 85 °C, keeps 20.8 e- at the same corner and supply (379.2 e-). The ff_hot_lowrc crossing reads 390.7 e- with its resistors scaled the same way, 9.3 e- under the limit (section 7). The pseudo-resistor, its replica and the replica source add 9.7 e- to the prediction at ss_hot_lowrc and 1.62 V (section 2.4). The extracted enc_250 lies 4.5 to 7.7 % above the prediction at temperature (section 6.3), and make check-sizing reads the schematic 4.7 % over the prediction at tt and 1.8 V, near its 5 % (section 8.1). The margin also depends on the bias cell's filter (section 9.2) and on the discriminator load (section 9.1). Without the filter the ENC at tt rises by 43.9 e- on the schematic, about twice the 20.8 e- that enc_250_tempco leaves at the worst corner, so the bias cell's filter must keep its own noise well under that margin.
 
 9.5 Resistors in the combined models
 ------------------------------------
 
-The combined models give sky130_fd_pr__res_xhigh_po no temperature coefficient and no thermal noise (findings 12, 19 and R1). The noise bench adds the noise of Rf and of the shaper's resistors by hand at the corner temperature. The pulse and linearity benches and the predicted peaking times use the room-temperature values. At -40 °C the real resistors are about 11 % higher, which lengthens Rf Cf and the RC stages, so the peaking times of ss_cold and fs_cold (8.53 and 8.14 ns at worst) are measured short of the real circuit. At 85 °C they are about 7.6 % lower, so the 9.285 ns of ss_hot is measured long. With every xhigh_po segment of the extracted netlists scaled by hand (designs/frontend/studies/crossings.py --locked ss_cold fs_cold ss_hot), the worst peaking times at 500 fF and 1.62 V are 9.11 ns at ss_cold, 8.62 ns at fs_cold and 9.01 ns at ss_hot, all under the 10 ns of peaking_time. That run predates the benches' literal bias sizes. The corner crossings of section 7 carry the same scaling and the same earlier bias.
+The combined models give sky130_fd_pr__res_xhigh_po no temperature coefficient and no thermal noise (findings 12, 19 and R1). The noise bench adds the noise of Rf and of the shaper's resistors by hand at the corner temperature, and enc_250_tempco also scales the resistors of the circuit (section 5). The pulse and linearity benches and the predicted peaking times use the room-temperature values. At -40 °C the real resistors are about 11 % higher, which lengthens Rf Cf and the RC stages, so the peaking times of ss_cold and fs_cold (8.22 and 7.89 ns at worst) are measured short of the real circuit. At 85 °C they are about 7.6 % lower, so the 8.99 ns of ss_hot is measured long. With every xhigh_po segment of the extracted netlists scaled to the corner temperature (section 7), ss_cold peaks at 8.473 ns for 1 fC and at 8.67 ns for 4 fC at 500 fF and 1.62 V, under the 10 ns of peaking_time. fs_cold and ss_hot have not been run with scaled resistors on the 50 µA input.
 
 9.6 Charge gain after layout
 ----------------------------
 
-The extracted channel gives 53.2 to 69.5 mV/fC at the locked corners and 45.9 mV/fC at the ff_hot_lowrc crossing, against the 66.0 to 80.1 mV/fC that the sizing predicted for the channel with the PMOS pair, which has no wiring allowance for the gain. The 0.7 fC threshold therefore sits 32 to 49 mV above the baseline, and the threshold of the discriminator must be set against the extracted gain.
+The extracted channel gives 56.2 to 71.1 mV/fC at the locked corners and 47.9 mV/fC at the ff_hot_lowrc crossing with its resistors at 85 °C, against the 68.7 to 81.1 mV/fC that the sizing predicts, which has no wiring allowance for the gain. The 0.7 fC threshold therefore sits 34 to 50 mV above the baseline, and the threshold of the discriminator must be set against the extracted gain.

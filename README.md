@@ -39,7 +39,7 @@ designs/frontend/sizing.py runs the sizing of each cell in signal order and writ
 
 ## Shaper and channel
 
-designs/frontend/shaper.py sizes the CR-RC² shaper that follows the preamplifier (a capacitive-gain first stage held by an NMOS pseudo-resistor biased from VB_PR, then two RC stages) and predicts the channel's peaking time, gain, ENC and supply current with the preamplifier in one nodal model. The channel cell places the preamplifier, the shaper and the 20 fF calibration capacitor. benches/frontend/pulse.sp, noise.sp and linearity.sp measure the channel at SHOUT, and `make check-sizing` compares their figures at tt with the sizing. benches/frontend/startup_shaper.sp ramps the supply from 0 V with the input held and measures how O1 of the first stage settles onto A1. `python designs/frontend/studies/crossings.py` runs the short forms of these benches and the loop bench at two corners outside the locked list. doc/channel_datasheet.rst gives the design and its figures.
+designs/frontend/shaper.py sizes the CR-RC² shaper that follows the preamplifier (a capacitive-gain first stage held by an NMOS pseudo-resistor biased from VB_PR, then two RC stages) and predicts the channel's peaking time, gain, ENC and supply current with the preamplifier in one nodal model. The channel cell places the preamplifier, the shaper and the 20 fF calibration capacitor. benches/frontend/pulse.sp, noise.sp and linearity.sp measure the channel at SHOUT, and `make check-sizing` compares their figures at tt with the sizing. benches/frontend/noise_tempco.py runs noise.sp on a copy of the extracted channel with every xhigh_po segment scaled to the corner temperature, for the row enc_250_tempco. benches/frontend/startup_shaper.sp ramps the supply from 0 V with the input held and measures how O1 of the first stage settles onto A1. `python designs/frontend/studies/crossings.py` runs the short forms of these benches and the loop bench, with the resistors scaled the same way, at two corners outside the locked list and at the locked corners named by `--locked`. doc/channel_datasheet.rst gives the design and its figures.
 
 ## Discriminator
 
@@ -61,4 +61,4 @@ The limits files under signoff/ are copies of the project's locked specification
 | benches/frontend/ | signoff benches |
 | signoff/ | configuration, limits files and pending list |
 | tests/ | unit tests, own inputs in tests/cases/, fault patches in tests/faults/ |
-| doc/ | design review table, description of the device tables, preamplifier and channel datasheets |
+| doc/ | design review table, description of the device tables, preamplifier, channel and discriminator datasheets |
