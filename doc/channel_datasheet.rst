@@ -5,7 +5,7 @@ klover-sizer pixel channel
 1. Chain
 ========
 
-The pixel channel as built so far holds the charge preamplifier, an AC-coupled CR-RC² shaper and a 20 fF calibration capacitor. The discriminator that will follow SHOUT is not built yet. The preamplifier is described in its own datasheet (klover-sizer charge preamplifier). In the channel its IN and FB are both joined to the channel's IN, and its OUT drives the internal net POUT.
+The pixel channel as built so far holds the charge preamplifier, an AC-coupled CR-RC² shaper and a 20 fF calibration capacitor. The discriminator that follows SHOUT is drawn and signed off as a cell of its own (Discriminator datasheet, section 6) and is not yet placed in the channel. The channel benches put 20 fF on SHOUT in its place (section 9.1). The preamplifier is described in its own datasheet (klover-sizer charge preamplifier). In the channel its IN and FB are both joined to the channel's IN, and its OUT drives the internal net POUT.
 
 The shaper takes POUT through the coupling capacitor cc of 15 fF and the series resistor rs of 20 kΩ to node A1. The first stage is an NMOS common source (first_in) with a PMOS current-source load (first_load) on VB_SH. CFIRST is connected from its output O1 back to A1, so the stage has a capacitive gain of CC over CFIRST, about 3. A pseudo-resistor holds A1 and O1 together at DC. It is an NMOS from A1 to O1 whose gate GPR is held by a replica diode on O1, fed with 0.1 nA from VB_PR (section 2.4). The second and third stages are the same amplifier with an input resistor and a feedback resistor in parallel with a feedback capacitor, at a time constant of 0.7 ns. The second stage takes O1 to O2 with 70 kΩ in and 120 kΩ in feedback, and the third takes O2 to SHOUT with 70 kΩ in and 100 kΩ in feedback, which gives DC gains of 1.71 and 1.43 (designs/frontend/shaper.py). The calibration capacitor cal is connected from CAL to IN, and a voltage step on CAL injects its charge at the input.
 
@@ -57,6 +57,10 @@ tests/test_channel.py                         the pulse and noise benches on the
                                               and hand values of the peaking time and ENC
 benches/frontend/noise.sp, one-off run        ENC of the schematic channel at tt and 1.8 V with the six 1 nF
                                               of the bias lines removed, run of 2026-12-23
+one-off runs with the disc cell               benches/frontend/pulse.sp and benches/frontend/linearity.sp
+                                              on the extracted channel with the extracted disc cell on SHOUT
+                                              in place of the 20 fF, runs of 2026-12-23, not committed as
+                                              benches
 ============================================  ==============================================================
 
 2. Design choices
@@ -107,7 +111,7 @@ The resistor sizes give the number of segments and the length of each. The metal
 2.3 Shaping time constant
 -------------------------
 
-The RC² time constant of 0.7 ns is set by the peaking_time row, at most 10 ns after layout. A first design at 1.2 ns peaked at 11.06 ns on the extracted channel at ss_hot, 500 fF and 1.62 V. The drawn channel slowed the pulse by about 1.4 ns against the schematic, because POUT carries 22 fF of wiring, A1 to A3 carry 4 to 7 fF each and more wiring lies across each feedback capacitor (klover-sizer design review findings, finding 17). At 0.7 ns, with the feedback capacitors drawn smaller, the same corner peaks at 8.99 ns (signoff run signoff/frontend.toml of 2026-12-23). It is the slowest of the locked corners and lies 1.01 ns under the limit.
+The RC² time constant of 0.7 ns is set by the peaking_time row, at most 10 ns after layout. A first design at 1.2 ns peaked at 11.06 ns on the extracted channel at ss_hot, 500 fF and 1.62 V. The drawn channel slowed the pulse by about 1.4 ns against the schematic, because POUT carries 22 fF of wiring, A1 to A3 carry 4 to 7 fF each and more wiring lies across each feedback capacitor (klover-sizer design review findings, finding 17). At 0.7 ns, with the feedback capacitors drawn smaller, the same corner peaks at 8.99 ns with 20 fF on SHOUT (signoff run signoff/frontend.toml of 2026-12-23). It is the slowest of the locked corners and lies 1.01 ns under the limit. The discriminator's load lengthens the peaking times (section 9.1).
 
 The shorter constant costs noise, because the series noise grows as the shaping shortens, and the shaper's own sources add to it (section 6.3). With 0.7 ns, enc_250 keeps 29.3 e- to its limit at the worst corner and enc_250_tempco 20.8 e-, so the constant is no shorter than the peaking row needs.
 
@@ -128,7 +132,9 @@ replica_source  pfet_01v8  0.42    4       1        GPR, VB_PR, VDDA, VDDA
 
 At balance the pseudo-resistor has no VDS. In weak inversion its channel then conducts Isat (1 - exp(-VDS/UT)), so its conductance is Isat/UT, 1.57 nS at tt and 1.0 to 3.4 nS over the corners (make size). Its noise is the shot noise of both directions, 4qIsat, which equals the thermal noise of that conductance. The sizing reads Isat and the capacitances at VDS = 0.1 V, the lowest VDS of the tables, and shares the channel capacitance equally between A1 and O1.
 
-The pseudo-resistor replaces an unbiased pair of 0.42/0.5 µm PMOS in a well of their own. The pair sat so far in weak inversion that it took seconds to bring A1 to O1 after power-up (klover-sizer design review findings, finding 23). With the biased NMOS, O1 settles to 0.1 mV within 0.134 ms after a 10 µs supply ramp at every corner and supply (designs/frontend/studies/shaper_startup.py --corner all --vdd all, run with gmin of 1e-18 S). The price is noise. At tt and 1.8 V the pseudo-resistor gives 75.5 e- to enc_250, its replica 5.3 e- and the replica source 3.1 e-, 75.7 e- together in quadrature, and without them the predicted enc_250 of 286.2 e- would be 276.1 e- (make size). The share of the three devices and the predicted enc_250 at each corner are listed below (make size, with the kit's Rf). The comparison with the PMOS pair was made on the 35 µA input of that time and is kept in finding 23.
+The pseudo-resistor replaces an unbiased pair of 0.42/0.5 µm PMOS in a well of their own. The pair sat so far in weak inversion that it took seconds to bring A1 to O1 after power-up (klover-sizer design review findings, finding 23). With the biased NMOS, O1 of the schematic shaper settles to within 0.1 mV of its operating point by 0.134 ms after a 10 µs supply ramp at every corner and supply (designs/frontend/studies/shaper_startup.py --corner all --vdd all, run with gmin of 1e-18 S). On the extracted shaper, benches/frontend/startup_shaper.sp finds O1 within 1 mV of A1 from 0.172 ms at worst (row shaper_startup_time, ss_cold and 1.62 V, signoff run signoff/frontend.toml of 2026-12-23). Both figures are of the shaper cell alone, with its input held at 0.6 V, and not of the whole pixel. In the pixel, RST of the discriminator must be held high until 0.3 ms after the supply ramp has ended, because SHOUT moves while the first stage settles and DIN follows it through Cc.
+
+The price is noise. At tt and 1.8 V the pseudo-resistor gives 75.5 e- to enc_250, its replica 5.3 e- and the replica source 3.1 e-, 75.7 e- together in quadrature, and without them the predicted enc_250 of 286.2 e- would be 276.1 e- (make size). The share of the three devices and the predicted enc_250 at each corner are listed below (make size, with the kit's Rf). The comparison with the PMOS pair was made on the 35 µA input of that time and is kept in finding 23.
 
 =============  ========  ============  ============  ============
 Corner         VDDA (V)  Three         enc_250       enc_250
@@ -277,7 +283,7 @@ The channel benches drive the channel cell as a whole and measure at SHOUT. sign
 * The detector is a capacitor of 250 fF or 500 fF from IN to GNDA, with 20 nA of leakage into IN.
 * Charge is injected exactly, as an ideal current box of 0.5 ns into IN, so that the spread of the calibration capacitor stays out of the charge-referred figures (finding 4).
 * CAL is held at 0 V, except for the step of the pulse bench.
-* SHOUT is loaded with 20 fF (c_disc), the predicted input capacitance of the discriminator. The discriminator is not built yet, and this load stands for it.
+* SHOUT is loaded with 20 fF (c_disc), the input capacitance that the sizing assumes for the discriminator (C_DISC in designs/frontend/shaper.py). The drawn discriminator loads SHOUT far more (section 9.1).
 * The bias ports are fed from diode-connected copies of the mirrored devices with ideal currents, as for the preamplifier, VB_SH from a copy of first_load at 20 µA and VB_PR from a copy of the replica source at i_pr (0.1 nA).
 
 The benches are listed below. Each peak time is measured from the start of its charge, as the first zero of the slope of SHOUT, and each amplitude from the level of SHOUT just before the charge.
@@ -303,9 +309,9 @@ benches/frontend/loop.sp             preamplifier loop (klover-sizer    pm_deg
                                      charge preamplifier, section 6)
 ===================================  =================================  ==============================
 
-The combined models give xhigh_po no thermal noise, and an ngspice current source has no shot noise. The noise bench therefore adds noise-only elements for Rf and the leakage at IN and for each shaper resistor chain across its own ends. Each is an ideal resistor cancelled by a noiseless VCCS of -1/R. The values are read in the run from replicas of the drawn segments at the corner and scaled by hand by +11.0 % at -40 °C and -7.6 % at 85 °C (findings 12 and 19).
+The combined card gives the body of sky130_fd_pr__res_xhigh_po a temperature coefficient, tc1 = -1.47e-3 - 5e-7·rs and tc2 = 2.7e-6, about 1.18 at -40 °C and 0.86 at 85 °C against 27 °C. ngspice applies neither this coefficient nor the thermal noise to the body, because the body's value depends on its voltage. An ngspice current source has no shot noise either. The noise bench therefore adds noise-only elements for Rf and the leakage at IN and for each shaper resistor chain across its own ends. Each is an ideal resistor cancelled by a noiseless VCCS of -1/R. The values are read in the run from replicas of the drawn segments at the corner and scaled by hand with the older model set's ratios, 1.110 at -40 °C and 0.924 at 85 °C (findings 12 and 19). The rows, the predictions and the study of section 7 take these ratios in place of the combined card's (section 9.5).
 
-The circuit of noise.sp keeps the kit's room-temperature resistors, so the charge gain that divides its noise is that of 27 °C. benches/frontend/noise_tempco.py runs noise.sp on a copy of the extracted channel in which every xhigh_po segment, Rf and the shaper's alike, is scaled by the same ratios as the noise-only elements, 0.924 at 85 °C and 1.110 at -40 °C, so that gain and noise are taken at one temperature. It gives the row enc_250_tempco, which signoff holds to the 400 e- of enc_250. At tt the two rows read the same.
+The circuit of noise.sp keeps the kit's room-temperature resistors, so the charge gain that divides its noise is that of 27 °C. benches/frontend/noise_tempco.py runs noise.sp on a copy of the extracted channel in which every xhigh_po segment, Rf and the shaper's alike, is scaled by the same ratios as the noise-only elements, so that gain and noise are taken at one temperature. It gives the row enc_250_tempco, which signoff holds to the 400 e- of enc_250. At tt the two rows read the same.
 
 The noise bench also holds each of the six bias lines with 1 nF, because without these capacitors the noise of the bench's bias diodes reaches the channel through the mirrors (section 9.2). The 1 nF stands for the filter of the bias cell, which is not built yet.
 
@@ -314,7 +320,7 @@ The noise bench also holds each of the six bias lines with 1 nF, because without
 
 signoff run signoff/frontend.toml measures the extracted channel with the benches of section 5. The predictions of make size are given beside each figure for the schematic and, for the peaking time, once more with the wiring allowance of section 2.7.
 
-The figures below are those of the run of 2026-12-23 on the channel with the 50 µA input of the preamplifier (klover-sizer design review findings, finding 25).
+The figures below are those of the run of 2026-12-23 on the channel with the 50 µA input of the preamplifier (klover-sizer design review findings, finding 25). They hold with 20 fF on SHOUT in place of the discriminator (section 9.1).
 
 6.1 Peaking time
 ----------------
@@ -433,7 +439,7 @@ enc_250_tempco   at most 400 e-  379.2 e-     ss_hot_lowrc, 1.62 V         20.8 
 nonlinearity     at most 5 %     1.09 %       ff_cold, 1.8 V               3.91 %
 ===============  ==============  ===========  ===========================  ==========
 
-The preamplifier's phase_margin_500 is met with 62.95° at worst, at ss_hot_lowrc and 1.8 V (klover-sizer charge preamplifier, section 6). The rows charge_gain, calibration_ratio and enc_500 are reported without a limit. The rows supply_current and threshold_dispersion wait for the discriminator and stand on signoff/pending, so the spec stage of the run ends OPEN.
+The preamplifier's phase_margin_500 is met with 62.95° at worst, at ss_hot_lowrc and 1.8 V (klover-sizer charge preamplifier, section 6). The rows charge_gain, calibration_ratio and enc_500 are reported without a limit. The rows supply_current and threshold_dispersion need the quiescent and threshold benches of the channel with its discriminator placed in it. Neither bench exists yet, and both rows stand on signoff/pending, so the spec stage of the run ends OPEN.
 
 7. Corner crossings
 ===================
@@ -449,7 +455,7 @@ ss_hot_lowrc    ss       low     85           157.0      11.62
 ss_cold         ss       high    -40          255.4      16.80
 ==============  =======  ======  ===========  =========  =========
 
-The study runs on copies of the extracted netlists in which the length of every xhigh_po segment (Rf and the shaper's resistors) is scaled by 0.924 for 85 °C and by 1.110 for -40 °C, because the combined models leave the resistor's temperature coefficient out, and the probe's Rf above is drawn at that length. The noise bench reads its replicas at the drawn length and scales them itself, so its Rf element is 157.1 kΩ at ff_hot_lowrc and ss_hot_lowrc, 184.8 kΩ at sf_hot and 255.3 kΩ at ss_cold, the same as the scaled circuit. At the locked corners its ENC is therefore that of the row enc_250_tempco.
+The study runs on copies of the extracted netlists in which the length of every xhigh_po segment (Rf and the shaper's resistors) is scaled by 0.924 for 85 °C and by 1.110 for -40 °C, because ngspice applies no temperature coefficient to the resistor's body (section 5), and the probe's Rf above is drawn at that length. The noise bench reads its replicas at the drawn length and scales them itself, so its Rf element is 157.1 kΩ at ff_hot_lowrc and ss_hot_lowrc, 184.8 kΩ at sf_hot and 255.3 kΩ at ss_cold, the same as the scaled circuit. At the locked corners its ENC is therefore that of the row enc_250_tempco.
 
 The figures of the run are listed below. The peaking time is the later of 1 fC and 4 fC.
 
@@ -510,7 +516,18 @@ The peaking time passes. The ENC lies over its band and is a listed miss, cases:
 9.1 Discriminator load
 ----------------------
 
-Every figure of this document holds for 20 fF on SHOUT, the predicted input capacitance of a discriminator that is not built yet. The extracted input capacitance of the discriminator must replace C_DISC in designs/frontend/shaper.py once the cell is drawn, and the channel rows must be measured again.
+The figures of section 6 hold with 20 fF on SHOUT in place of the discriminator, the load that C_DISC in designs/frontend/shaper.py assumes. The discriminator is drawn and signed off as its own cell (Discriminator datasheet, section 6) but is not yet placed in the channel. Its Cc of 442 fF in series with DIN loads SHOUT far more than 20 fF. With the discriminator attached the peaking times are longer and the nonlinearity is two to three times higher, within the 5 % of nonlinearity. The figures below come from the one-off runs of benches/frontend/pulse.sp and benches/frontend/linearity.sp on the extracted channel with the extracted disc cell on SHOUT in place of the 20 fF (2026-12-23, not committed as benches).
+
+=============  ========  ===============  ==========  ==========
+Corner         VDDA (V)  Figure           20 fF       Disc cell
+=============  ========  ===============  ==========  ==========
+ss_cold        1.62      peaking, 500 fF  8.22 ns     9.29 ns
+ff_cold        1.8       nonlinearity     1.09 %      2.51 %
+tt             1.8       nonlinearity     0.66 %      1.60 %
+ss_hot_lowrc   1.8       nonlinearity     0.97 %      1.88 %
+=============  ========  ===============  ==========  ==========
+
+C_DISC must be set to the discriminator's extracted load, and the channel rows measured again, once the discriminator is placed in the channel.
 
 9.2 Bias lines
 --------------
@@ -520,7 +537,7 @@ The benches bias the channel from diode-connected kit devices, and the noise ben
 9.3 Supply current
 ------------------
 
-The supply_current row, at most 150 µA over every supply pin, is measured by a quiescent bench of the whole channel with its discriminator. Neither exists yet, and the row stands on signoff/pending. The channel as built draws 96.6 µA at tt and 1.8 V on the schematic (make check-sizing) and is predicted at up to 98.3 µA over the corners (make size), without the bias diodes. With the discriminator the sizing predicts up to 122.3 µA (section 2.6).
+The supply_current row, at most 150 µA over every supply pin, is measured by a quiescent bench of the whole channel with its discriminator. The bench is not written and the discriminator is not yet placed in the channel, so the row stands on signoff/pending. The channel as built draws 96.6 µA at tt and 1.8 V on the schematic (make check-sizing) and is predicted at up to 98.3 µA over the corners (make size), without the bias diodes. With the discriminator the sizing predicts up to 122.3 µA (section 2.6).
 
 9.4 Noise margin
 ----------------
@@ -530,7 +547,20 @@ The enc_250 row keeps 29.3 e- to its 400 e- at ss_hot_lowrc and 1.62 V on the ex
 9.5 Resistors in the combined models
 ------------------------------------
 
-The combined models give sky130_fd_pr__res_xhigh_po no temperature coefficient and no thermal noise (findings 12, 19 and R1). The noise bench adds the noise of Rf and of the shaper's resistors by hand at the corner temperature, and enc_250_tempco also scales the resistors of the circuit (section 5). The pulse and linearity benches and the predicted peaking times use the room-temperature values. At -40 °C the real resistors are about 11 % higher, which lengthens Rf Cf and the RC stages, so the peaking times of ss_cold and fs_cold (8.22 and 7.89 ns at worst) are measured short of the real circuit. At 85 °C they are about 7.6 % lower, so the 8.99 ns of ss_hot is measured long. With every xhigh_po segment of the extracted netlists scaled to the corner temperature (section 7), ss_cold peaks at 8.473 ns for 1 fC and at 8.67 ns for 4 fC at 500 fF and 1.62 V, under the 10 ns of peaking_time. fs_cold and ss_hot have not been run with scaled resistors on the 50 µA input.
+ngspice applies neither the combined card's temperature coefficient nor thermal noise to the body of sky130_fd_pr__res_xhigh_po, because the body's value depends on its voltage (section 5, findings 12, 19 and R1). The noise bench adds the noise of Rf and of the shaper's resistors by hand at the corner temperature, and enc_250_tempco also scales the resistors of the circuit, both with the older model set's 1.110 at -40 °C and 0.924 at 85 °C. The pulse and linearity benches and the predicted peaking times use the room-temperature values. At -40 °C the resistors are about 11 % higher by the older set and about 18 % by the combined card, which lengthens Rf Cf and the RC stages, so the peaking times of ss_cold and fs_cold (8.22 and 7.89 ns at worst) are measured short of the real circuit. At 85 °C they are 7.6 % lower by the older set and 13 to 14 % by the combined card, so the 8.99 ns of ss_hot is measured long. With every xhigh_po segment of the extracted netlists scaled by 1.110 (section 7), ss_cold peaks at 8.473 ns for 1 fC and at 8.67 ns for 4 fC at 500 fF and 1.62 V, under the 10 ns of peaking_time. fs_cold and ss_hot have not been run with scaled resistors on the 50 µA input.
+
+With the combined card's coefficient and the discriminator on SHOUT, the peaking time at ss_cold, 500 fF and 1.62 V exceeds the 10 ns of peaking_time. The one-off run of benches/frontend/pulse.sp on the extracted channel with the extracted disc cell on SHOUT (section 9.1) gives the peaking times below for each scale of the xhigh_po segments.
+
+========================================  ===========  =================
+Scale of every xhigh_po segment           SHOUT load   Peaking time (ns)
+========================================  ===========  =================
+1.188, combined card, -40 °C, high R      disc cell    10.14
+1.110, older model set, -40 °C            disc cell    9.81
+1.000, kit value                          disc cell    9.29
+1.188, combined card, -40 °C, high R      20 fF        8.99
+========================================  ===========  =================
+
+At 1.188 the 4 fC pulse peaks at 10.14 ns at SHOUT and at 10.13 ns at DIN. The peaking_time row is run with 20 fF and the kit's room-temperature resistors, so it does not show this excess.
 
 9.6 Charge gain after layout
 ----------------------------

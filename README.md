@@ -43,7 +43,7 @@ designs/frontend/shaper.py sizes the CR-RC² shaper that follows the preamplifie
 
 ## Discriminator
 
-designs/frontend/disc.py sizes the AC-coupled discriminator after the shaper: a coupling capacitor onto DIN, a pseudo-resistor biased from a replica diode and a reset switch on RST that hold DIN at VBL, an NMOS pair with a mirror load against VTH, a second stage and an inverter on VDDD that drives OUT. The input pair is sized from the mismatch coefficients for an offset of 0.1 fC or less at the lowest gain of the threshold corners, and `make check-sizing` compares its offset spread with 200 fixed-seed pairs, its current with the schematic netlist, and the delay of 1 fC and 3 fC over a 0.7 fC threshold, which the sizing predicts from the tables, with the cell's own transient. `python designs/frontend/studies/disc_firing.py` runs it on the channel's pulse at every corner. benches/frontend/startup_disc.sp ramps the supplies from 0 V and measures how DIN settles. doc/disc_datasheet.rst gives the sizes and figures. The cell is drawn by designs/frontend/layout/disc.py and signed off with its start-up rows.
+designs/frontend/disc.py sizes the AC-coupled discriminator after the shaper: a coupling capacitor onto DIN, a pseudo-resistor biased from a replica diode and a reset switch on RST that hold DIN at VBL, an NMOS pair with a mirror load against VTH, a second stage and an inverter on VDDD that drives OUT. The input pair is sized from the mismatch coefficients for an offset of 0.1 fC or less at the lowest gain of the threshold corners, and `make check-sizing` compares its offset spread with 200 fixed-seed pairs, its current with the schematic netlist, and the delay of 1 fC and 3 fC over a 0.7 fC threshold, which the sizing predicts from the tables, with the cell's own transient. `python designs/frontend/studies/disc_firing.py` runs it on the channel's pulse at every corner. benches/frontend/startup_disc.sp ramps the supplies from 0 V and measures how DIN settles. doc/disc_datasheet.rst gives the sizes and figures. The cell is drawn by designs/frontend/layout/disc.py and signed off with its start-up rows. It is not yet placed in the channel, whose benches load SHOUT with 20 fF in its place.
 
 ## Sign-off
 
