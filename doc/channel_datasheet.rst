@@ -5,7 +5,7 @@ klover-sizer pixel channel
 1. Chain
 ========
 
-The pixel channel as built so far holds the charge preamplifier, an AC-coupled CR-RC² shaper and a 20 fF calibration capacitor. The discriminator that follows SHOUT is drawn and signed off as a cell of its own (Discriminator datasheet, section 6) and is not yet placed in the channel. The channel benches put 20 fF on SHOUT in its place (section 9.1). The preamplifier is described in its own datasheet (klover-sizer charge preamplifier). In the channel its IN and FB are both joined to the channel's IN, and its OUT drives the internal net POUT.
+The pixel channel as built so far holds the charge preamplifier, an AC-coupled CR-RC² shaper and a 20 fF calibration capacitor. The discriminator that follows SHOUT is drawn and signed off as a cell of its own (klover-sizer discriminator, section 6) and is not yet placed in the channel. The channel benches put 20 fF on SHOUT in its place (section 9.1). The preamplifier is described in its own datasheet (klover-sizer charge preamplifier). In the channel its IN and FB are both joined to the channel's IN, and its OUT drives the internal net POUT.
 
 The shaper takes POUT through the coupling capacitor cc of 15 fF and the series resistor rs of 20 kΩ to node A1. The first stage is an NMOS common source (first_in) with a PMOS current-source load (first_load) on VB_SH. CFIRST is connected from its output O1 back to A1, so the stage has a capacitive gain of CC over CFIRST, about 3. A pseudo-resistor holds A1 and O1 together at DC. It is an NMOS from A1 to O1 whose gate GPR is held by a replica diode on O1, fed with 0.1 nA from VB_PR (section 2.4). The second and third stages are the same amplifier with an input resistor and a feedback resistor in parallel with a feedback capacitor, at a time constant of 0.7 ns. The second stage takes O1 to O2 with 70 kΩ in and 120 kΩ in feedback, and the third takes O2 to SHOUT with 70 kΩ in and 100 kΩ in feedback, which gives DC gains of 1.71 and 1.43 (designs/frontend/shaper.py). The calibration capacitor cal is connected from CAL to IN, and a voltage step on CAL injects its charge at the input.
 
@@ -167,7 +167,7 @@ For 4 fC on 250 fF the sizing predicts O1 to rise by 0.25 to 0.28 V, O2 to fall 
 2.6 Supply current
 ------------------
 
-The shaper draws 20 µA in its first stage and 8 µA in each of the other two, 36.0 µA at tt and 1.8 V and 35.7 to 36.1 µA over the corners (make size). With the preamplifier the channel is predicted at 97.0 µA at tt and 1.8 V and at 91.9 to 98.3 µA over the corners, without the bias diodes of the benches. In the benches the diode that sets VB_SH carries a further 20 µA. With the discriminator's own current added, the sizing predicts 121.2 µA at tt and 1.8 V and 122.3 µA at worst (Discriminator datasheet, section 4).
+The shaper draws 20 µA in its first stage and 8 µA in each of the other two, 36.0 µA at tt and 1.8 V and 35.7 to 36.1 µA over the corners (make size). With the preamplifier the channel is predicted at 97.0 µA at tt and 1.8 V and at 91.9 to 98.3 µA over the corners, without the bias diodes of the benches. In the benches the diode that sets VB_SH carries a further 20 µA. With the discriminator's own current added, the sizing predicts 121.2 µA at tt and 1.8 V and 122.3 µA at worst (klover-sizer discriminator, section 4).
 
 2.7 Prediction
 --------------
@@ -516,7 +516,7 @@ The peaking time passes. The ENC lies over its band and is a listed miss, cases:
 9.1 Discriminator load
 ----------------------
 
-The figures of section 6 hold with 20 fF on SHOUT in place of the discriminator, the load that C_DISC in designs/frontend/shaper.py assumes. The discriminator is drawn and signed off as its own cell (Discriminator datasheet, section 6) but is not yet placed in the channel. Its Cc of 442 fF in series with DIN loads SHOUT far more than 20 fF. With the discriminator attached the peaking times are longer and the nonlinearity is two to three times higher, within the 5 % of nonlinearity. The figures below come from the one-off runs of benches/frontend/pulse.sp and benches/frontend/linearity.sp on the extracted channel with the extracted disc cell on SHOUT in place of the 20 fF (2026-12-23, not committed as benches).
+The figures of section 6 hold with 20 fF on SHOUT in place of the discriminator, the load that C_DISC in designs/frontend/shaper.py assumes. The discriminator is drawn and signed off as its own cell (klover-sizer discriminator, section 6) but is not yet placed in the channel. Its Cc of 442 fF in series with DIN loads SHOUT far more than 20 fF. With the discriminator attached the peaking times are longer and the nonlinearity is two to three times higher, within the 5 % of nonlinearity. The figures below come from the one-off runs of benches/frontend/pulse.sp and benches/frontend/linearity.sp on the extracted channel with the extracted disc cell on SHOUT in place of the 20 fF (2026-12-23, not committed as benches).
 
 =============  ========  ===============  ==========  ==========
 Corner         VDDA (V)  Figure           20 fF       Disc cell
