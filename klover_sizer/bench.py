@@ -38,9 +38,9 @@ def simulate(deck, corner, vdd, folder, includes=(), netlists=()):
 def scaled_resistors(text, factor):
     """A netlist's text with the length of every xhigh_po segment times factor, and their count.
 
-    The body of a segment is nearly all of its value (its heads are about 0.5 % of a 20 kOhm
-    segment), so the value scales with the length to within 0.1 %; the body's capacitance to the
-    substrate scales with it as well.
+    The heads and the length lost at the ends are each about 1 % of a short segment and partly
+    cancel, so the value scales with the length to within 0.1 % for segments of 2.4 to 6.8 um
+    (0.9231 to 0.9237 for 0.924 at tt). The body's capacitance to the substrate shrinks with it.
     """
     if not factor > 0:
         raise spice.SpiceError(f"resistor factor {factor}: not a positive number")
