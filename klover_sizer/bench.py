@@ -35,6 +35,23 @@ def simulate(deck, corner, vdd, folder, includes=(), netlists=()):
     return spice.printed(spice.run(text, folder, name=Path(deck).stem))
 
 
+def with_detector(text, cdet):
+    """A deck's text with its one .param cdet line set to cdet."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split("=")[0].split() == [".param", "cdet"]]
+    if len(found) != 1:
+        raise spice.SpiceError(f"{len(found)} lines set .param cdet, one expected")
+    lines[found[0]] = f".param cdet = {cdet}"
+    return "\n".join(lines)
+
+
+def flat_names(text, netlist_text):
+    """Shaper probes renamed for a flat extracted channel, whose nets signoff names xshaper_NET."""
+    if "xshaper_" in netlist_text:
+        return text.replace("xdut.xshaper.", "xdut.xshaper_")
+    return text
+
+
 def scaled_resistors(text, factor):
     """A netlist's text with the length of every xhigh_po segment times factor, and their count.
 

@@ -171,3 +171,25 @@ def test_scaled_rf_in_the_circuit_equals_the_noise_element(hot):
     lines += [".control", "op", "let rf = 0.1 / abs(i(vr))", "echo rf = $&rf", ".endc", ".end", ""]
     rf = spice.printed(spice.run("\n".join(lines), folder / "rf", name="rf"))["rf"]
     assert rf == pytest.approx(printed["rf_ohm"], rel=0.002)
+
+
+# ----------------------------------------------------------------------------
+# Shared deck helpers
+# ----------------------------------------------------------------------------
+
+def test_detector_line_is_set_once():
+    text = bench.with_detector("* t\n.param cdet  = 250f\n.param tin = 0.5n\n", "500f")
+    assert text.splitlines()[1] == ".param cdet = 500f"
+    assert ".param tin = 0.5n" in text
+
+
+@pytest.mark.parametrize("body, count", [("* t\n.param qin = 1f\n", 0), ("* t\n.param cdet=1f\n.param cdet = 2f\n", 2)])
+def test_no_or_two_detector_lines_fail(body, count):
+    with pytest.raises(spice.SpiceError, match=f"{count} lines set .param cdet"):
+        bench.with_detector(body, "250f")
+
+
+def test_probes_are_renamed_only_for_a_flat_channel():
+    body = "rn xdut.xshaper.s xdut.xshaper.a1 1k\n"
+    assert bench.flat_names(body, "X4 xshaper_a1 b VSS") == "rn xdut.xshaper_s xdut.xshaper_a1 1k\n"
+    assert bench.flat_names(body, ".subckt channel\nxshaper pout shout shaper\n") == body

@@ -30,15 +30,11 @@ def deck_text(deck, header, netlist, cdet):
     title, _, body = Path(deck).read_text().partition("\n")
     if not title.startswith("*"):
         raise spice.SpiceError(f"{deck}: the first line is not a title")
-    lines = body.splitlines()
-    found = [index for index, line in enumerate(lines) if line.split("=")[0].split() == [".param", "cdet"]]
-    if len(found) != 1:
-        raise spice.SpiceError(f"{deck}: {len(found)} lines set .param cdet, one expected")
-    lines[found[0]] = f".param cdet = {cdet}"
-    body = "\n".join(lines)
-    if "xshaper_" in Path(netlist).read_text():
-        # the extracted channel is flat, with the shaper's nets named xshaper_NET as signoff names them
-        body = body.replace("xdut.xshaper.", "xdut.xshaper_")
+    try:
+        body = bench.with_detector(body, cdet)
+    except spice.SpiceError as error:
+        raise spice.SpiceError(f"{deck}: {error}") from None
+    body = bench.flat_names(body, Path(netlist).read_text())
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body, ""])
 
 

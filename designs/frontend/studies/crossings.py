@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -95,12 +94,11 @@ def main(argv=None):
         corner, vdd, deck, cdet, figures = job
         netlist = netlists[corner.name, "preamp" if deck == "loop" else "channel"]
         text = bench.assemble(BENCHES / f"{deck}.sp", corner, vdd, includes=[PARAMS], netlists=[netlist])
-        text, found = re.subn(r"^\.param cdet\s*=\s*\S+", f".param cdet = {cdet}", text, count=1, flags=re.M)
-        if not found:
-            return {figure: f"failed ({deck}.sp has no .param cdet)" for figure in figures}
-        if "xshaper_" in Path(netlist).read_text():
-            # the extracted channel is flat, with the shaper's nets named xshaper_NET as signoff names them
-            text = text.replace("xdut.xshaper.", "xdut.xshaper_")
+        try:
+            text = bench.with_detector(text, cdet)
+        except spice.SpiceError as error:
+            return {figure: f"failed ({deck}.sp: {error})" for figure in figures}
+        text = bench.flat_names(text, Path(netlist).read_text())
         try:
             printed = spice.printed(spice.run(text, out / f"{corner.name}_{vdd:g}_{deck}_{cdet}", name=deck))
         except spice.SpiceError as error:
